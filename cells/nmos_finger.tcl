@@ -1,0 +1,8 @@
+set f [nmos_finger 1.0 0.13 0 0]
+lassign [dict get $f extent] x1 y1 x2 y2
+set ring [guard_ring p [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
+leaf::pin D m1 {*}[dict get $f d] 1
+leaf::pin G m1 {*}[dict get $f g] 2
+leaf::pin S m1 {*}[dict get $f s] 3
+lassign $ring rx1 ry1 rx2 ry2
+leaf::pin B m1 $rx1 $ry1 $rx2 [expr {$ry1 + 0.34}] 4

@@ -1,0 +1,9 @@
+set f [pmos_finger 2.0 0.13 0 0]
+lassign [dict get $f extent] x1 y1 x2 y2
+set ring [guard_ring n [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
+lassign $ring rx1 ry1 rx2 ry2
+leaf::rect nwell [expr {$rx1 - 0.31}] [expr {$ry1 - 0.31}] [expr {$rx2 + 0.31}] [expr {$ry2 + 0.31}]
+leaf::pin D m1 {*}[dict get $f d] 1
+leaf::pin G m1 {*}[dict get $f g] 2
+leaf::pin S m1 {*}[dict get $f s] 3
+leaf::pin B m1 $rx1 $ry1 $rx2 [expr {$ry1 + 0.34}] 4

@@ -1,0 +1,218 @@
+Design review
+=============
+
+The oscillator is a 10 GHz LC design on IHP SG13G2 that is tuned by bias
+current instead of varactors. A cross-coupled npn13G2 pair with emitter-follower
+buffers drives a tank of two octagonal TopMetal2 spirals over patterned ground
+shields, and a 4-bit binary-weighted current mirror sets the bias
+(Architecture of the current-tuned 10 GHz oscillator, section The design).
+Before any design work the architecture was checked against the specification
+by working concrete cases through it, and every fault that came out of that
+review is kept here with its failing case, its severity, the fix carried into
+the architecture and the test or run that must cover it. Findings that were
+raised more than once are merged into one row. A row stays open until its
+covering test or run exists in the repository and passes. Later changes to the
+architecture get the same review, and their cases are entered in the same way
+(Architecture of the current-tuned 10 GHz oscillator, section Design review).
+
+First review
+------------
+
+No covering test or run exists in the repository yet, so every finding is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 20 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 1
+     - With the collectors at 1.65 V and the pair bases at 1.60 V, the
+       conducting device has a forward Vbc of -0.05 V + (1 + k)A, which is
+       0.71 V at A = 0.4 V. An ideal-tank schematic run with the collectors at
+       1.95 V and a tail of 2 to 4 mA swung 2.5 to 2.9 V peak to peak, with Vbc
+       0.8 V forward and the followers at 1.6 V Vce. Saturation would then set
+       the frequency and Q instead of the tail current.
+     - high
+     - A window table bounds peak Vce (under 1.5 V), forward Vbc (under
+       0.4 V), reverse Vbe (at most 1.0 V), lv terminals (at most 1.32 V) and
+       the DAC compliance. The collectors sit about 0.45 V above the pair
+       bases, and the amplitude stays nearly constant over the codes.
+     - The tuning study's table at every code and corner, and ``tune`` rows
+       ``vce_peak``, ``vbe_reverse`` and ``lv_stress``
+     - open
+   * - 2
+     - A current-limited pair swings A = (2/pi) I Rp, so a 4:1 tail range
+       gives a 4:1 swing. A tank that holds code 15 under 1.5 V leaves code 0
+       near 0.1 V per side, where Leeson gives about -98 dBc/Hz against the
+       -95 dBc/Hz row.
+     - high
+     - The tuning study chooses the DAC's range and outputs (follower tuning
+       or a narrow tail range). Leeson at the weakest code must keep 10 dB of
+       margin.
+     - The tuning study's table, and ``pnoise`` rows at codes 0 and 15
+     - open
+   * - 3
+     - The rough 5.2 % span was taken from 0.6 to 4 mA at 12 GHz with a light
+       tank. For 1.0 to 4.0 mA and with fixed capacitance added to reach
+       10 GHz, the same data gives about 3.4 %, which is short of the 5 % row.
+     - high
+     - The span is budgeted as a change of at least 10.3 % of the total tank
+       capacitance (about 45 fF per side), with 7 % at typical as the target.
+       The study runs before the DAC is drawn, with 46 fF of wiring, 0.08 nH
+       of feed lines and the shield.
+     - The study's span at tt, ss and ff, and ``tune`` row ``span``
+     - open
+   * - 4
+     - The follower current sinks were bare sg13_lv NMOS whose drains sat on
+       follower emitters at 1.5 to 2.2 V, and the tail rises to about 1.2 V at
+       the crest. A 1.2 V device breaks down there, and signoff does not judge
+       device voltages.
+     - high
+     - No bare lv drain is placed on a high node (npn13G2 sources with
+       degeneration, rppd, or an lv cascode instead). A binding ``lv_stress``
+       row at 1.32 V is added and ``vbe_reverse`` is made binding.
+     - ``tune`` rows ``lv_stress`` and ``vbe_reverse``, and the corner
+       crossings
+     - open
+   * - 5
+     - Magic by itself extracts each npn13G2 with an open emitter and with le
+       and we swapped, and it joins a spiral's ``LA`` and ``LB`` into one net.
+       An own extraction of ``vco_core`` made that way matches nothing, so pex
+       and every ``tune`` and ``pnoise`` row cannot run. Spirals left as black
+       boxes lose their winding capacitance.
+     - high
+     - The own extraction is ``signoff extract`` of a variant cell without the
+       windings, plus the winding capacitance from Magic's extraction of the
+       spiral alone split between ``LA`` and ``LB``, plus one ``inductor2``
+       for each spiral. Every probed net carries a layout label.
+     - signoff's pex of ``vco_core`` and ``vco``, device for device against
+       the schematic
+     - open
+   * - 6
+     - Magic writes only 27/0 for the inductor. Without pins on 27/2, the
+       texts ``LA`` and ``LB`` on 27/25 and ``inductor2`` on 63/0, and with the
+       underpass leaving the marker on TopMetal1, the kit's deck finds no
+       ``inductor2`` and LVS fails on every spiral cell. The kit's inductor
+       symbol also puts ``m=`` on the project's own subcircuit.
+     - high
+     - The KLayout layer step adds the pins and texts, and the underpass
+       returns to TopMetal2 inside the marker. The schematic gives the w, s, d
+       and turns that the deck measures, and the spiral has a symbol of its
+       own.
+     - signoff's lvs of the spiral cells
+     - open
+   * - 7
+     - An opened emitter stops the oscillation. A 16-code run whose crossing
+       measures fail is voided, which catches nothing, and a post script that
+       takes 90 % of a dead amplitude reports a small ``startup_ns`` that
+       passes. A fault planted in the layout alone also makes the own netlist
+       differ from the schematic, and then nothing is simulated.
+     - high
+     - A dead oscillator gives finite failing figures, and its measures are
+       listed in ``may_fail``. Start-up is measured from a 1 fC kick at codes 0
+       and 15. Row faults are planted in the schematic and the layout together,
+       and their build remakes the own extraction.
+     - A post-script test fed a dead waveform, and the ``[[fault]]`` run of
+       the open emitter
+     - open
+   * - 8
+     - On a 2-core machine the architecture's own caps add up to about 98 CPU
+       minutes of simulation, or about 49 minutes of wall time. With builds,
+       DRC, LVS and fault rebuilds the run takes 70 to 85 minutes, which is
+       over the 60-minute limit. ``pnoise`` alone takes 60 of the 98 CPU
+       minutes.
+     - high
+     - The budget is counted in CPU minutes (77) with 2 cores as the design
+       point. ``pnoise`` runs one transient for each code, with a local period
+       reference and the linearity impulse inside it. Temperature and supply
+       move from CI to characterisation, and the ``minutes`` caps are set from
+       timed extracted runs.
+     - Timed extracted ``tune`` and ``pnoise`` runs, and the recorded duration
+       of CI
+     - open
+   * - 9
+     - The 1 % sigma rows were sized on the unit alone. A 100 uA reference of
+       half a unit carries more than 90 % of the variance, and every code ends
+       up near 1.5 %.
+     - medium
+     - The reference gets at least 7.5 um2 of gate, and about 12 um2 to reach
+       the 0.8 % target that allows for the 11 % uncertainty of a 40-sample
+       sigma. It is a 100 uA leaf at the array centre.
+     - A Pelgrom hand calculation beside the ``dac`` bench's 40 samples
+     - open
+   * - 10
+     - Temperature and supply appeared only in two stretch rows at the typical
+       corner. At slow and cold the DC Vce and the tail move with Vbe, and at
+       fast, hot and low supply the compliance shrinks, but no run covered
+       either case.
+     - medium
+     - Corner crossings run once outside CI before the corners close (slow
+       and cold, fast and hot at low supply, passives against transistors). A
+       miss becomes a row or is listed as pending.
+     - Corner crossings in ``make char``, recorded with the documents
+     - open
+
+One claim of the first review was not a fault. signoff's lvs runs the kit's
+KLayout deck on the built GDS of any cell whose schematic holds an
+``inductor2``, and its report says so, while pex holds the project's netlist to
+the schematic separately. The part of that claim that was true (the sizes that
+the deck measures and the marker layers) is finding 6.
+
+Second review
+-------------
+
+A second review of the architecture added two cases. Case A concerns the
+phase-noise method (Architecture of the current-tuned 10 GHz oscillator,
+section Phase noise), and case B concerns the LEF abstract and the KLayout
+layer step (Architecture of the current-tuned 10 GHz oscillator, sections Build
+and Hand-over views). Neither fix is built yet, so both cases are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 20 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - A
+     - The impulse-sensitivity step refers noise to the tank at the balanced
+       operating point, where the DAC's output current noise is common mode
+       and cancels. In oscillation that current is the tuning input, and its
+       noise modulates the frequency. With N0 = 15, Iu = 100 uA, a 5 % span
+       (500 MHz over 1.5 mA) and code 15, the 100 uA reference at 0.3 V
+       overdrive has a gm of 0.67 mS and about 2.7 pA/rtHz of thermal noise.
+       The mirror's gain of 30 raises this to 82 pA/rtHz, which is 27 Hz/rtHz
+       at 333 MHz/mA. L(1 MHz) = 27^2/(2 x 10^12) is then about -94 dBc/Hz
+       before flicker and misses the -95 dBc/Hz row, while the tank-referred
+       bench could report about -109 dBc/Hz and pass. The validation tank has
+       no bias noise and cannot show the gap.
+     - high
+     - Every phase-noise figure adds the term (DAC output noise density at
+       1 MHz, flicker included, times df/dI)^2 / (2 x (1 MHz)^2). The term is
+       validated with a noisy bias source on the ideal tank.
+     - The ``pnoise`` bench with the bias-noise term, and its validation on
+       the ideal tank with a noisy bias source
+     - open, not built yet
+   * - B
+     - Plain Magic ``lef write`` makes obstructions only from drawn shapes, so
+       the abstract shows free routing area on Metal2 to TopMetal1 under and
+       inside the windings. A chip-level power mesh on Metal5 and TopMetal1
+       across the block would then close loops under the tank and lower L and
+       Q. The KLayout layer step adds no fill exclusion, and chip-level metal
+       fill would enter the spirals too.
+     - high
+     - The LEF obstructs every routing layer over each spiral plus a stated
+       margin. The kit's fill-exclusion (no-fill) layers are drawn over the
+       same area, and the datasheet gives the keep-out.
+     - A check of the lef view that every routing layer is obstructed over
+       each spiral plus margin, and the built GDS holding the no-fill layers
+       over each spiral
+     - open, not built yet

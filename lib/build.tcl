@@ -1,0 +1,31 @@
+# magic batch driver: CELL and BUILD come from the environment
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cell $env(CELL)
+set build $env(BUILD)
+set place_file $build/gds/$cell.place
+
+proc fail {message} {
+    puts stderr "build: $message"
+    exit 1
+}
+
+foreach part {place leaf tile} {
+    source $root/lib/$part.tcl
+}
+drc off
+snap internal
+load $cell -silent
+if {[catch {source $root/cells/$cell.tcl} message]} {
+    puts stderr $::errorInfo
+    fail "$cell: $message"
+}
+select top cell
+expand
+file mkdir $build/mag $build/gds
+if {[catch {
+    gds write $build/gds/$cell.gds
+    save $build/mag/$cell
+} message]} {
+    fail "$cell: $message"
+}
+quit -noprompt

@@ -1,0 +1,220 @@
+namespace eval leaf {
+    variable grid 0.005
+    variable dry 0
+
+    # layout rules used by the leaves (um)
+    variable rule
+    array set rule {
+        cont        0.16
+        cont_space  0.18
+        cont_act    0.07
+        cont_poly   0.07
+        cont_gate   0.11
+        pcont_act   0.14
+        act_space   0.21
+        poly_end    0.18
+        poly_act    0.07
+        m1_end      0.05
+        m1_width    0.16
+        m1_space    0.18
+        via         0.19
+        via_space   0.22
+        m1_via      0.01
+        mx_via      0.005
+        via_end     0.05
+        mx_width    0.20
+        mx_space    0.21
+        nwell_pact  0.31
+        nwell_ntap  0.24
+        nwell_nact  0.31
+        ring_width  0.34
+    }
+}
+
+proc leaf::snap {value} {
+    variable grid
+    set units [expr {round($value / $grid)}]
+    format %.3f [expr {$units * $grid}]
+}
+
+proc leaf::rect {type x1 y1 x2 y2} {
+    variable dry
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "leaf: empty $type box $x1 $y1 $x2 $y2"
+    }
+    if {!$dry} {
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        paint $type
+    }
+    list $x1 $y1 $x2 $y2
+}
+
+# port label on a metal box; index orders the ports
+proc leaf::pin {name layer x1 y1 x2 y2 index} {
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+    port $name index $index
+}
+
+# via with its metal pads, each pad's endcaps along its own direction
+proc leaf::via {cut lower upper x y {lower_dir v} {upper_dir v}} {
+    variable rule
+    set half [expr {$rule(via) / 2.0}]
+    set lower_side [expr {$half + ($cut eq "via1" ? $rule(m1_via) : $rule(mx_via))}]
+    set upper_side [expr {$half + $rule(mx_via)}]
+    set end [expr {$half + $rule(via_end)}]
+    foreach layer [list $lower $upper] side [list $lower_side $upper_side] dir [list $lower_dir $upper_dir] {
+        if {$dir eq "v"} {
+            rect $layer [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+        } else {
+            rect $layer [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+        }
+    }
+
+    # magic's via area is the cut plus a 5 nm border
+    set area [expr {$half + 0.005}]
+    rect $cut [expr {$x - $area}] [expr {$y - $area}] [expr {$x + $area}] [expr {$y + $area}]
+}
+
+# one MOS finger with its diffusion at (x0, y0)
+#
+# The source is on the left, the drain on the right, both contacted over
+# the whole width. The gate contact sits on the side given (top or bottom)
+# and its Metal1 pad is kept 0.18 um clear of the diffusion strips. The
+# result is a dict of the Metal1 boxes of s, d and g, the gate centre x,
+# the finger's extent and its pitch.
+proc leaf::finger {kind w l x0 y0 {side top}} {
+    variable rule
+    switch -- $kind {
+        n { set diff ndiff; set gate nmos; set cont ndc }
+        p { set diff pdiff; set gate pmos; set cont pdc }
+        default { error "leaf: finger kind must be n or p" }
+    }
+    if {$w < $rule(cont) + 2 * $rule(cont_act)} {
+        error "leaf: finger width $w is too narrow for a contact"
+    }
+    if {$l < 0.13} { error "leaf: gate length $l under 0.13 um" }
+    if {$side ni {top bottom}} { error "leaf: gate side must be top or bottom" }
+
+    set xs1 [expr {$x0 + $rule(cont_act)}]
+    set xs2 [expr {$xs1 + $rule(cont)}]
+    set xg1 [expr {$xs2 + $rule(cont_gate)}]
+    set xg2 [expr {$xg1 + $l}]
+    set xd1 [expr {$xg2 + $rule(cont_gate)}]
+    set xd2 [expr {$xd1 + $rule(cont)}]
+    set xe [expr {$xd2 + $rule(cont_act)}]
+    set xc [expr {($xg1 + $xg2) / 2.0}]
+
+    rect $diff $x0 $y0 $xe [expr {$y0 + $w}]
+    rect $gate $xg1 $y0 $xg2 [expr {$y0 + $w}]
+
+    set cy1 [expr {$y0 + $rule(cont_act)}]
+    set cy2 [expr {$y0 + $w - $rule(cont_act)}]
+    rect $cont $xs1 $cy1 $xs2 $cy2
+    rect $cont $xd1 $cy1 $xd2 $cy2
+    set my1 [expr {$cy1 - $rule(m1_end)}]
+    set my2 [expr {$cy2 + $rule(m1_end)}]
+    set s [rect m1 $xs1 $my1 $xs2 $my2]
+    set d [rect m1 $xd1 $my1 $xd2 $my2]
+
+    # gate contact: the Metal1 pad clears the strips by m1_space
+    set pad_half [expr {max($rule(cont) / 2.0 + $rule(cont_poly), $l / 2.0)}]
+    set m1_half [expr {$rule(cont) / 2.0 + $rule(m1_end)}]
+    set m1_len 0.36
+    if {$side eq "top"} {
+        set pc1 [expr {$my2 + $rule(m1_space)}]
+        set pc1 [expr {max($pc1, $y0 + $w + $rule(pcont_act))}]
+        set pc2 [expr {$pc1 + $rule(cont)}]
+        rect poly $xg1 [expr {$y0 - $rule(poly_end)}] $xg2 $y0
+        rect poly $xg1 [expr {$y0 + $w}] $xg2 $pc1
+        rect poly [expr {$xc - $pad_half}] [expr {$pc1 - $rule(cont_poly)}] \
+            [expr {$xc + $pad_half}] [expr {$pc2 + $rule(cont_poly)}]
+        rect pc [expr {$xc - $rule(cont) / 2.0}] $pc1 [expr {$xc + $rule(cont) / 2.0}] $pc2
+        set g [rect m1 [expr {$xc - $m1_half}] $pc1 [expr {$xc + $m1_half}] [expr {$pc1 + $m1_len}]]
+        set top [expr {max($pc2 + $rule(cont_poly), $pc1 + $m1_len)}]
+        set bottom [expr {$y0 - $rule(poly_end)}]
+    } else {
+        set pc2 [expr {$my1 - $rule(m1_space)}]
+        set pc2 [expr {min($pc2, $y0 - $rule(pcont_act))}]
+        set pc1 [expr {$pc2 - $rule(cont)}]
+        rect poly $xg1 [expr {$y0 + $w}] $xg2 [expr {$y0 + $w + $rule(poly_end)}]
+        rect poly $xg1 $pc2 $xg2 $y0
+        rect poly [expr {$xc - $pad_half}] [expr {$pc1 - $rule(cont_poly)}] \
+            [expr {$xc + $pad_half}] [expr {$pc2 + $rule(cont_poly)}]
+        rect pc [expr {$xc - $rule(cont) / 2.0}] $pc1 [expr {$xc + $rule(cont) / 2.0}] $pc2
+        set g [rect m1 [expr {$xc - $m1_half}] [expr {$pc2 - $m1_len}] [expr {$xc + $m1_half}] $pc2]
+        set top [expr {$y0 + $w + $rule(poly_end)}]
+        set bottom [expr {min($pc1 - $rule(cont_poly), $pc2 - $m1_len)}]
+    }
+
+    dict create s $s d $d g $g xc $xc \
+        extent [list $x0 $bottom $xe $top] \
+        pitch [expr {$xe - $x0 + $rule(act_space)}]
+}
+
+# a finger's geometry at the origin, painting nothing
+proc leaf::finger_size {kind w l} {
+    variable dry
+    set dry 1
+    set code [catch {finger $kind $w $l 0 0} result]
+    set dry 0
+    if {$code} { error $result }
+    return $result
+}
+
+proc nmos_finger {w l x0 y0 {side top}} { leaf::finger n $w $l $x0 $y0 $side }
+proc pmos_finger {w l x0 y0 {side top}} { leaf::finger p $w $l $x0 $y0 $side }
+
+# finger with gate, source and drain tied together on Metal1; the caller
+# joins the strips to the rail
+proc mos_dummy {kind w l x0 y0 {side top}} {
+    set f [leaf::finger $kind $w $l $x0 $y0 $side]
+    lassign [dict get $f s] sx1 sy1 sx2 sy2
+    lassign [dict get $f g] gx1 gy1 gx2 gy2
+    if {$side eq "top"} {
+        leaf::rect m1 $sx1 $sy2 $sx2 $gy2
+    } else {
+        leaf::rect m1 $sx1 $gy1 $sx2 $sy1
+    }
+    leaf::rect m1 $sx1 $gy1 $gx1 $gy2
+    return $f
+}
+
+# substrate (p) or well (n) tie ring around an inner box, contacted on all
+# four sides; returns the ring's outer box and its Metal1 box list
+proc guard_ring {kind x1 y1 x2 y2 {width ""}} {
+    upvar 0 leaf::rule rule
+    switch -- $kind {
+        p { set diff psd; set cont psc }
+        n { set diff nsd; set cont nsc }
+        default { error "leaf: guard ring kind must be p or n" }
+    }
+    if {$width eq ""} { set width $rule(ring_width) }
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
+
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $y1] \
+        [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $y1 $x1 $y2] \
+        [list $x2 $y1 $ox2 $y2]]
+    foreach box $sides {
+        leaf::rect $diff {*}$box
+        leaf::rect m1 {*}$box
+    }
+
+    # contact strips stop short of the corners so no two arrays merge
+    set inset [expr {($width - $rule(cont)) / 2.0}]
+    set gap [expr {$width + $rule(cont_space)}]
+    leaf::rect $cont [expr {$ox1 + $gap}] [expr {$oy1 + $inset}] [expr {$ox2 - $gap}] [expr {$y1 - $inset}]
+    leaf::rect $cont [expr {$ox1 + $gap}] [expr {$y2 + $inset}] [expr {$ox2 - $gap}] [expr {$oy2 - $inset}]
+    leaf::rect $cont [expr {$ox1 + $inset}] [expr {$oy1 + $gap}] [expr {$x1 - $inset}] [expr {$oy2 - $gap}]
+    leaf::rect $cont [expr {$x2 + $inset}] [expr {$oy1 + $gap}] [expr {$ox2 - $inset}] [expr {$oy2 - $gap}]
+
+    list $ox1 $oy1 $ox2 $oy2
+}

@@ -1,0 +1,201 @@
+namespace eval tile {
+    variable track_pitch 0.42
+    variable strap_pitch 0.42
+}
+
+# array of fingers placed from a grid of segment names
+#
+# Every row has the same tracks, so every unit sees the same wiring around
+# it: Metal2 tracks for the source and drain nets below the fingers and for
+# the gate nets above them. Metal3 straps at the right join each net's
+# tracks. Dummies tie gate, source and drain to the rail track.
+#
+# nets maps a segment name to {s NET d NET g NET}; the result is a dict of
+# the straps, the array extent and the pitches.
+proc tile::array {kind w l grid nets rail x0 y0} {
+    variable track_pitch
+    variable strap_pitch
+    upvar 0 leaf::rule rule
+
+    set bottom_nets [list $rail]
+    set top_nets {}
+    foreach name [place::segments $grid] {
+        if {![dict exists $nets $name]} { error "tile: no nets for segment $name" }
+        set map [dict get $nets $name]
+        foreach key {s d} {
+            set net [dict get $map $key]
+            if {$net ni $bottom_nets} { lappend bottom_nets $net }
+        }
+        set net [dict get $map g]
+        if {$net ni $top_nets} { lappend top_nets $net }
+    }
+
+    # one probe finger gives the sizes of every finger
+    set probe [leaf::finger_size $kind $w $l]
+    lassign [dict get $probe extent] - probe_bottom - probe_top
+    set pitch_x [dict get $probe pitch]
+    set half_track [expr {$rule(mx_width) / 2.0}]
+
+    # rows from the bottom: tracks, fingers, gate pads, gate tracks
+    set n_bottom [llength $bottom_nets]
+    set n_top [llength $top_nets]
+    set diff_offset [expr {($n_bottom - 1) * $track_pitch + 0.45}]
+    set gate_top [expr {$diff_offset + $probe_top}]
+    set top_offset [expr {$gate_top + $half_track + 0.25}]
+    set pitch_y [expr {$top_offset + max($n_top - 1, 0) * $track_pitch + $track_pitch}]
+    set pitch_x [leaf::snap $pitch_x]
+    set pitch_y [leaf::snap $pitch_y]
+
+    set rows [llength $grid]
+    set cols [llength [lindex $grid 0]]
+    set right [expr {$x0 + ($cols - 1) * $pitch_x + [lindex [dict get $probe extent] 2]}]
+    set strap_x0 [expr {$right + 0.6}]
+
+    set all_nets $bottom_nets
+    foreach net $top_nets { if {$net ni $all_nets} { lappend all_nets $net } }
+    set strap_x {}
+    set k 0
+    foreach net $all_nets {
+        dict set strap_x $net [expr {$strap_x0 + $k * $strap_pitch}]
+        incr k
+    }
+    set vias {}
+
+    for {set r 0} {$r < $rows} {incr r} {
+        set row_y [expr {$y0 + $r * $pitch_y}]
+        set track_y {}
+        set k 0
+        foreach net $bottom_nets {
+            dict set track_y b$net [expr {$row_y + $k * $track_pitch}]
+            incr k
+        }
+        set k 0
+        foreach net $top_nets {
+            dict set track_y t$net [expr {$row_y + $top_offset + $k * $track_pitch}]
+            incr k
+        }
+        set fy [expr {$row_y + $diff_offset}]
+
+        for {set c 0} {$c < $cols} {incr c} {
+            set name [lindex $grid $r $c]
+            set fx [expr {$x0 + $c * $pitch_x}]
+            if {$name eq "dummy"} {
+                set f [mos_dummy $kind $w $l $fx $fy]
+                set map [dict create s $rail d $rail]
+            } else {
+                set f [leaf::finger $kind $w $l $fx $fy]
+                set map [dict get $nets $name]
+            }
+            foreach key {s d} {
+                lassign [dict get $f $key] sx1 sy1 sx2 sy2
+                set ty [dict get $track_y b[dict get $map $key]]
+                leaf::rect m1 $sx1 [expr {$ty - 0.145}] $sx2 $sy1
+                leaf::via via1 m1 m2 [expr {($sx1 + $sx2) / 2.0}] $ty v h
+            }
+            if {$name ne "dummy"} {
+                lassign [dict get $f g] gx1 gy1 gx2 gy2
+                set ty [dict get $track_y t[dict get $map g]]
+                leaf::rect m1 $gx1 $gy2 $gx2 [expr {$ty + 0.145}]
+                leaf::via via1 m1 m2 [dict get $f xc] $ty v h
+            }
+        }
+
+        # tracks run from the first finger to their own strap
+        foreach key [dict keys $track_y] {
+            set net [string range $key 1 end]
+            set ty [dict get $track_y $key]
+            set sx [dict get $strap_x $net]
+            leaf::rect m2 [expr {$x0 - 0.1}] [expr {$ty - $half_track}] \
+                [expr {$sx + 0.145}] [expr {$ty + $half_track}]
+            leaf::via via2 m2 m3 $sx $ty h v
+            dict lappend vias $net $ty
+        }
+    }
+
+    # straps span their vias
+    set straps {}
+    foreach net $all_nets {
+        set ys [lsort -real [dict get $vias $net]]
+        set sx [dict get $strap_x $net]
+        set low [expr {[lindex $ys 0] - 0.145}]
+        set high [expr {max([lindex $ys end] + 0.145, $low + 0.8)}]
+        set box [leaf::rect m3 [expr {$sx - $half_track}] $low [expr {$sx + $half_track}] $high]
+        dict set straps $net $box
+    }
+
+    set bottom [expr {$y0 + $probe_bottom - 0.2}]
+    set top [expr {$y0 + ($rows - 1) * $pitch_y + $top_offset + max($n_top - 1, 0) * $track_pitch + $half_track}]
+    set strap_right [expr {$strap_x0 + ([llength $all_nets] - 1) * $strap_pitch + $half_track}]
+    dict create straps $straps pitch_x $pitch_x pitch_y $pitch_y \
+        extent [list [expr {$x0 - 0.1}] [expr {min($y0 - $half_track - 0.1, $bottom)}] $strap_right $top]
+}
+
+# ring around an array, the rail strap dropped onto it; PMOS arrays get
+# their well too
+proc tile::ring {kind array rail} {
+    lassign [dict get $array extent] x1 y1 x2 y2
+    set margin 0.6
+    set ring [guard_ring [expr {$kind eq "n" ? "p" : "n"}] \
+        [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+    lassign $ring rx1 ry1 rx2 ry2
+    if {$kind eq "p"} {
+        leaf::rect nwell [expr {$rx1 - 0.31}] [expr {$ry1 - 0.31}] [expr {$rx2 + 0.31}] [expr {$ry2 + 0.31}]
+    }
+
+    # rail strap down to the ring's lower side
+    lassign [dict get $array straps $rail] sx1 sy1 sx2 sy2
+    set x [expr {($sx1 + $sx2) / 2.0}]
+    set y [expr {$ry1 + 0.17}]
+    leaf::rect m3 $sx1 [expr {$y - 0.145}] $sx2 $sy2
+    leaf::via via2 m2 m3 $x $y h v
+    leaf::via via1 m1 m2 $x $y h h
+    leaf::rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    return $ring
+}
+
+proc tile::label_straps {array order} {
+    set index 1
+    foreach net $order {
+        lassign [dict get $array straps $net] x1 y1 x2 y2
+        leaf::pin $net m3 $x1 [expr {$y2 - 0.29}] $x2 $y2 $index
+        incr index
+    }
+}
+
+# common-centroid mirror
+#
+# counts lists each segment and its number of leaves, the reference first;
+# its drain is the gate net. The placement list goes to list_file.
+proc mirror_cc {kind w l counts rows outputs rail list_file cell} {
+    set total 0
+    foreach {name count} $counts { incr total $count }
+    if {$total % $rows} { error "tile: $total leaves do not fill $rows rows" }
+    set cols [expr {$total / $rows}]
+    set grid [place::add_dummies [place::cc_grid $counts $rows $cols]]
+
+    set reference [lindex $counts 0]
+    set gate [lindex $outputs 0]
+    set nets {}
+    foreach {name count} $counts output $outputs {
+        dict set nets $name [dict create s $rail d $output g $gate]
+    }
+    set array [tile::array $kind $w $l $grid $nets $rail 0 0]
+    place::write_list $list_file $cell $grid [dict get $array pitch_x] [dict get $array pitch_y]
+    set ring [tile::ring $kind $array $rail]
+    dict set array ring $ring
+    dict set array grid $grid
+    return $array
+}
+
+# interdigitated pair with a dummy at each end of the row
+proc pair_id {kind w l fingers nets rail list_file cell} {
+    set grid [place::id_row $fingers A B]
+    set row [concat dummy [lindex $grid 0] dummy]
+    set grid [list $row]
+    set array [tile::array $kind $w $l $grid $nets $rail 0 0]
+    place::write_list $list_file $cell $grid [dict get $array pitch_x] [dict get $array pitch_y]
+    set ring [tile::ring $kind $array $rail]
+    dict set array ring $ring
+    dict set array grid $grid
+    return $array
+}

@@ -1,0 +1,41 @@
+# Current-tuned 10 GHz oscillator on IHP SG13G2
+
+A 10 GHz LC oscillator tuned by bias current instead of varactors. A cross-coupled npn13G2 pair with emitter-follower buffers drives a tank of two octagonal TopMetal2 spirals over patterned ground shields, and a 4-bit binary-weighted current mirror sets the bias, so the tuning code moves the bias-dependent capacitance that the transistors present to the tank. Every layout is drawn by the project's own Magic Tcl library: hand-drawn leaves tiled into common-centroid mirrors, interdigitated pairs, matched HBT pairs and spirals. The block is handed over as the top cell `vco` with a symbol, a LEF abstract, a Verilog-A model and a datasheet.
+
+The library so far holds the thin-oxide MOS leaves, the guard rings and the two MOS tilers. What is not built or not met yet is listed in `signoff/pending`.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| `nmos_finger` | one sg13_lv_nmos finger, W 1.0 um, L 0.13 um, in a substrate ring | D G S B |
+| `pmos_finger` | one sg13_lv_pmos finger, W 2.0 um, L 0.13 um, in an NWell ring | D G S B |
+| `mirror_cc_demo` | common-centroid NMOS mirror, W 2 um, L 1 um leaves: reference of 2 leaves, outputs of 2, 4, 8 and 16, a ring of dummies and a substrate ring | IREF OUT0 OUT1 OUT2 OUT3 VSS |
+| `pair_id_demo` | interdigitated NMOS pair (ABBA), 4 fingers a side, W 1 um, L 0.5 um, a dummy at each end, substrate ring | GA GB DA DB S VSS |
+
+The tilers write their placement order beside the layout (`build/gds/CELL.place`).
+
+## Tools
+
+The machine must provide Magic 8.3, KLayout, xschem, ngspice, netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. Debian's `tcl` and `make` are installed by `make deps` where they are missing.
+
+## Use
+
+On a fresh machine two commands do all set-up:
+
+    make signoff    # builds every layout and netlist, then runs signoff run signoff/vco.toml
+    make test       # the Tcl unit tests, then the whole sign-off
+
+Both start with `make deps`, which installs the Debian packages the project uses and stops with a message when a tool of the machine is missing. `make -j` builds the layouts in parallel, one Magic process a cell. CI runs `.ci/run`, which calls the same targets and prints the pending list.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings), `tile.tcl` (mirror and pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver) |
+| `cells/` | one script for each signed-off cell |
+| `xschem/` | schematics |
+| `netlist/` | netlists written by xschem from `xschem/` (`tools/netlist.sh`), committed |
+| `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the pending list |
+| `doc/` | design review table |
+| `tests/` | tcltest runner and cases |
