@@ -192,9 +192,10 @@ proc place::parse_list {text} {
     set lines [split [string trimright $text \n] \n]
     if {[llength $lines] < 2} { error "place: placement list has no rows" }
     set head [lindex $lines 0]
+    set number {^[0-9]+(\.[0-9]+)?$}
     if {[llength $head] != 5 || [lindex $head 0] ne "cell" || [lindex $head 2] ne "pitch"
-            || ![string is double -strict [lindex $head 3]]
-            || ![string is double -strict [lindex $head 4]]
+            || ![regexp {^[A-Za-z][A-Za-z0-9_]*$} [lindex $head 1]]
+            || ![regexp $number [lindex $head 3]] || ![regexp $number [lindex $head 4]]
             || [lindex $head 3] <= 0 || [lindex $head 4] <= 0} {
         error "place: bad header '$head'"
     }
