@@ -1,4 +1,4 @@
-set f [pmos_finger 2.0 0.13 0 0]
+set f [pmos_finger 2.0 0.13 0 0 bottom]
 lassign [dict get $f extent] x1 y1 x2 y2
 set ring [guard_ring n [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
 lassign $ring rx1 ry1 rx2 ry2

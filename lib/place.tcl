@@ -61,7 +61,8 @@ proc place::cc_grid {counts rows cols} {
     }
 
     # reference first, then the others spread over the remaining pairs by
-    # largest remaining share, so each segment sees inner and outer cells
+    # largest remaining share, so each segment sees inner and outer cells;
+    # a segment already beside the pair loses half a pair of its share
     set names {}
     set need {}
     foreach {name count} $counts {
@@ -82,19 +83,21 @@ proc place::cc_grid {counts rows cols} {
     set rest_total 0
     foreach n $rest_need { incr rest_total $n }
     for {set step 1} {$step <= $rest_total} {incr step} {
+        lassign [lindex $pairs $index] - r c mr mc
         set best -1
         set best_gap 0
         for {set i 0} {$i < [llength $rest_names]} {incr i} {
             set n [lindex $rest_need $i]
             set g [lindex $given $i]
             if {$g >= $n} continue
-            set gap [expr {double($n) * $step / $rest_total - $g}]
+            set name [lindex $rest_names $i]
+            set near [expr {[neighbours $grid $r $c $name] + [neighbours $grid $mr $mc $name]}]
+            set gap [expr {double($n) * $step / $rest_total - $g - 0.5 * $near}]
             if {$best < 0 || $gap > $best_gap} {
                 set best $i
                 set best_gap $gap
             }
         }
-        lassign [lindex $pairs $index] - r c mr mc
         set name [lindex $rest_names $best]
         lset grid $r $c $name
         lset grid $mr $mc $name
@@ -102,6 +105,18 @@ proc place::cc_grid {counts rows cols} {
         incr index
     }
     return $grid
+}
+
+# cells of one segment next to (r, c), sides only
+proc place::neighbours {grid r c name} {
+    set count 0
+    foreach {dr dc} {-1 0 1 0 0 -1 0 1} {
+        set rr [expr {$r + $dr}]
+        set cc [expr {$c + $dc}]
+        if {$rr < 0 || $cc < 0 || $rr >= [llength $grid] || $cc >= [llength [lindex $grid 0]]} continue
+        if {[lindex $grid $rr $cc] eq $name} { incr count }
+    }
+    return $count
 }
 
 # interdigitated pair: ABBA repeated, so both centroids meet

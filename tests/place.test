@@ -81,11 +81,11 @@ test place-odd-2.2 "three odd segments on an odd grid" -body {
     place::cc_grid {a 3 b 3 c 3} 3 3
 } -returnCodes error -match glob -result {place: odd counts (a, b, c) cannot share*}
 
-test place-odd-2.3 "two odd segments on an odd grid" -body {
-    place::cc_grid {a 3 b 5} 3 3
-} -returnCodes error -result {place: 8 units do not fill 3 x 3}
+test place-odd-2.3 "two odd segments on an even grid" -body {
+    place::cc_grid {a 3 b 5} 2 4
+} -returnCodes error -match glob -result {place: odd counts (a, b) cannot share*}
 
-test place-odd-2.4 "one odd segment on an even grid" -body {
+test place-odd-2.4 "one odd segment cannot fill an even grid" -body {
     place::cc_grid {a 3 b 4} 2 4
 } -returnCodes error -result {place: 7 units do not fill 2 x 4}
 
@@ -94,9 +94,9 @@ set demo [place::cc_grid {ref 2 out0 2 out1 4 out2 8 out3 16} 4 8]
 set moved [swap_cells $demo {2 4} {3 5}]
 set offset [expr {hypot($pitch_x / 2, $pitch_y / 2)}]
 
-test place-tolerance-1.1 "swap moves ref and out2" -body {
+test place-tolerance-1.1 "swap moves ref and out3" -body {
     list [lindex $demo 2 4] [lindex $demo 3 5]
-} -result {ref out2}
+} -result {ref out3}
 
 test place-tolerance-1.2 "reported just under the offset" -body {
     segment_names [place::off_centre $moved $pitch_x $pitch_y [expr {$offset - 0.0005}]]
