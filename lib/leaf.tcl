@@ -13,20 +13,14 @@ namespace eval leaf {
         pcont_act   0.14
         act_space   0.21
         poly_end    0.18
-        poly_act    0.07
         m1_end      0.05
-        m1_width    0.16
         m1_space    0.18
         via         0.19
-        via_space   0.22
         m1_via      0.01
         mx_via      0.005
         via_end     0.05
         mx_width    0.20
-        mx_space    0.21
         nwell_pact  0.31
-        nwell_ntap  0.24
-        nwell_nact  0.31
         ring_width  0.34
     }
 }

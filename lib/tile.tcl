@@ -133,13 +133,15 @@ proc tile::array {kind w l grid nets rail x0 y0} {
 # ring around an array, the rail strap dropped onto it; PMOS arrays get
 # their well too
 proc tile::ring {kind array rail} {
+    upvar 0 leaf::rule rule
     lassign [dict get $array extent] x1 y1 x2 y2
     set margin 0.6
     set ring [guard_ring [expr {$kind eq "n" ? "p" : "n"}] \
         [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
     lassign $ring rx1 ry1 rx2 ry2
     if {$kind eq "p"} {
-        leaf::rect nwell [expr {$rx1 - 0.31}] [expr {$ry1 - 0.31}] [expr {$rx2 + 0.31}] [expr {$ry2 + 0.31}]
+        set edge $rule(nwell_pact)
+        leaf::rect nwell [expr {$rx1 - $edge}] [expr {$ry1 - $edge}] [expr {$rx2 + $edge}] [expr {$ry2 + $edge}]
     }
 
     # rail strap down to the ring's lower side

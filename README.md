@@ -9,7 +9,7 @@ The library so far holds the thin-oxide MOS leaves, the guard rings and the two 
 | cell | contents | ports |
 |---|---|---|
 | `nmos_finger` | one sg13_lv_nmos finger, W 1.0 um, L 0.13 um, in a substrate ring | D G S B |
-| `pmos_finger` | one sg13_lv_pmos finger, W 2.0 um, L 0.13 um, in an NWell ring | D G S B |
+| `pmos_finger` | one sg13_lv_pmos finger, W 2.0 um, L 0.13 um, gate contacted below, in an NWell ring | D G S B |
 | `mirror_cc_demo` | common-centroid NMOS mirror, W 2 um, L 1 um leaves: reference of 2 leaves, outputs of 2, 4, 8 and 16, a ring of dummies and a substrate ring | IREF OUT0 OUT1 OUT2 OUT3 VSS |
 | `pair_id_demo` | interdigitated NMOS pair (ABBA), 4 fingers a side, W 1 um, L 0.5 um, a dummy at each end, substrate ring | GA GB DA DB S VSS |
 
