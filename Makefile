@@ -26,7 +26,7 @@ build/gds/%.gds: cells/%.tcl $(LIB)
 netlist/%.spice: xschem/%.sch tools/netlist.sh
 	tools/netlist.sh $*
 
-signoff: all
+signoff: deps all
 	signoff run signoff/vco.toml
 
 unit:
