@@ -37,5 +37,5 @@ Both start with `make deps`, which installs the Debian packages the project uses
 | `xschem/` | schematics |
 | `netlist/` | netlists written by xschem from `xschem/` (`tools/netlist.sh`), committed |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the pending list |
-| `doc/` | design review table |
+| `doc/` | the layout library's reference and the design review table |
 | `tests/` | tcltest runner and cases |
