@@ -1,4 +1,6 @@
-namespace eval place {}
+namespace eval place {
+    variable name {^[A-Za-z][A-Za-z0-9_]*$}
+}
 
 # grid cell centres in pitch units, origin at the array centre
 proc place::centre_offset {index count} {
@@ -25,7 +27,7 @@ proc place::cc_grid {counts rows cols} {
         if {![string is integer -strict $count] || $count < 1} {
             error "place: count of $name is not a positive integer"
         }
-        if {$name eq "dummy" || ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        if {$name eq "dummy" || ![regexp $::place::name $name]} {
             error "place: bad segment name '$name'"
         }
         incr total $count
@@ -209,7 +211,7 @@ proc place::parse_list {text} {
     set head [lindex $lines 0]
     set number {^[0-9]+(\.[0-9]+)?$}
     if {[llength $head] != 5 || [lindex $head 0] ne "cell" || [lindex $head 2] ne "pitch"
-            || ![regexp {^[A-Za-z][A-Za-z0-9_]*$} [lindex $head 1]]
+            || ![regexp $::place::name [lindex $head 1]]
             || ![regexp $number [lindex $head 3]] || ![regexp $number [lindex $head 4]]
             || [lindex $head 3] <= 0 || [lindex $head 4] <= 0} {
         error "place: bad header '$head'"
@@ -227,7 +229,7 @@ proc place::parse_list {text} {
             error "place: row $expect has [llength $row] cells, not $cols"
         }
         foreach name $row {
-            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            if {![regexp $::place::name $name]} {
                 error "place: bad cell name '$name' in row $expect"
             }
         }

@@ -155,6 +155,15 @@ proc tile::ring {kind array rail} {
     return $ring
 }
 
+# array, placement list and ring of a tiler
+proc tile::finish {kind w l grid nets rail list_file cell} {
+    set array [tile::array $kind $w $l $grid $nets $rail 0 0]
+    place::write_list $list_file $cell $grid [dict get $array pitch_x] [dict get $array pitch_y]
+    dict set array ring [tile::ring $kind $array $rail]
+    dict set array grid $grid
+    return $array
+}
+
 proc tile::label_straps {array order} {
     set index 1
     foreach net $order {
@@ -175,29 +184,20 @@ proc mirror_cc {kind w l counts rows outputs rail list_file cell} {
     set cols [expr {$total / $rows}]
     set grid [place::add_dummies [place::cc_grid $counts $rows $cols]]
 
-    set reference [lindex $counts 0]
+    if {[llength $outputs] * 2 != [llength $counts]} {
+        error "tile: [llength $outputs] outputs for [expr {[llength $counts] / 2}] segments"
+    }
     set gate [lindex $outputs 0]
     set nets {}
     foreach {name count} $counts output $outputs {
         dict set nets $name [dict create s $rail d $output g $gate]
     }
-    set array [tile::array $kind $w $l $grid $nets $rail 0 0]
-    place::write_list $list_file $cell $grid [dict get $array pitch_x] [dict get $array pitch_y]
-    set ring [tile::ring $kind $array $rail]
-    dict set array ring $ring
-    dict set array grid $grid
-    return $array
+    tile::finish $kind $w $l $grid $nets $rail $list_file $cell
 }
 
 # interdigitated pair with a dummy at each end of the row
 proc pair_id {kind w l fingers nets rail list_file cell} {
     set grid [place::id_row $fingers A B]
     set row [concat dummy [lindex $grid 0] dummy]
-    set grid [list $row]
-    set array [tile::array $kind $w $l $grid $nets $rail 0 0]
-    place::write_list $list_file $cell $grid [dict get $array pitch_x] [dict get $array pitch_y]
-    set ring [tile::ring $kind $array $rail]
-    dict set array ring $ring
-    dict set array grid $grid
-    return $array
+    tile::finish $kind $w $l [list $row] $nets $rail $list_file $cell
 }
