@@ -2,8 +2,9 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS := nmos_finger pmos_finger mirror_cc_demo pair_id_demo
+CELLS := nmos_finger pmos_finger mirror_cc_demo pair_id_demo npn13g2_unit
 LIB := lib/place.tcl lib/leaf.tcl lib/tile.tcl lib/build.tcl
+NPN := build/npn/npn13g2_core.gds
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=netlist/%.spice)
@@ -17,11 +18,17 @@ layout: $(GDS)
 
 netlists: $(NETLISTS)
 
-build/gds/%.gds: cells/%.tcl $(LIB)
+build/gds/%.gds: cells/%.tcl $(LIB) $(NPN)
 	@mkdir -p build/gds build/mag build/log
 	CELL=$* BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) lib/build.tcl \
 		> build/log/$*.magic.log 2>&1 < /dev/null \
 		|| { tail -n 20 build/log/$*.magic.log; exit 1; }
+
+# the npn13G2 device, read into Magic read-only
+$(NPN): lib/npn13g2_unit.py
+	@mkdir -p build/npn
+	klayout -b -r $< -rd out=$@ -rd ports=$(@:.gds=.ports) > build/npn/log 2>&1 \
+		|| { cat build/npn/log; exit 1; }
 
 netlist/%.spice: xschem/%.sch tools/netlist.sh
 	tools/netlist.sh $*

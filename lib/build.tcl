@@ -12,6 +12,7 @@ proc fail {message} {
 foreach part {place leaf tile} {
     source $root/lib/$part.tcl
 }
+set leaf::npn_gds $build/npn/npn13g2_core.gds
 drc off
 snap internal
 load $cell -silent

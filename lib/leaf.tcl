@@ -212,3 +212,90 @@ proc guard_ring {kind x1 y1 x2 y2 {width ""}} {
 
     list $ox1 $oy1 $ox2 $oy2
 }
+
+# npn13G2 unit
+#
+# The device itself is written by lib/npn13g2_unit.py and read here after
+# 'gds readonly true', because Magic's own output rules cannot give a
+# device that the kit's deck accepts (doc/leaves.rst). The leaf adds the
+# Metal1 bridges that join the two base strips above the emitter and the
+# two collector strips below it.
+namespace eval leaf {
+    variable npn_gds ""
+    variable npn_ports {}
+}
+
+proc leaf::npn_load {} {
+    variable npn_gds
+    variable npn_ports
+    if {[dict size $npn_ports] > 0} { return }
+    if {$npn_gds eq ""} { error "leaf: leaf::npn_gds is not set" }
+    set ports_file [file rootname $npn_gds].ports
+    foreach file [list $npn_gds $ports_file] {
+        if {![file readable $file]} { error "leaf: cannot read $file" }
+    }
+
+    set channel [open $ports_file]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set ports {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set name [lindex $fields 0]
+        set values [lrange $fields 1 end]
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "leaf: bad number '$value' in $ports_file"
+            }
+        }
+        set expected [expr {$name eq "tie_width" ? 1 : 4}]
+        if {[llength $values] != $expected} {
+            error "leaf: bad line in $ports_file: $line"
+        }
+        dict set ports $name $values
+    }
+    foreach name {tie_width emitter base_left base_right collector_left collector_right tie} {
+        if {![dict exists $ports $name]} { error "leaf: $ports_file has no $name" }
+    }
+
+    set current [cellname list self]
+    gds readonly true
+    gds read $npn_gds
+    load $current -silent
+    set npn_ports $ports
+}
+
+# one npn13G2 centred at (x, y); returns the emitter's Metal2 pad, the
+# base and collector bridges on Metal1 and the substrate tie's outer box
+proc npn13g2_unit {x y} {
+    upvar 0 leaf::npn_ports ports
+    leaf::npn_load
+
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell npn13g2_core child 0 0 parent ${x}um ${y}um
+
+    set shifted {}
+    dict for {name coords} $ports {
+        if {$name eq "tie_width"} continue
+        lassign $coords x1 y1 x2 y2
+        dict set shifted $name [list [expr {$x + $x1}] [expr {$y + $y1}] \
+            [expr {$x + $x2}] [expr {$y + $y2}]]
+    }
+
+    lassign [dict get $shifted base_left] lx1 ly1 lx2 ly2
+    lassign [dict get $shifted base_right] rx1 ry1 rx2 ry2
+    set base_y1 [expr {$ly2 + 0.18}]
+    set base [leaf::rect m1 $lx1 $base_y1 $rx2 [expr {$base_y1 + 0.30}]]
+    leaf::rect m1 $lx1 $ly2 $lx2 $base_y1
+    leaf::rect m1 $rx1 $ry2 $rx2 $base_y1
+
+    lassign [dict get $shifted collector_left] lx1 ly1 lx2 ly2
+    lassign [dict get $shifted collector_right] rx1 ry1 rx2 ry2
+    set collector_y2 [expr {$y - 0.85}]
+    set collector [leaf::rect m1 $lx1 [expr {$collector_y2 - 0.30}] $rx2 $collector_y2]
+    leaf::rect m1 $lx1 $collector_y2 $lx2 $ly1
+    leaf::rect m1 $rx1 $collector_y2 $rx2 $ry1
+
+    dict create e [dict get $shifted emitter] b $base c $collector \
+        tie [dict get $shifted tie] tie_width [dict get $ports tie_width]
+}
