@@ -225,38 +225,52 @@ namespace eval leaf {
     variable npn_ports {}
 }
 
+# port boxes of the unit, as written beside its GDS
+proc leaf::read_ports {file} {
+    if {![file readable $file]} { error "leaf: cannot read $file" }
+    set channel [open $file]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set names {tie_width emitter base_left base_right collector_left collector_right tie}
+    set ports {}
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        set name [lindex $fields 0]
+        set values [lrange $fields 1 end]
+        if {$name ni $names} { error "leaf: unknown port '$name' in $file" }
+        foreach value $values {
+            if {![regexp {^-?[0-9]+(\.[0-9]+)?$} $value]} {
+                error "leaf: bad number '$value' in $file"
+            }
+        }
+        set expected [expr {$name eq "tie_width" ? 1 : 4}]
+        if {[llength $values] != $expected} {
+            error "leaf: bad line in $file: $line"
+        }
+        if {$expected == 4} {
+            lassign $values x1 y1 x2 y2
+            if {$x2 <= $x1 || $y2 <= $y1} { error "leaf: empty box for $name in $file" }
+        } elseif {$values <= 0} {
+            error "leaf: tie_width must be positive in $file"
+        }
+        if {[dict exists $ports $name]} { error "leaf: $name twice in $file" }
+        dict set ports $name $values
+    }
+    foreach name $names {
+        if {![dict exists $ports $name]} { error "leaf: $file has no $name" }
+    }
+    return $ports
+}
+
 proc leaf::npn_load {} {
     variable npn_gds
     variable npn_ports
     if {[dict size $npn_ports] > 0} { return }
     if {$npn_gds eq ""} { error "leaf: leaf::npn_gds is not set" }
-    set ports_file [file rootname $npn_gds].ports
-    foreach file [list $npn_gds $ports_file] {
-        if {![file readable $file]} { error "leaf: cannot read $file" }
-    }
-
-    set channel [open $ports_file]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set ports {}
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        set name [lindex $fields 0]
-        set values [lrange $fields 1 end]
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "leaf: bad number '$value' in $ports_file"
-            }
-        }
-        set expected [expr {$name eq "tie_width" ? 1 : 4}]
-        if {[llength $values] != $expected} {
-            error "leaf: bad line in $ports_file: $line"
-        }
-        dict set ports $name $values
-    }
-    foreach name {tie_width emitter base_left base_right collector_left collector_right tie} {
-        if {![dict exists $ports $name]} { error "leaf: $ports_file has no $name" }
-    }
+    if {![file readable $npn_gds]} { error "leaf: cannot read $npn_gds" }
+    set ports [read_ports [file rootname $npn_gds].ports]
 
     set current [cellname list self]
     gds readonly true

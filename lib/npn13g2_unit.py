@@ -136,6 +136,7 @@ def write_ports(path):
         ("tie", outer),
     ]
     with open(path, "w") as out_file:
+        out_file.write("# written by lib/npn13g2_unit.py\n")
         out_file.write("tie_width %.3f\n" % w)
         for name, coords in rows:
             out_file.write("%s %s\n" % (name, " ".join("%.3f" % v for v in coords)))

@@ -133,6 +133,18 @@ proc place::id_row {fingers {a A} {b B}} {
     return [list $row]
 }
 
+# one row mirrored about its centre: A units left of the axis, B right
+proc place::mirror_row {units dummies {a A} {b B}} {
+    foreach {value what} [list $units units $dummies dummies] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "place: $what must be a whole number"
+        }
+    }
+    if {$units < 1} { error "place: a mirrored pair needs at least one unit a side" }
+    set side [lrepeat $dummies dummy]
+    list [concat $side [lrepeat $units $a] [lrepeat $units $b] $side]
+}
+
 proc place::add_dummies {grid {ring 1}} {
     set cols [llength [lindex $grid 0]]
     set edge [lrepeat [expr {$cols + 2 * $ring}] dummy]

@@ -201,3 +201,123 @@ proc pair_id {kind w l fingers nets rail list_file cell} {
     set row [concat dummy [lindex $grid 0] dummy]
     tile::finish $kind $w $l [list $row] $nets $rail $list_file $cell
 }
+
+# matched npn13G2 pair, mirrored about the vertical axis
+#
+# units gives the emitters of each device, one npn13g2_unit each, in one
+# row with A left of the axis and B right of it and the dummies at both
+# ends. nets maps A and B to {c NET b NET e NET}; a net named for both
+# devices gets one track across the axis, so shared collectors or emitters
+# are a matter of naming. Bases run on a Metal2 track above the row,
+# collectors on Metal2 below it and emitters on Metal3 below that. The
+# units' substrate ties overlap into one ring on the sub net.
+proc hbt_pair {units nets sub dummies list_file cell} {
+    set levels [tile::hbt_levels $nets $sub]
+    set grid [place::mirror_row $units $dummies]
+    set row [lindex $grid 0]
+
+    set probe [tile::hbt_probe]
+    set tie_width [dict get $probe tie_width]
+    lassign [dict get $probe tie] tx1 ty1 tx2 ty2
+    set pitch_x [leaf::snap [expr {$tx2 - $tx1 - $tie_width}]]
+    set pitch_y [leaf::snap [expr {$ty2 - $ty1 - $tie_width}]]
+    set count [llength $row]
+
+    set track_width 0.40
+    set half [expr {$track_width / 2.0}]
+    set track_y [dict create \
+        b [leaf::snap [expr {$ty2 + 0.6}]] \
+        c [leaf::snap [expr {$ty1 - 0.6}]] \
+        e [leaf::snap [expr {$ty1 - 1.4}]]]
+    set reach {}
+
+    for {set k 0} {$k < $count} {incr k} {
+        set x [leaf::snap [expr {[place::centre_offset $k $count] * $pitch_x}]]
+        set unit [npn13g2_unit $x 0]
+        set name [lindex $row $k]
+        if {$name eq "dummy"} {
+            tile::hbt_tie_off $unit
+            continue
+        }
+
+        # base up, collector down on Metal2; emitter down on Metal3
+        set by [tile::mid [dict get $unit b] y]
+        leaf::via via1 m1 m2 $x $by h h
+        leaf::rect m2 [expr {$x - $half}] $by [expr {$x + $half}] [expr {[dict get $track_y b] + $half}]
+        set cy [tile::mid [dict get $unit c] y]
+        leaf::via via1 m1 m2 $x $cy h h
+        leaf::rect m2 [expr {$x - $half}] [expr {[dict get $track_y c] - $half}] [expr {$x + $half}] $cy
+        leaf::via via2 m2 m3 $x 0 v v
+        leaf::rect m3 [expr {$x - $half}] [expr {[dict get $track_y e] - $half}] [expr {$x + $half}] 0
+
+        foreach terminal {b c e} {
+            set net [dict get $nets $name $terminal]
+            dict lappend reach $terminal,$net $x
+        }
+    }
+
+    # one track per net and level, spanning the units it serves
+    set tracks {}
+    dict for {key xs} $reach {
+        lassign [split $key ,] terminal net
+        set xs [lsort -real $xs]
+        set layer [expr {$terminal eq "e" ? "m3" : "m2"}]
+        set y [dict get $track_y $terminal]
+        set box [leaf::rect $layer [expr {[lindex $xs 0] - $half}] [expr {$y - $half}] \
+            [expr {[lindex $xs end] + $half}] [expr {$y + $half}]]
+        dict set tracks $net [list $layer $box]
+    }
+
+    set x_first [expr {[place::centre_offset 0 $count] * $pitch_x}]
+    set x_last [expr {[place::centre_offset [expr {$count - 1}] $count] * $pitch_x}]
+    set ring [list [expr {$x_first + $tx1}] $ty1 [expr {$x_last + $tx2}] $ty2]
+    place::write_list $list_file $cell $grid $pitch_x $pitch_y
+    dict create tracks $tracks ring $ring tie_width $tie_width grid $grid \
+        pitch_x $pitch_x pitch_y $pitch_y
+}
+
+# every net sits on one level only, and none is the substrate
+proc tile::hbt_levels {nets sub} {
+    if {[lsort [dict keys $nets]] ne {A B}} { error "tile: nets must name devices A and B" }
+    set level {}
+    foreach device {A B} {
+        foreach terminal {b c e} {
+            if {![dict exists $nets $device $terminal]} {
+                error "tile: no $terminal net for device $device"
+            }
+            set net [dict get $nets $device $terminal]
+            if {$net eq $sub} { error "tile: net $net is also the substrate" }
+            if {[dict exists $level $net] && [dict get $level $net] ne $terminal} {
+                error "tile: net $net is on two levels"
+            }
+            dict set level $net $terminal
+        }
+    }
+    return $level
+}
+
+# the unit's geometry without painting it
+proc tile::hbt_probe {} {
+    leaf::npn_load
+    set ports $leaf::npn_ports
+    dict create tie [dict get $ports tie] tie_width [dict get $ports tie_width]
+}
+
+proc tile::mid {box axis} {
+    lassign $box x1 y1 x2 y2
+    expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}
+}
+
+# dummy unit: emitter and base joined on Metal1, base and collector
+# dropped onto the substrate tie
+proc tile::hbt_tie_off {unit} {
+    lassign [dict get $unit e] ex1 ey1 ex2 ey2
+    lassign [dict get $unit b] bx1 by1 bx2 by2
+    lassign [dict get $unit c] cx1 cy1 cx2 cy2
+    lassign [dict get $unit tie] tx1 ty1 tx2 ty2
+    set w [dict get $unit tie_width]
+    set x [expr {($ex1 + $ex2) / 2.0}]
+    leaf::rect m1 $ex1 $ey2 $ex2 $by1
+    leaf::rect m1 [expr {$x - 0.15}] $by2 [expr {$x + 0.15}] [expr {$ty2 - $w}]
+    leaf::rect m1 [expr {$x - 0.15}] [expr {$ty1 + $w}] [expr {$x + 0.15}] $cy1
+}

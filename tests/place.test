@@ -257,4 +257,31 @@ test place-list-3.12 "hexadecimal pitch" -body {
     place::read_list [file join $cases garbled_pitch_hex.place]
 } -returnCodes error -match glob -result {place: bad header *}
 
+test place-mirror-1.1 "A left of the axis, B right, dummies outside" -body {
+    place::mirror_row 2 1
+} -result {{dummy A A B B dummy}}
+
+test place-mirror-1.2 "no dummies" -body {
+    place::mirror_row 1 0
+} -result {{A B}}
+
+test place-mirror-1.3 "no units" -body {
+    place::mirror_row 0 1
+} -returnCodes error -result {place: a mirrored pair needs at least one unit a side}
+
+test place-mirror-1.4 "a fraction of a unit" -body {
+    place::mirror_row 1.5 1
+} -returnCodes error -result {place: units must be a whole number}
+
+test place-mirror-1.5 "negative dummies" -body {
+    place::mirror_row 2 -1
+} -returnCodes error -result {place: dummies must be a whole number}
+
+test place-mirror-1.6 "the mirrored row is point symmetric by segment" -body {
+    set grid [place::mirror_row 3 2]
+    lassign [place::centroid $grid A 4.04 3.24] ax ay
+    lassign [place::centroid $grid B 4.04 3.24] bx by
+    list [expr {abs($ax + $bx) < 1e-9}] [expr {$ax < 0}]
+} -result {1 1}
+
 cleanupTests

@@ -21,4 +21,36 @@ test tile-pair-1.1 "odd fingers a side" -body {
     pair_id n 1.0 0.5 3 {A {s S d DA g GA} B {s S d DB g GB}} VSS /dev/null demo
 } -returnCodes error -match glob -result {place: an interdigitated pair needs an even*}
 
+test tile-hbt-1.1 "separate collectors, shared emitter" -body {
+    tile::hbt_levels {A {c CA b BA e E} B {c CB b BB e E}} SUB
+} -result {BA b CA c E e BB b CB c}
+
+test tile-hbt-1.2 "shared collector" -body {
+    dict get [tile::hbt_levels {A {c VCC b BA e EA} B {c VCC b BB e EB}} SUB] VCC
+} -result c
+
+test tile-hbt-1.3 "a collector that is the other base" -body {
+    tile::hbt_levels {A {c X b BA e E} B {c CB b X e E}} SUB
+} -returnCodes error -result {tile: net X is on two levels}
+
+test tile-hbt-1.4 "the other base that is a collector" -body {
+    tile::hbt_levels {A {c CA b X e E} B {c X b BB e E}} SUB
+} -returnCodes error -result {tile: net X is on two levels}
+
+test tile-hbt-1.5 "an emitter on the substrate" -body {
+    tile::hbt_levels {A {c CA b BA e SUB} B {c CB b BB e SUB}} SUB
+} -returnCodes error -result {tile: net SUB is also the substrate}
+
+test tile-hbt-1.6 "a device missing" -body {
+    tile::hbt_levels {A {c CA b BA e E}} SUB
+} -returnCodes error -result {tile: nets must name devices A and B}
+
+test tile-hbt-1.7 "a terminal missing" -body {
+    tile::hbt_levels {A {c CA b BA} B {c CB b BB e E}} SUB
+} -returnCodes error -result {tile: no e net for device A}
+
+test tile-hbt-1.8 "argument errors come before the unit is read" -body {
+    hbt_pair 2 {A {c X b BA e E} B {c CB b X e E}} SUB 1 /dev/null demo
+} -returnCodes error -result {tile: net X is on two levels}
+
 cleanupTests
