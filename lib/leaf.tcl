@@ -232,7 +232,7 @@ proc leaf::read_ports {file} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
 
-    set names {tie_width emitter base_left base_right collector_left collector_right tie}
+    set names {tie_width emitter emitter_m1 base_left base_right collector_left collector_right tie}
     set ports {}
     foreach line $lines {
         if {[string index $line 0] eq "#"} continue
@@ -298,18 +298,18 @@ proc npn13g2_unit {x y} {
 
     lassign [dict get $shifted base_left] lx1 ly1 lx2 ly2
     lassign [dict get $shifted base_right] rx1 ry1 rx2 ry2
-    set base_y1 [expr {$ly2 + 0.18}]
-    set base [leaf::rect m1 $lx1 $base_y1 $rx2 [expr {$base_y1 + 0.30}]]
+    set base_y1 [expr {$ly2 + 0.30}]
+    set base [leaf::rect m1 $lx1 $base_y1 $rx2 [expr {$base_y1 + 0.21}]]
     leaf::rect m1 $lx1 $ly2 $lx2 $base_y1
     leaf::rect m1 $rx1 $ry2 $rx2 $base_y1
 
     lassign [dict get $shifted collector_left] lx1 ly1 lx2 ly2
     lassign [dict get $shifted collector_right] rx1 ry1 rx2 ry2
-    set collector_y2 [expr {$y - 0.85}]
-    set collector [leaf::rect m1 $lx1 [expr {$collector_y2 - 0.30}] $rx2 $collector_y2]
+    set collector_y2 [expr {$ly1 - 0.40}]
+    set collector [leaf::rect m1 $lx1 [expr {$collector_y2 - 0.21}] $rx2 $collector_y2]
     leaf::rect m1 $lx1 $collector_y2 $lx2 $ly1
     leaf::rect m1 $rx1 $collector_y2 $rx2 $ry1
 
-    dict create e [dict get $shifted emitter] b $base c $collector \
+    dict create e [dict get $shifted emitter] e1 [dict get $shifted emitter_m1] b $base c $collector \
         tie [dict get $shifted tie] tie_width [dict get $ports tie_width]
 }

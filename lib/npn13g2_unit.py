@@ -33,14 +33,19 @@ TEXT = (63, 0)
 EMITTER = (-0.035, -0.45, 0.035, 0.45)
 INTRINSIC = (-0.25, -0.60, 0.25, 0.60)
 BASE = (-0.85, -0.75, 0.85, 0.75)
-EMITTER_M1 = (-0.13, -0.50, 0.13, 0.50)
-EMITTER_VIA = (-0.095, -0.095, 0.095, 0.095)
-EMITTER_M2 = (-0.13, -0.50, 0.13, 0.50)
-BASE_CONT = (0.40, -0.40, 0.56, 0.40)
-BASE_M1 = (0.35, -0.50, 0.61, 0.50)
+BASE_CONT = (0.50, -0.40, 0.66, 0.40)
+BASE_M1 = (0.50, -0.45, 0.66, 0.45)
 COLLECTOR = (0.85, -0.75, 1.35, 0.75)
-COLLECTOR_CONT = (1.02, -0.55, 1.18, 0.55)
-COLLECTOR_M1 = (0.97, -0.65, 1.23, 0.65)
+COLLECTOR_CONT = (1.12, -0.55, 1.28, 0.55)
+COLLECTOR_M1 = (1.12, -0.60, 1.28, 0.60)
+
+# the emitter's via to its Metal2 pin sits below the base contacts, and
+# the metal beside the emitter is kept narrow: every 0.1 fF from base to
+# ground costs about 2 % of the unit's peak fT
+EMITTER_M1 = (-0.08, -0.765, 0.08, 0.45)
+EMITTER_VIA = (-0.095, -0.715, 0.095, -0.525)
+EMITTER_VIA_M1 = (-0.105, -0.765, 0.105, -0.475)
+EMITTER_M2 = (-0.15, -0.765, 0.15, -0.285)
 DEVICE = (-1.65, -1.25, 1.65, 1.25)
 
 # substrate tie: its Activ starts 0.2 um outside TRANS (npnG2.c), the pSD
@@ -101,6 +106,7 @@ def build(path):
     box(layout, cell, ACTIV_MASK, INTRINSIC)
     box(layout, cell, NSD_BLOCK, BASE)
     box(layout, cell, METAL1, EMITTER_M1)
+    box(layout, cell, METAL1, EMITTER_VIA_M1)
     box(layout, cell, VIA1, EMITTER_VIA)
     box(layout, cell, METAL2, EMITTER_M2)
     box(layout, cell, METAL2_PIN, EMITTER_M2)
@@ -115,7 +121,7 @@ def build(path):
     # the deck knows the device by these texts
     text = layout.layer(*TEXT)
     cell.shapes(text).insert(pya.DText("npn13G2", 0.0, DEVICE[1] + 0.2))
-    cell.shapes(text).insert(pya.DText("E", 0.0, 0.0))
+    cell.shapes(text).insert(pya.DText("E", 0.0, (EMITTER_M2[1] + EMITTER_M2[3]) / 2))
 
     layout.write(path)
 
@@ -129,6 +135,7 @@ def write_ports(path):
     cx1, cy1, cx2, cy2 = COLLECTOR_M1
     rows = [
         ("emitter", EMITTER_M2),
+        ("emitter_m1", EMITTER_M1),
         ("base_left", (-bx2, by1, -bx1, by2)),
         ("base_right", BASE_M1),
         ("collector_left", (-cx2, cy1, -cx1, cy2)),

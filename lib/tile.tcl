@@ -247,8 +247,9 @@ proc hbt_pair {units nets sub dummies list_file cell} {
         set cy [tile::mid [dict get $unit c] y]
         leaf::via via1 m1 m2 $x $cy h h
         leaf::rect m2 [expr {$x - $half}] [expr {[dict get $track_y c] - $half}] [expr {$x + $half}] $cy
-        leaf::via via2 m2 m3 $x 0 v v
-        leaf::rect m3 [expr {$x - $half}] [expr {[dict get $track_y e] - $half}] [expr {$x + $half}] 0
+        set ey [tile::mid [dict get $unit e] y]
+        leaf::via via2 m2 m3 $x $ey v v
+        leaf::rect m3 [expr {$x - $half}] [expr {[dict get $track_y e] - $half}] [expr {$x + $half}] $ey
 
         foreach terminal {b c e} {
             set net [dict get $nets $name $terminal]
@@ -311,7 +312,7 @@ proc tile::mid {box axis} {
 # dummy unit: emitter and base joined on Metal1, base and collector
 # dropped onto the substrate tie
 proc tile::hbt_tie_off {unit} {
-    lassign [dict get $unit e] ex1 ey1 ex2 ey2
+    lassign [dict get $unit e1] ex1 ey1 ex2 ey2
     lassign [dict get $unit b] bx1 by1 bx2 by2
     lassign [dict get $unit c] cx1 cy1 cx2 cy2
     lassign [dict get $unit tie] tx1 ty1 tx2 ty2

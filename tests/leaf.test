@@ -9,13 +9,15 @@ proc ports_variant {name map} {
     set channel [open $::good]
     set text [read $channel]
     close $channel
-    makeFile [string map $map $text] $name
+    set changed [string map $map $text]
+    if {$changed eq $text} { error "ports_variant: $name is the good case" }
+    makeFile $changed $name
 }
 
 test leaf-ports-1.1 "the unit's ports read back" -body {
     set ports [leaf::read_ports $good]
     list [dict get $ports tie_width] [dict get $ports emitter]
-} -result {0.340 {-0.130 -0.500 0.130 0.500}}
+} -result {0.340 {-0.150 -0.765 0.150 -0.285}}
 
 test leaf-ports-1.10 "the case is what the generator writes" -body {
     set out [makeFile "" fresh.gds]
@@ -39,7 +41,7 @@ test leaf-ports-1.3 "a port left out" -body {
 } -returnCodes error -match glob -result {leaf: unknown port 'ties'*}
 
 test leaf-ports-1.4 "a line cut short" -body {
-    leaf::read_ports [ports_variant cut.ports {"0.130 0.500\n" "0.130\n"}]
+    leaf::read_ports [ports_variant cut.ports {"0.150 -0.285\n" "0.150\n"}]
 } -returnCodes error -match glob -result {leaf: bad line in *emitter*}
 
 test leaf-ports-1.5 "a word for a number" -body {
@@ -51,7 +53,7 @@ test leaf-ports-1.6 "not a number" -body {
 } -returnCodes error -match glob -result {leaf: bad number 'nan'*}
 
 test leaf-ports-1.7 "an empty box" -body {
-    leaf::read_ports [ports_variant flat.ports {"base_right 0.350 -0.500 0.610" "base_right 0.610 -0.500 0.350"}]
+    leaf::read_ports [ports_variant flat.ports {"base_right 0.500 -0.450 0.660" "base_right 0.660 -0.450 0.500"}]
 } -returnCodes error -match glob -result {leaf: empty box for base_right*}
 
 test leaf-ports-1.8 "a port given twice" -body {

@@ -1,0 +1,84 @@
+npn13g2_unit: Gummel plot and peak fT against the bare device
+
+* dut is the cell, ref the schematic's one npn13G2
+vbd bd 0 0.8
+vcd cd 0 1.3
+Xdut cd bd 0 0 npn13g2_unit
+vbr br 0 0.8
+vcr cr 0 1.3
+Xref cr br 0 0 npn13G2 Nx=1
+
+.control
+set num_threads=1
+option noinit
+let ic_now = 0
+let best_dut = 0
+let best_ref = 0
+let ic_best = 0
+let worst_ic = 0
+let worst_ib = 0
+
+* gummel plot at vcb = 0
+let vbe = 0.65
+while vbe < 0.951
+  alter vbd dc = vbe
+  alter vbr dc = vbe
+  alter vcd dc = vbe
+  alter vcr dc = vbe
+  op
+  let ic_dut = -i(vcd)
+  let ic_ref = -i(vcr)
+  let ib_dut = -i(vbd)
+  let ib_ref = -i(vbr)
+  let dev_ic = abs(ic_dut / ic_ref - 1)
+  let dev_ib = abs(ib_dut / ib_ref - 1)
+  if dev_ic > worst_ic
+    let worst_ic = dev_ic
+  end
+  if dev_ib > worst_ib
+    let worst_ib = dev_ib
+  end
+  echo "gummel vbe $&vbe ic_dut $&ic_dut ic_ref $&ic_ref ib_dut $&ib_dut ib_ref $&ib_ref"
+  let vbe = vbe + 0.05
+end
+let ic_dev_pct = 100 * worst_ic
+let ib_dev_pct = 100 * worst_ib
+echo "gummel_ic_dev_pct = $&ic_dev_pct"
+echo "gummel_ib_dev_pct = $&ib_dev_pct"
+
+* fT from |h21| = 1 at vcb = 0.5 V, swept over the bias
+let vbe = 0.80
+while vbe < 0.981
+  alter vbd dc = vbe
+  alter vbr dc = vbe
+  alter vcd dc = vbe + 0.5
+  alter vcr dc = vbe + 0.5
+  alter vbd ac = 1
+  alter vbr ac = 1
+  op
+  let ic_now = -i(vcd)
+  ac dec 20 1e9 3e12
+  let h21_dut = mag(i(vcd) / i(vbd))
+  let h21_ref = mag(i(vcr) / i(vbr))
+  meas ac ft_dut when h21_dut = 1 fall = 1
+  meas ac ft_ref when h21_ref = 1 fall = 1
+  echo "ft vbe $&vbe ic $&ic_now ft_dut $&ft_dut ft_ref $&ft_ref"
+  if ft_dut > best_dut
+    let best_dut = ft_dut
+    let ic_best = ic_now
+  end
+  if ft_ref > best_ref
+    let best_ref = ft_ref
+  end
+  let vbe = vbe + 0.02
+end
+let ft_peak_ghz = best_dut / 1e9
+let ft_peak_ref_ghz = best_ref / 1e9
+let ft_ratio = best_dut / best_ref
+let ic_peak_ma = ic_best * 1e3
+echo "ft_peak_ghz = $&ft_peak_ghz"
+echo "ft_peak_ref_ghz = $&ft_peak_ref_ghz"
+echo "ft_ratio = $&ft_ratio"
+echo "ic_peak_ma = $&ic_peak_ma"
+.endc
+.end
