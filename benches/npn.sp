@@ -41,28 +41,32 @@ while vbe < 0.951
   echo "gummel vbe $&vbe ic_dut $&ic_dut ic_ref $&ic_ref ib_dut $&ib_dut ib_ref $&ib_ref"
   let vbe = vbe + 0.05
 end
+alter vbd dc = 0.7
+alter vcd dc = 0.7
+op
+let ic07_ua = -i(vcd) * 1e6
+echo "ic07_ua = $&ic07_ua"
 let ic_dev_pct = 100 * worst_ic
 let ib_dev_pct = 100 * worst_ib
 echo "gummel_ic_dev_pct = $&ic_dev_pct"
 echo "gummel_ib_dev_pct = $&ib_dev_pct"
 
-* fT from |h21| = 1 at vcb = 0.5 V, swept over the bias
+* fT as the process specification takes it: |h21| at 40 GHz times 40 GHz,
+* at vce = 1.2 V, swept over the bias
 let vbe = 0.80
 while vbe < 0.981
   alter vbd dc = vbe
   alter vbr dc = vbe
-  alter vcd dc = vbe + 0.5
-  alter vcr dc = vbe + 0.5
+  alter vcd dc = 1.2
+  alter vcr dc = 1.2
   alter vbd ac = 1
   alter vbr ac = 1
   op
   let ic_now = -i(vcd)
-  ac dec 20 1e9 3e12
-  let h21_dut = mag(i(vcd) / i(vbd))
-  let h21_ref = mag(i(vcr) / i(vbr))
-  meas ac ft_dut when h21_dut = 1 fall = 1
-  meas ac ft_ref when h21_ref = 1 fall = 1
-  echo "ft vbe $&vbe ic $&ic_now ft_dut $&ft_dut ft_ref $&ft_ref"
+  ac lin 1 40e9 40e9
+  let ft_dut = mag(i(vcd) / i(vbd)) * 40e9
+  let ft_ref = mag(i(vcr) / i(vbr)) * 40e9
+  echo "ft vbe $&vbe ic $&ic_now dut $&ft_dut ref $&ft_ref"
   if ft_dut > best_dut
     let best_dut = ft_dut
     let ic_best = ic_now

@@ -46,6 +46,33 @@ Guard rings are 0.34 um wide and contacted on all four sides. The contact
 strips stop short of the corners, so that no two contact arrays merge. The
 ring is plain substrate or well diffusion, which extracts as a wire.
 
+HBT unit
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - procedure
+     - result
+   * - ``npn13g2_unit x y``
+     - one npn13G2 with one emitter, centred at (x, y), in its own substrate
+       tie
+
+The device is written layer by layer by ``lib/npn13g2_unit.py`` into
+``build/npn/npn13g2_core.gds`` and read into Magic after ``gds readonly
+true``, so Magic writes it back unchanged. The leaf places it and adds two
+Metal1 bridges of 0.21 um: one joins the base strips 0.30 um above the
+emitter, the other joins the collector strips below the emitter's via. The
+result holds the emitter's Metal2 pad ``e``, the emitter's Metal1 strip
+``e1``, the bridges ``b`` and ``c``, the outer box of the substrate tie
+``tie`` and its width ``tie_width``. The reasons for the layer-by-layer
+device and its geometry are in the leaf reference (``doc/leaves.rst``).
+
+The unit's substrate tie is a 0.34 um ring of p+ Activ whose pSD hole is
+the TRANS area, so units placed at a pitch of the ring's outer width less
+one ring width share their tie sides, which rule npnG2.f allows.
+
 Tilers
 ------
 
@@ -59,6 +86,8 @@ Tilers
      - common-centroid mirror with a ring of dummies and a guard ring
    * - ``pair_id kind w l fingers nets rail file cell``
      - interdigitated pair (ABBA) with a dummy at each end and a guard ring
+   * - ``hbt_pair units nets sub dummies file cell``
+     - matched npn13G2 pair, mirrored about the vertical axis
    * - ``tile::label_straps array order``
      - port labels on the Metal3 straps, in port order
 
@@ -81,6 +110,18 @@ Via1. Metal3 straps at the right of the array join the tracks of each net, one
 strap a net. The rail strap drops onto the guard ring. Dummies tie their
 source and drain to the rail track, and PMOS arrays get their NWell with the
 well ring inside it.
+
+An HBT pair places ``units`` npn13G2 units for each device in one row, A
+left of the axis and B right of it, with ``dummies`` units at each end.
+``nets`` gives the collector, base and emitter net of each device
+(``{A {c CA b BA e E} B {c CB b BB e E}}``). Every unit is routed alike:
+its base rises on Metal2 to a track above the row, its collector drops on
+Metal2 to a track below the row and its emitter drops on Metal3 to a track
+below that. A net named for both devices gets one track across the axis,
+so a shared emitter or collector is a matter of naming. A net may not
+appear on two levels, and none may be the substrate net. A dummy has its
+emitter, base and collector tied to the substrate ring. The result holds
+the ``tracks`` (net to layer and box), the ``ring`` and the pitches.
 
 Placement list
 --------------

@@ -33,11 +33,11 @@ TEXT = (63, 0)
 EMITTER = (-0.035, -0.45, 0.035, 0.45)
 INTRINSIC = (-0.25, -0.60, 0.25, 0.60)
 BASE = (-0.85, -0.75, 0.85, 0.75)
-BASE_CONT = (0.50, -0.40, 0.66, 0.40)
-BASE_M1 = (0.50, -0.45, 0.66, 0.45)
-COLLECTOR = (0.85, -0.75, 1.35, 0.75)
-COLLECTOR_CONT = (1.12, -0.55, 1.28, 0.55)
-COLLECTOR_M1 = (1.12, -0.60, 1.28, 0.60)
+BASE_CONT = (0.50, -0.35, 0.66, 0.35)
+BASE_M1 = (0.50, -0.40, 0.66, 0.40)
+COLLECTOR = (0.85, -0.75, 1.47, 0.75)
+COLLECTOR_CONT = (1.24, -0.55, 1.40, 0.55)
+COLLECTOR_M1 = (1.24, -0.60, 1.40, 0.60)
 
 # the emitter's via to its Metal2 pin sits below the base contacts, and
 # the metal beside the emitter is kept narrow: every 0.1 fF from base to

@@ -53,7 +53,7 @@ test leaf-ports-1.6 "not a number" -body {
 } -returnCodes error -match glob -result {leaf: bad number 'nan'*}
 
 test leaf-ports-1.7 "an empty box" -body {
-    leaf::read_ports [ports_variant flat.ports {"base_right 0.500 -0.450 0.660" "base_right 0.660 -0.450 0.500"}]
+    leaf::read_ports [ports_variant flat.ports {"base_right 0.500 -0.400 0.660" "base_right 0.660 -0.400 0.500"}]
 } -returnCodes error -match glob -result {leaf: empty box for base_right*}
 
 test leaf-ports-1.8 "a port given twice" -body {

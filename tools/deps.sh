@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# installs the debian packages the project uses and checks the machine's tools
+# installs the debian and python packages the project uses and checks the machine's tools
 set -euo pipefail
 
 packages=(tcl make)
@@ -32,4 +32,9 @@ rc="${PDK_ROOT:?deps: PDK_ROOT is not set}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2
 [ -f "$rc" ] || { echo "deps: no kit at $rc" >&2; exit 1; }
 echo 'package require tcltest 2' | tclsh > /dev/null 2>&1 \
     || { echo "deps: tclsh has no tcltest" >&2; exit 1; }
+
+python=${PYTHON_EXE:-/opt/eda/bin/python3}
+"$python" -c 'import klayout.db' > /dev/null 2>&1 \
+    || { echo "deps: $python has no klayout module" >&2; exit 1; }
+"$python" -c 'import pytest' > /dev/null 2>&1 || "$python" -m pip install -q pytest
 echo "deps: ok"

@@ -2,7 +2,7 @@
 
 A 10 GHz LC oscillator tuned by bias current instead of varactors. A cross-coupled npn13G2 pair with emitter-follower buffers drives a tank of two octagonal TopMetal2 spirals over patterned ground shields, and a 4-bit binary-weighted current mirror sets the bias, so the tuning code moves the bias-dependent capacitance that the transistors present to the tank. Every layout is drawn by the project's own Magic Tcl library: hand-drawn leaves tiled into common-centroid mirrors, interdigitated pairs, matched HBT pairs and spirals. The block is handed over as the top cell `vco` with a symbol, a LEF abstract, a Verilog-A model and a datasheet.
 
-The library so far holds the thin-oxide MOS leaves, the guard rings and the two MOS tilers. What is not built or not met yet is listed in `signoff/pending`.
+The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, and the MIM and rppd leaves. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Cells
 
@@ -12,19 +12,23 @@ The library so far holds the thin-oxide MOS leaves, the guard rings and the two 
 | `pmos_finger` | one sg13_lv_pmos finger, W 2.0 um, L 0.13 um, gate contacted below, in an NWell ring | D G S B |
 | `mirror_cc_demo` | common-centroid NMOS mirror, W 2 um, L 1 um leaves: reference of 2 leaves, outputs of 2, 4, 8 and 16, a ring of dummies and a substrate ring | IREF OUT0 OUT1 OUT2 OUT3 VSS |
 | `pair_id_demo` | interdigitated NMOS pair (ABBA), 4 fingers a side, W 1 um, L 0.5 um, a dummy at each end, substrate ring | GA GB DA DB S VSS |
+| `npn13g2_unit` | one npn13G2, one emitter of 0.07 um by 0.9 um, in its own substrate tie | C B E SUB |
+| `hbt_pair_demo` | matched npn13G2 pair mirrored about its axis, 2 emitters a device, separate collectors, shared emitter, a dummy unit at each end | CA CB BA BB E SUB |
+| `cmim_unit` | cap_cmim of 10 um by 10 um, top plate on TopMetal1 | TOP BOTTOM |
+| `rppd_unit` | rppd of W 0.5 um, L 5 um, in a substrate ring | P M B |
 
-The tilers write their placement order beside the layout (`build/gds/CELL.place`).
+The tilers write their placement order beside the layout (`build/gds/CELL.place`). Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`.
 
 ## Tools
 
-The machine must provide Magic 8.3, KLayout, xschem, ngspice, netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. Debian's `tcl` and `make` are installed by `make deps` where they are missing.
+The machine must provide Magic 8.3, KLayout (with the klayout Python module in `$PYTHON_EXE`), xschem, ngspice, netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. Debian's `tcl` and `make` and PyPI's `pytest` are installed by `make deps` where they are missing.
 
 ## Use
 
 On a fresh machine two commands do all set-up:
 
     make signoff    # builds every layout and netlist, then runs signoff run signoff/vco.toml
-    make test       # the Tcl unit tests, then the whole sign-off
+    make test       # the Tcl and pytest unit tests, then the whole sign-off
 
 Both start with `make deps`, which installs the Debian packages the project uses and stops with a message when a tool of the machine is missing. `make -j` builds the layouts in parallel, one Magic process a cell. CI runs `.ci/run`, which calls the same targets and prints the pending list.
 
@@ -32,10 +36,12 @@ Both start with `make deps`, which installs the Debian packages the project uses
 
 | folder | contents |
 |---|---|
-| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings), `tile.tcl` (mirror and pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver) |
+| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `tile.tcl` (mirror, pair and HBT pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer) |
 | `cells/` | one script for each signed-off cell |
 | `xschem/` | schematics |
 | `netlist/` | netlists written by xschem from `xschem/` (`tools/netlist.sh`), committed |
+| `benches/` | leaf benches run by signoff |
+| `tools/` | netlist writer, dependency check and the KLayout layer step (`layers.py`) |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the pending list |
-| `doc/` | the layout library's reference and the design review table |
-| `tests/` | tcltest runner and cases |
+| `doc/` | the layout library's reference, the leaf reference and the design review table |
+| `tests/` | tcltest runner, pytest tests and cases |
