@@ -73,6 +73,33 @@ The unit's substrate tie is a 0.34 um ring of p+ Activ whose pSD hole is
 the TRANS area, so units placed at a pitch of the ring's outer width less
 one ring width share their tie sides, which rule npnG2.f allows.
 
+Passive leaves
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - procedure
+     - result
+   * - ``cmim_unit w l x y``
+     - cap_cmim of w by l with its Metal5 corner at (x, y)
+   * - ``rppd_unit w l x y``
+     - rppd of width w and SalBlock length l along x, its poly corner at
+       (x, y)
+
+The MIM is painted as one contact area, so the TopMetal1 top plate is the
+MIM itself, and the Metal5 bottom plate encloses it by 0.6 um (MIM.c). The
+result holds ``top``, ``bottom`` and the ``extent``. Sides under 1.14 um and
+areas under 1.3 um2 are refused.
+
+The rppd has a poly head at each end with one column of square contacts
+0.2 um outside the SalBlock (Rppd.c), so no ContBar is drawn. The result
+holds the Metal1 boxes ``p`` (left) and ``m`` (right) and the ``extent``,
+which is the poly. Widths and lengths under 0.5 um are refused. Magic
+writes the resistor without EXTBlock, which the layer step adds (see
+Build below).
+
 Tilers
 ------
 
@@ -138,3 +165,14 @@ The header gives the column and row pitch in um. Rows follow from the bottom,
 and each names its cells from the left. The reader refuses any line out of
 this form, a row of another length and a pitch that is not a plain positive
 number.
+
+Build
+-----
+
+Each cell is built by Magic in batch from its script in ``cells/``, and the
+GDS that Magic writes then passes through ``tools/layers.py`` in KLayout.
+The layer step adds EXTBlock (111/0) over every rppd, found as the kit's DRC
+deck finds it (GatPoly and pSD and SalBlock, no nSD, touching no Activ), by
+0.18 um around the whole resistor poly (Rppd.d) with gaps under 0.31 um
+closed (EXTB.b). A GDS without an rppd is left as it is, and a missing or
+unreadable GDS stops the build.

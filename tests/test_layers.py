@@ -151,28 +151,25 @@ def test_second_run_changes_nothing(tmp_path):
     assert (first ^ second).is_empty()
 
 
+def assert_untouched(path):
+    before = digest(path)
+    done = run(f"gds={path}")
+    assert done.returncode == 0, done.stderr
+    assert digest(path) == before
+
+
 def test_no_rppd_adds_nothing(tmp_path):
     layout, cell = new_layout()
     box(layout, cell, GATPOLY, 0, 0, 0.13, 1.0)
     box(layout, cell, METAL1, 0, 0, 1.0, 1.0)
-    path = write(layout, tmp_path / "mos.gds")
-    before = digest(path)
-
-    done = run(f"gds={path}")
-    assert done.returncode == 0, done.stderr
-    assert digest(path) == before
+    assert_untouched(write(layout, tmp_path / "mos.gds"))
 
 
 def test_rhigh_is_not_rppd(tmp_path):
     layout, cell = new_layout()
     poly = rppd(layout, cell, 0, 0)
     box(layout, cell, NSD, poly.left - 0.18, poly.bottom - 0.18, poly.right + 0.18, poly.top + 0.18)
-    path = write(layout, tmp_path / "rhigh.gds")
-    before = digest(path)
-
-    done = run(f"gds={path}")
-    assert done.returncode == 0, done.stderr
-    assert digest(path) == before
+    assert_untouched(write(layout, tmp_path / "rhigh.gds"))
 
 
 def test_missing_file_fails(tmp_path):
