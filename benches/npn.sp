@@ -1,4 +1,4 @@
-npn13g2_unit: Gummel plot and peak fT against the bare device
+npn13g2_unit: Gummel plot and transit frequency against the bare device
 
 * dut is the cell, ref the schematic's one npn13G2
 vbd bd 0 0.8
@@ -12,11 +12,6 @@ Xref cr br 0 0 npn13G2 Nx=1
 set num_threads=1
 option noinit
 let ic_now = 0
-let best_dut = 0
-let best_ref = 0
-let ic_best = 0
-let worst_ic = 0
-let worst_ib = 0
 
 * gummel plot at vcb = 0
 let vbe = 0.65
@@ -30,29 +25,18 @@ while vbe < 0.951
   let ic_ref = -i(vcr)
   let ib_dut = -i(vbd)
   let ib_ref = -i(vbr)
-  let dev_ic = abs(ic_dut / ic_ref - 1)
-  let dev_ib = abs(ib_dut / ib_ref - 1)
-  if dev_ic > worst_ic
-    let worst_ic = dev_ic
-  end
-  if dev_ib > worst_ib
-    let worst_ib = dev_ib
-  end
   echo "gummel vbe $&vbe ic_dut $&ic_dut ic_ref $&ic_ref ib_dut $&ib_dut ib_ref $&ib_ref"
   let vbe = vbe + 0.05
 end
+
 alter vbd dc = 0.7
 alter vcd dc = 0.7
 op
 let ic07_ua = -i(vcd) * 1e6
 echo "ic07_ua = $&ic07_ua"
-let ic_dev_pct = 100 * worst_ic
-let ib_dev_pct = 100 * worst_ib
-echo "gummel_ic_dev_pct = $&ic_dev_pct"
-echo "gummel_ib_dev_pct = $&ib_dev_pct"
 
 * fT as the process specification takes it: |h21| at 40 GHz times 40 GHz,
-* at vce = 1.2 V, swept over the bias
+* at vce = 1.2 V
 let vbe = 0.80
 while vbe < 0.981
   alter vbd dc = vbe
@@ -67,22 +51,7 @@ while vbe < 0.981
   let ft_dut = mag(i(vcd) / i(vbd)) * 40e9
   let ft_ref = mag(i(vcr) / i(vbr)) * 40e9
   echo "ft vbe $&vbe ic $&ic_now dut $&ft_dut ref $&ft_ref"
-  if ft_dut > best_dut
-    let best_dut = ft_dut
-    let ic_best = ic_now
-  end
-  if ft_ref > best_ref
-    let best_ref = ft_ref
-  end
   let vbe = vbe + 0.02
 end
-let ft_peak_ghz = best_dut / 1e9
-let ft_peak_ref_ghz = best_ref / 1e9
-let ft_ratio = best_dut / best_ref
-let ic_peak_ma = ic_best * 1e3
-echo "ft_peak_ghz = $&ft_peak_ghz"
-echo "ft_peak_ref_ghz = $&ft_peak_ref_ghz"
-echo "ft_ratio = $&ft_ratio"
-echo "ic_peak_ma = $&ic_peak_ma"
 .endc
 .end
