@@ -38,7 +38,7 @@ echo "ic07_ua = $&ic07_ua"
 * fT as the process specification takes it: |h21| at 40 GHz times 40 GHz,
 * at vce = 1.2 V
 let vbe = 0.80
-while vbe < 0.981
+while vbe < 1.061
   alter vbd dc = vbe
   alter vbr dc = vbe
   alter vcd dc = 1.2

@@ -124,7 +124,7 @@ which is the unit's schematic. The Gummel plot runs at Vcb = 0 from
 Vbe = 0.65 V to 0.95 V in steps of 50 mV. The transit frequency is taken
 as the process specification takes it (SG13G2 process specification,
 section 3.1, note A.s): the short-circuit current gain at 40 GHz times
-40 GHz, at Vce = 1.2 V, for Vbe from 0.80 V to 0.98 V in steps of 20 mV.
+40 GHz, at Vce = 1.2 V, for Vbe from 0.80 V to 1.06 V in steps of 20 mV.
 The deck prints one row a bias point, and ``benches/npn_post.tcl`` takes
 the peaks and the worst Gummel error from the rows. It refuses a sweep whose
 peak lies at either end and any row that does not parse. The collector current at Vbe = 0.7 V and

@@ -50,7 +50,7 @@ test npn-post-1.7 "the worst base error" -body {
 } -result 10
 
 test npn-post-2.1 "a peak at the end of the sweep" -body {
-    npn_post::figures [variant {"dut 3.27511E+11" "dut 4.00000E+11"}]
+    npn_post::figures [variant {"dut 2.21196E+11" "dut 4.00000E+11"}]
 } -returnCodes error -result {npn_post: the dut sweep does not bracket its peak}
 
 test npn-post-2.2 "a peak at the start of the sweep" -body {
