@@ -79,33 +79,22 @@ def test_one_rppd(tmp_path):
     assert block.bbox() == poly.enlarged(0.18, 0.18).to_itype(layout.dbu)
 
 
-def test_two_rppds_close_together_merge(tmp_path):
+# EXTBlock gaps just under and just over EXTB.b (0.31 um): 0.36 um of the
+# poly gap is taken by the two enclosures
+@pytest.mark.parametrize("block_gap, count", [(0.305, 1), (0.315, 2)])
+def test_two_rppds_merge_only_under_the_space_rule(tmp_path, block_gap, count):
     layout, cell = new_layout()
     rppd(layout, cell, 0, 0)
-    rppd(layout, cell, 0, 0.5 + 0.6)
-    path = write(layout, tmp_path / "close.gds")
+    rppd(layout, cell, 0, 0.5 + 0.36 + block_gap)
+    path = write(layout, tmp_path / "pair.gds")
 
     done = run(f"gds={path}")
     assert done.returncode == 0, done.stderr
 
     block, layout = extblock(path)
-    assert block.count() == 1
+    assert block.count() == count
     assert block.space_check(um(layout, 0.31)).is_empty()
     assert block.notch_check(um(layout, 0.31)).is_empty()
-
-
-def test_two_rppds_apart_stay_apart(tmp_path):
-    layout, cell = new_layout()
-    rppd(layout, cell, 0, 0)
-    rppd(layout, cell, 0, 0.5 + 0.36 + 0.4)
-    path = write(layout, tmp_path / "apart.gds")
-
-    done = run(f"gds={path}")
-    assert done.returncode == 0, done.stderr
-
-    block, layout = extblock(path)
-    assert block.count() == 2
-    assert block.space_check(um(layout, 0.31)).is_empty()
 
 
 def test_enclosure_of_whole_poly(tmp_path):
