@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches npn_post.tcl]
 
-set channel [open [file join $root tests cases npn_run.log]]
+set channel [open [file join $root tests cases npn_run.txt]]
 set good [read $channel]
 close $channel
 
