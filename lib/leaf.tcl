@@ -279,7 +279,7 @@ proc leaf::npn_load {} {
     set npn_ports $ports
 }
 
-# one npn13G2 centred at (x, y); returns the emitter's Metal2 pad, the
+# one npn13G2 centred at (x, y); returns the emitter's Metal2 pad and Metal1 strip, the
 # base and collector bridges on Metal1 and the substrate tie's outer box
 proc npn13g2_unit {x y} {
     upvar 0 leaf::npn_ports ports

@@ -1,9 +1,9 @@
 """The npn13G2 unit, written layer by layer.
 
 Magic's output rules cannot give a legal npn13G2: its GDS style makes
-nBuLay from the device type and puts no Metal2 emitter pin in TRANS, so the
-kit's DRC deck does not recognise the device and applies the nSD:block,
-ContBar and nBuLay rules of other devices to it (see the leaf reference in
+nBuLay from the device type, which rule NBL.e measures to the collector, and
+writes no text on TEXT (63/0), so the kit's DRC deck does not recognise the
+device and applies the nSD:block and ContBar rules of other devices to it (see the leaf reference in
 doc/leaves.rst). This script writes the unit's GDS, which lib/leaf.tcl reads
 into Magic after 'gds readonly true'.
 

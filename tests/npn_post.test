@@ -86,9 +86,8 @@ test npn-post-2.9 "an empty log" -body {
 } -returnCodes error -result {npn_post: 0 gummel rows, 3 or more needed}
 
 test npn-post-3.1 "a missing run.log fails the script" -body {
-    set env(SIGNOFF_DIR) [file join $root tests cases no_such_run]
-    catch {exec tclsh [file join $root benches npn_post.tcl]} message
-    set message
-} -match glob -result {couldn't open *run.log*}
+    set dir [file join $root tests cases no_such_run]
+    list [catch {exec env SIGNOFF_DIR=$dir tclsh [file join $root benches npn_post.tcl]} message] $message
+} -match glob -result {1 {couldn't open *run.log*}}
 
 cleanupTests
