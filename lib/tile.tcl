@@ -212,7 +212,7 @@ proc pair_id {kind w l fingers nets rail list_file cell} {
 # collectors on Metal2 below it and emitters on Metal3 below that. The
 # units' substrate ties overlap into one ring on the sub net.
 proc hbt_pair {units nets sub dummies list_file cell} {
-    set levels [tile::hbt_levels $nets $sub]
+    tile::hbt_levels $nets $sub
     set grid [place::mirror_row $units $dummies]
     set row [lindex $grid 0]
 
@@ -241,13 +241,13 @@ proc hbt_pair {units nets sub dummies list_file cell} {
         }
 
         # base up, collector down on Metal2; emitter down on Metal3
-        set by [tile::mid [dict get $unit b] y]
+        set by [tile::mid_y [dict get $unit b]]
         leaf::via via1 m1 m2 $x $by h h
         leaf::rect m2 [expr {$x - $half}] $by [expr {$x + $half}] [expr {[dict get $track_y b] + $half}]
-        set cy [tile::mid [dict get $unit c] y]
+        set cy [tile::mid_y [dict get $unit c]]
         leaf::via via1 m1 m2 $x $cy h h
         leaf::rect m2 [expr {$x - $half}] [expr {[dict get $track_y c] - $half}] [expr {$x + $half}] $cy
-        set ey [tile::mid [dict get $unit e] y]
+        set ey [tile::mid_y [dict get $unit e]]
         leaf::via via2 m2 m3 $x $ey v v
         leaf::rect m3 [expr {$x - $half}] [expr {[dict get $track_y e] - $half}] [expr {$x + $half}] $ey
 
@@ -304,18 +304,18 @@ proc tile::hbt_probe {} {
     dict create tie [dict get $ports tie] tie_width [dict get $ports tie_width]
 }
 
-proc tile::mid {box axis} {
-    lassign $box x1 y1 x2 y2
-    expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}
+proc tile::mid_y {box} {
+    lassign $box - y1 - y2
+    expr {($y1 + $y2) / 2.0}
 }
 
 # dummy unit: emitter and base joined on Metal1, base and collector
 # dropped onto the substrate tie
 proc tile::hbt_tie_off {unit} {
     lassign [dict get $unit e1] ex1 ey1 ex2 ey2
-    lassign [dict get $unit b] bx1 by1 bx2 by2
-    lassign [dict get $unit c] cx1 cy1 cx2 cy2
-    lassign [dict get $unit tie] tx1 ty1 tx2 ty2
+    lassign [dict get $unit b] - by1 - by2
+    lassign [dict get $unit c] - cy1
+    lassign [dict get $unit tie] - ty1 - ty2
     set w [dict get $unit tie_width]
     set x [expr {($ex1 + $ex2) / 2.0}]
     leaf::rect m1 $ex1 $ey2 $ex2 $by1
