@@ -29,8 +29,11 @@ work=$(mktemp -d)
 partial=$netlist.partial.$$
 trap 'rm -rf "$work" "$partial"' EXIT
 
+# the project's own symbols sit beside its schematics
+printf 'source {%s}\nappend XSCHEM_LIBRARY_PATH :%s\n' "$rcfile" "$root/xschem" >"$work/xschemrc"
+
 status=0
-(cd "$work" && "$xschem" -n -s -q -x -r --rcfile "$rcfile" \
+(cd "$work" && "$xschem" -n -s -q -x -r --rcfile "$work/xschemrc" \
     --tcl 'set undo_type memory; set lvs_netlist 0; set top_is_subckt 1; set spiceprefix 1' \
     -o "$work" "$schematic") </dev/null >"$work/log" 2>&1 || status=$?
 
