@@ -2,20 +2,24 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS := nmos_finger pmos_finger mirror_cc_demo pair_id_demo npn13g2_unit hbt_pair_demo cmim_unit rppd_unit
-LIB := lib/place.tcl lib/leaf.tcl lib/tile.tcl lib/passive.tcl lib/build.tcl
+SPIRALS := spiral_oct spiral_oct_2t
+CELLS := nmos_finger pmos_finger mirror_cc_demo pair_id_demo npn13g2_unit hbt_pair_demo cmim_unit rppd_unit $(SPIRALS)
+LIB := lib/place.tcl lib/leaf.tcl lib/tile.tcl lib/passive.tcl lib/spiral.tcl lib/build.tcl
 NPN := build/npn/npn13g2_core.gds
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=netlist/%.spice)
+EXTRACTED := $(SPIRALS:%=build/extracted/%.spice)
 
-.PHONY: all layout netlists signoff test unit deps clean
+.PHONY: all layout netlists extracted check signoff test unit deps clean
 .DELETE_ON_ERROR:
 
-all: layout netlists
+all: layout netlists extracted
 
 layout: $(GDS)
+
+extracted: $(EXTRACTED)
 
 netlists: $(NETLISTS)
 
@@ -33,7 +37,13 @@ $(NPN): lib/npn13g2_unit.py
 	klayout -b -r $< -rd out=$@ -rd ports=$(@:.gds=.ports) > build/npn/log 2>&1 \
 		|| { cat build/npn/log; exit 1; }
 
-netlist/%.spice: xschem/%.sch tools/netlist.sh
+# the spiral cells' own netlists: the deck's inductor2 and Magic's winding
+# capacitance
+build/extracted/%.spice: build/gds/%.gds lib/extract.tcl tools/spiral_extract.tcl
+	@mkdir -p build/extracted
+	tclsh tools/spiral_extract.tcl $* build
+
+netlist/%.spice: xschem/%.sch xschem/spiral.sym tools/netlist.sh
 	tools/netlist.sh $*
 
 signoff: deps all
@@ -43,7 +53,10 @@ unit:
 	tclsh tests/run.tcl
 	"$(PYTHON_EXE)" -m pytest -q tests
 
-test: deps all unit
+check: $(SPIRALS:%=build/gds/%.gds)
+	"$(PYTHON_EXE)" checks/shield.py $^
+
+test: deps all unit check
 	signoff run signoff/vco.toml
 
 deps:

@@ -1,0 +1,3 @@
+* the winding with no capacitance
+.subckt spiral_oct LB GND
+.ends
