@@ -18,7 +18,8 @@ architecture get the same review, and their cases are entered in the same way
 First review
 ------------
 
-No covering test or run exists in the repository yet, so every finding is open.
+Only finding 6 has its covering run in the repository so far, and that run is
+held open by a tool fault. Every finding is open.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +106,10 @@ No covering test or run exists in the repository yet, so every finding is open.
        and turns that the deck measures, and the spiral has a symbol of its
        own.
      - signoff's lvs of the spiral cells
-     - open
+     - open: the layer step, the underpass and the schematic sizes are
+       built, and the kit's deck run by hand matched both spiral cells, but
+       signoff's lvs of them fails on a tool fault listed in the pending
+       list (The spiral and its shield, section LVS)
    * - 7
      - An opened emitter stops the oscillation. A 16-code run whose crossing
        measures fail is voided, which catches nothing, and a post script that

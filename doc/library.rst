@@ -150,6 +150,22 @@ appear on two levels, and none may be the substrate net. A dummy has its
 emitter, base and collector tied to the substrate ring. The result holds
 the ``tracks`` (net to layer and box), the ``ring`` and the pitches.
 
+Spiral
+------
+
+.. code-block:: tcl
+
+   spiral_oct turns width space radius feed
+
+draws an octagonal TopMetal2 spiral with its TopMetal1 underpass, both feed
+lines on the bottom side, a patterned ground shield in Metal1 with its ring
+and substrate ties, and the IND marker, all about the origin. Turns are a
+multiple of 1/8 from 1 up, and the other sizes lie on the 5 nm grid. The
+result holds every drawn polygon, the lead ends and the sizes that the kit's
+LVS deck measures, and ``spiral::ports`` gives the port boxes of LA, LB and
+GND. Its construction, the shield and its check are described in the spiral
+reference (The spiral and its shield).
+
 Placement list
 --------------
 
@@ -174,5 +190,9 @@ GDS that Magic writes then passes through ``tools/layers.py`` in KLayout.
 The layer step adds EXTBlock (111/0) over every rppd, found as the kit's DRC
 deck finds it (GatPoly and pSD and SalBlock, no nSD, touching no Activ), by
 0.18 um around the whole resistor poly (Rppd.d) with gaps under 0.31 um
-closed (EXTB.b). A GDS without an rppd is left as it is, and a missing or
-unreadable GDS stops the build.
+closed (EXTB.b). For every IND marker it adds the pins on 27/2 over the last
+1 um of each lead that ends on the marker's edge, the texts LA and LB on
+27/25 taken from Magic's port labels, and the text ``inductor2`` on 63/0. A
+GDS without an rppd or a marker is left as it is, and a missing or
+unreadable GDS, or a marker whose leads and labels are not one LA and one
+LB, stops the build.

@@ -2,7 +2,7 @@
 
 A 10 GHz LC oscillator tuned by bias current instead of varactors. A cross-coupled npn13G2 pair with emitter-follower buffers drives a tank of two octagonal TopMetal2 spirals over patterned ground shields, and a 4-bit binary-weighted current mirror sets the bias, so the tuning code moves the bias-dependent capacitance that the transistors present to the tank. Every layout is drawn by the project's own Magic Tcl library: hand-drawn leaves tiled into common-centroid mirrors, interdigitated pairs, matched HBT pairs and spirals. The block is handed over as the top cell `vco` with a symbol, a LEF abstract, a Verilog-A model and a datasheet.
 
-The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, and the MIM and rppd leaves. What is not built or not met yet is listed in `signoff/pending`.
+The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, the MIM and rppd leaves, and the octagonal spiral with its patterned ground shield. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Cells
 
@@ -16,8 +16,10 @@ The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS
 | `hbt_pair_demo` | matched npn13G2 pair mirrored about its axis, 2 emitters a device, separate collectors, shared emitter, a dummy unit at each end | CA CB BA BB E SUB |
 | `cmim_unit` | cap_cmim of 10 um by 10 um, top plate on TopMetal1 | TOP BOTTOM |
 | `rppd_unit` | rppd of W 0.5 um, L 5 um, in a substrate ring | P M B |
+| `spiral_oct` | octagonal TopMetal2 spiral, 1.5 turns, 80 um outer radius, 10 um lines, 3 um spacing, 20 um feed lines, over a patterned ground shield | LA LB GND |
+| `spiral_oct_2t` | the same with 2.5 turns and 100 um outer radius | LA LB GND |
 
-The tilers write their placement order beside the layout (`build/gds/CELL.place`). Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`.
+The tilers write their placement order beside the layout (`build/gds/CELL.place`). The spiral cells are extracted by the project (`build/extracted/`), and `make check` runs the shield check on them. Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`.
 
 ## Tools
 
@@ -28,7 +30,7 @@ The machine must provide Magic 8.3, KLayout (with the klayout Python module in `
 On a fresh machine two commands do all set-up:
 
     make signoff    # builds every layout and netlist, then runs signoff run signoff/vco.toml
-    make test       # the Tcl and pytest unit tests, then the whole sign-off
+    make test       # the Tcl and pytest unit tests, the shield check, then the whole sign-off
 
 Both start with `make deps`, which installs the Debian packages the project uses and stops with a message when a tool of the machine is missing. `make -j` builds the layouts in parallel, one Magic process a cell. CI runs `.ci/run`, which calls the same targets and prints the pending list.
 
@@ -36,12 +38,13 @@ Both start with `make deps`, which installs the Debian packages the project uses
 
 | folder | contents |
 |---|---|
-| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `tile.tcl` (mirror, pair and HBT pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer) |
+| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `spiral.tcl` (octagonal spiral and shield), `tile.tcl` (mirror, pair and HBT pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer), `extract.tcl` (the spiral cells' own netlist) |
 | `cells/` | one script for each signed-off cell |
 | `xschem/` | schematics |
 | `netlist/` | netlists written by xschem from `xschem/` (`tools/netlist.sh`), committed |
 | `benches/` | leaf benches run by signoff |
-| `tools/` | netlist writer, dependency check and the KLayout layer step (`layers.py`) |
+| `tools/` | netlist writer, dependency check, the KLayout layer step (`layers.py`) and the spiral extraction (`spiral_extract.tcl`) |
+| `checks/` | the shield check (`shield.py`) |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the pending list |
-| `doc/` | the layout library's reference, the leaf reference and the design review table |
-| `tests/` | tcltest runner, pytest tests and cases |
+| `doc/` | the layout library's reference, the leaf and spiral references and the design review table |
+| `tests/` | tcltest runner, pytest tests, cases, fixtures and planted faults (`faults/`) |
