@@ -107,9 +107,9 @@ held open by a tool fault. Every finding is open.
        own.
      - signoff's lvs of the spiral cells
      - open: the layer step, the underpass and the schematic sizes are
-       built, and the kit's deck run by hand matched both spiral cells, but
-       signoff's lvs of them fails on a tool fault listed in the pending
-       list (The spiral and its shield, section LVS)
+       built, and the kit's deck, run once outside signoff, matched both
+       spiral cells, but signoff's lvs of them fails on a tool fault listed
+       in the pending list (The spiral and its shield, section LVS)
    * - 7
      - An opened emitter stops the oscillation. A 16-code run whose crossing
        measures fail is voided, which catches nothing, and a post script that

@@ -198,8 +198,9 @@ and ``LB`` texts on 27/25 that the deck needs on the pins, and the deck names
 the lead nets after those texts. signoff then finds no label on the ports LA
 and LB. This is listed as a tool fault in ``signoff/pending``.
 
-In its place the kit's deck was run once by hand with ``run_lvs.py`` (flat) on
-each built GDS, against the schematic netlist with the device written as
+In its place the kit's deck was run once outside signoff with ``run_lvs.py``
+(flat) on each built GDS, against the schematic netlist with the device
+written as
 ``L1 LA LB GND inductor ...``, because run_lvs names the extracted class
 ``inductor`` while its reader keeps ``inductor2``. Both cells matched. The
 same run with d set to 80 um for ``spiral_oct`` did not match, so the deck

@@ -634,3 +634,15 @@ proc spiral::write_sizes {file cell parameters sizes} {
     }
     close $fd
 }
+
+# a signed-off spiral cell: the spiral, its port labels and its sizes file
+proc spiral::cell {cell parameters sizes_file} {
+    set spiral [spiral_oct {*}[dict values $parameters]]
+    set index 1
+    foreach {name box} [ports $spiral] {
+        leaf::pin $name [expr {$name eq "GND" ? "m1" : "m7"}] {*}$box $index
+        incr index
+    }
+    write_sizes $sizes_file $cell $parameters [dict get $spiral sizes]
+    return $spiral
+}
