@@ -18,7 +18,6 @@ namespace eval spiral {
         tie_end        2.0
         cont           0.16
         cont_act       0.07
-        via_enclosure  0.5
     }
 }
 
@@ -223,7 +222,7 @@ proc spiral_oct {turns width space radius feed} {
     set bottom [spiral::distance [lindex $outers 0]]
     set reach [expr {$bottom + $feed}]
 
-    set ring_in [expr {[spiral::distance [lindex $outers 0]] + $rule(ring_margin)}]
+    set ring_in [expr {$bottom + $rule(ring_margin)}]
     set ring_out [expr {$ring_in + $rule(ring)}]
     set marker [expr {$ring_out + $rule(marker_margin)}]
     if {$reach < $marker + $rule(corridor)} {
@@ -342,7 +341,6 @@ proc spiral_oct {turns width space radius feed} {
 # largest axis-aligned via area inside a frame box, clear of its edges
 proc spiral::via_area {d t_low t_high n_low n_high} {
     variable grid
-    variable rule
     set across [expr {$d + 2}]
     set t_mid [expr {([distance [list $across $t_low]] + [distance [list $across $t_high]]) / 2.0}]
     set n_mid [expr {([distance [list $d $n_low]] + [distance [list $d $n_high]]) / 2.0}]
