@@ -11,17 +11,20 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=netlist/%.spice)
 EXTRACTED := $(SPIRALS:%=build/extracted/%.spice)
+ITF := $(PDK_ROOT)/$(PDK)/libs.tech/parasitics/itf/sg13g2_typ.itf
 
-.PHONY: all layout netlists extracted check signoff test unit deps clean
+.PHONY: all layout netlists extracted models check signoff test unit deps clean
 .DELETE_ON_ERROR:
 
-all: layout netlists extracted
+all: layout netlists extracted models
 
 layout: $(GDS)
 
 extracted: $(EXTRACTED)
 
 netlists: $(NETLISTS)
+
+models: models/spiral.lib
 
 build/gds/%.gds: cells/%.tcl $(LIB) $(NPN) tools/layers.py
 	@mkdir -p build/gds build/mag build/log
@@ -42,6 +45,10 @@ $(NPN): lib/npn13g2_unit.py
 build/extracted/%.spice: build/gds/%.gds lib/extract.tcl tools/spiral_extract.tcl
 	@mkdir -p build/extracted
 	tclsh tools/spiral_extract.tcl $* build
+
+# the spirals' single-pi model, committed
+models/spiral.lib: tools/spiral_model.tcl lib/spiral.tcl lib/stack.tcl lib/greenhouse.tcl $(ITF)
+	tclsh tools/spiral_model.tcl $@
 
 netlist/%.spice: xschem/%.sch xschem/spiral.sym tools/netlist.sh
 	tools/netlist.sh $*

@@ -1,2 +1,1 @@
-set parameters {turns 1.5 width 10.0 space 3.0 radius 80.0 feed 20.0}
-spiral::cell $::cell $parameters $::build/gds/$::cell.spiral
+spiral::cell $::cell [dict get $spiral::cells $::cell] $::build/gds/$::cell.spiral

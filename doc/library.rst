@@ -161,10 +161,23 @@ draws an octagonal TopMetal2 spiral with its TopMetal1 underpass, both feed
 lines on the bottom side, a patterned ground shield in Metal1 with its ring
 and substrate ties, and the IND marker, all about the origin. Turns are a
 multiple of 1/8 from 1 up, and the other sizes lie on the 5 nm grid. The
-result holds every drawn polygon, the lead ends and the sizes that the kit's
-LVS deck measures, and ``spiral::ports`` gives the port boxes of LA, LB and
-GND. Its construction, the shield and its check are described in the spiral
-reference (The spiral and its shield).
+result holds every drawn polygon, the lead ends, the sizes that the kit's
+LVS deck measures and the centre lines of the current path from LA to LB
+(``segments``: ends in um, width and layer of each straight piece), and
+``spiral::ports`` gives the port boxes of LA, LB and GND. The project's
+spiral cells and their parameters are listed in ``spiral::cells``.
+
+.. code-block:: tcl
+
+   stack::read ?file?
+   greenhouse::model geometry stack frequency resistivity
+
+``stack::read`` reads the kit's typical ITF and gives each conductor's
+thickness, sheet resistance and height and each dielectric's thickness,
+permittivity and height. ``greenhouse::model`` turns the result of
+``spiral_oct`` into the single-pi model's elements. The construction, the
+shield, its check and the model are described in the spiral reference (The
+spiral and its shield).
 
 Placement list
 --------------

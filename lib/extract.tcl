@@ -71,15 +71,17 @@ proc extract::winding_farads {text cell} {
 }
 
 # the project's netlist of a spiral cell: the deck's inductor2 and the
-# winding capacitance, half at each end
+# winding capacitance, half at each end; oxide=0 keeps the model from
+# counting the winding's oxide capacitance a second time
 proc extract::netlist {cell sizes farads} {
     set half [format %.6g [expr {$farads / 2 * 1e15}]]
-    set inductor [format "XL1 LA LB GND inductor2 w=%gu s=%gu d=%gu nr_r=%d" \
+    set inductor [format "XL1 LA LB GND inductor2 w=%gu s=%gu d=%gu nr_r=%d oxide=0" \
         [dict get $sizes deck_w] [dict get $sizes deck_s] [dict get $sizes deck_d] \
         [expr {int([dict get $sizes deck_nr_r])}]]
     join [list \
         "* $cell, extracted by the project: the inductor as the kit's deck measures it" \
-        "* and the winding capacitance that Magic extracts, split between LA and LB" \
+        "* and the winding capacitance that Magic extracts, split between LA and LB," \
+        "* which the model of models/spiral.lib then leaves out (oxide=0)" \
         ".subckt $cell LA LB GND" \
         $inductor \
         "Cwinding_a LA GND ${half}f" \

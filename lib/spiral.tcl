@@ -2,6 +2,12 @@ namespace eval spiral {
     variable grid 0.005
     variable dry 0
 
+    # the project's spiral cells, read by their cell scripts and the model
+    variable cells {
+        spiral_oct    {turns 1.5 width 10.0 space 3.0 radius 80.0 feed 20.0}
+        spiral_oct_2t {turns 2.5 width 10.0 space 3.0 radius 100.0 feed 20.0}
+    }
+
     # shield, ring, marker and via rules (um)
     variable rule
     array set rule {
@@ -328,6 +334,9 @@ proc spiral_oct {turns width space radius feed} {
     spiral::ring_cut $ring_in $ring_out
     foreach tie [dict get $shield ties] { spiral::tie {*}$tie }
 
+    set segments [spiral::centre_lines $sides $outers $inners $width $offset $reach \
+        [list $end_x $end_y] [expr {$end_d == 2 || $end_d == 6}] [expr {$stub_start + $half}]]
+
     set la_end [spiral::lead_end 6 [expr {-$offset - $half}] [expr {-$offset + $half}] $reach]
     set lb_end [spiral::lead_end 6 $lane_low $lane_high $reach]
     set sizes [spiral::deck_sizes $sides $outers $inners $width $space \
@@ -335,7 +344,61 @@ proc spiral_oct {turns width space radius feed} {
 
     dict create winding $winding la $la stub $stub underpass $underpass vias $vias \
         markers $markers strips [dict get $shield strips] ring [dict get $shield ring] \
-        la_end $la_end lb_end $lb_end ring_box [list $ring_in $ring_out] sizes $sizes
+        la_end $la_end lb_end $lb_end ring_box [list $ring_in $ring_out] sizes $sizes \
+        segments $segments outer $bottom
+}
+
+# centre lines of the current path from LA to LB (um), for the model
+#
+# The winding's sides meet where their centre lines cross. LA runs up to the
+# centre line of side 0, the last side ends over the inner via, and the
+# underpass runs from there to the stub's via, across when the last side is
+# not a top or bottom side and then down.
+proc spiral::centre_lines {sides outers inners width offset reach end over_lane stub_via} {
+    # over the lane the end lies on it, to the last bit
+    if {$over_lane} { set end [list $offset [lindex $end 1]] }
+
+    set centres {}
+    for {set k 0} {$k <= $sides} {incr k} {
+        set d [lindex $outers $k 0]
+        lappend centres [list $d [expr {([distance [lindex $outers $k]] + [distance [lindex $inners $k]]) / 2.0}]]
+    }
+    set points [list [list -$offset [expr {-[lindex $centres 0 1]}]]]
+    for {set k 0} {$k < $sides} {incr k} {
+        lappend points [meet [lindex $centres $k] [lindex $centres [expr {$k + 1}]]]
+    }
+    lappend points $end
+
+    set segments [list [segment [list -$offset -$reach] [lindex $points 0] $width TopMetal2]]
+    for {set k 0} {$k <= $sides} {incr k} {
+        lappend segments [segment [lindex $points $k] [lindex $points [expr {$k + 1}]] $width TopMetal2]
+    }
+    lassign $end end_x end_y
+    set lane [list $offset $end_y]
+    if {!$over_lane} {
+        lappend segments [segment $end $lane $width TopMetal1]
+    }
+    lappend segments [segment $lane [list $offset -$stub_via] $width TopMetal1]
+    lappend segments [segment [list $offset -$stub_via] [list $offset -$reach] $width TopMetal2]
+    return $segments
+}
+
+proc spiral::segment {from to width layer} {
+    dict create from $from to $to width $width layer $layer
+}
+
+# crossing of two centre lines {d distance} (um)
+proc spiral::meet {a b} {
+    lassign $a da ca
+    lassign $b db cb
+    set angle [expr {atan(1.0)}]
+    set ax [expr {cos($da * $angle)}]
+    set ay [expr {sin($da * $angle)}]
+    set bx [expr {cos($db * $angle)}]
+    set by [expr {sin($db * $angle)}]
+    set det [expr {$ax * $by - $ay * $bx}]
+    if {abs($det) < 1e-9} { error "spiral: centre lines $da and $db are parallel" }
+    list [expr {($ca * $by - $cb * $ay) / $det}] [expr {($ax * $cb - $bx * $ca) / $det}]
 }
 
 # largest axis-aligned via area inside a frame box, clear of its edges

@@ -85,5 +85,5 @@ test extract-sizes-2.5 "a garbled line" -body {
 
 test extract-netlist-1.1 "the inductor and half the winding at each end" -body {
     set sizes [extract::read_sizes [file join $root tests cases extract spiral_oct.spiral]]
-    lrange [split [extract::netlist spiral_oct $sizes 30.8481e-15] \n] 2 end
-} -result {{.subckt spiral_oct LA LB GND} {XL1 LA LB GND inductor2 w=9.998u s=2.998u d=88.832u nr_r=2} {Cwinding_a LA GND 15.424f} {Cwinding_b LB GND 15.424f} {.ends spiral_oct} {}}
+    lrange [split [extract::netlist spiral_oct $sizes 30.8481e-15] \n] 3 end
+} -result {{.subckt spiral_oct LA LB GND} {XL1 LA LB GND inductor2 w=9.998u s=2.998u d=88.832u nr_r=2 oxide=0} {Cwinding_a LA GND 15.424f} {Cwinding_b LB GND 15.424f} {.ends spiral_oct} {}}

@@ -33,11 +33,7 @@ proc off_grid_or_angle {spiral} {
 }
 
 proc cell_parameters {cell} {
-    set fd [open [file join $::root cells $cell.tcl]]
-    set text [read $fd]
-    close $fd
-    regexp {set parameters \{([^\}]*)\}} $text -> parameters
-    return $parameters
+    dict get $spiral::cells $cell
 }
 
 proc schematic_sizes {cell} {

@@ -37,4 +37,5 @@ python=${PYTHON_EXE:-/opt/eda/bin/python3}
 "$python" -c 'import klayout.db' > /dev/null 2>&1 \
     || { echo "deps: $python has no klayout module" >&2; exit 1; }
 "$python" -c 'import pytest' > /dev/null 2>&1 || "$python" -m pip install -q pytest
+"$python" -c 'import numpy' > /dev/null 2>&1 || "$python" -m pip install -q numpy
 echo "deps: ok"

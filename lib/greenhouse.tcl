@@ -1,0 +1,519 @@
+namespace eval greenhouse {
+    variable mu0 [expr {4e-7 * acos(-1)}]
+    variable eps0 8.8541878128e-12
+    variable pi [expr {acos(-1)}]
+
+    # relative permittivity of silicon
+    variable er_si 11.9
+    namespace eval tcl::mathfunc {}
+}
+
+# Tcl has neither, so the namespace gets its own
+proc greenhouse::tcl::mathfunc::asinh {x} {
+    set magnitude [expr {log(abs($x) + sqrt($x * $x + 1.0))}]
+    expr {$x < 0 ? -$magnitude : $magnitude}
+}
+proc greenhouse::tcl::mathfunc::atanh {x} {
+    expr {0.5 * log((1.0 + $x) / (1.0 - $x))}
+}
+
+# segments with their layer's height and thickness (um)
+proc greenhouse::prepare {segments stack} {
+    set prepared {}
+    foreach segment $segments {
+        foreach key {from to width layer} {
+            if {![dict exists $segment $key]} { error "greenhouse: a segment has no $key" }
+        }
+        lassign [dict get $segment from] x1 y1
+        lassign [dict get $segment to] x2 y2
+        set width [dict get $segment width]
+        foreach value [list $x1 $y1 $x2 $y2 $width] {
+            if {![string is double -strict $value]} { error "greenhouse: a segment holds '$value', not a number" }
+        }
+        set length [expr {hypot($x2 - $x1, $y2 - $y1)}]
+        if {$length <= 0} { error "greenhouse: a segment of zero length at $x1 $y1" }
+        if {$width <= 0} { error "greenhouse: a segment of width $width" }
+        set layer [dict get $segment layer]
+        lappend prepared [dict create x $x1 y $y1 ux [expr {($x2 - $x1) / $length}] \
+            uy [expr {($y2 - $y1) / $length}] length $length width $width layer $layer \
+            z [stack::middle $stack $layer] \
+            thickness [dict get [stack::conductor $stack $layer] thickness]]
+    }
+    if {![llength $prepared]} { error "greenhouse: no segments" }
+    return $prepared
+}
+
+# Greenhouse's bar: self inductance of a straight rectangular conductor (H)
+proc greenhouse::self {segment} {
+    variable mu0
+    variable pi
+    set l [dict get $segment length]
+    set sum [expr {[dict get $segment width] + [dict get $segment thickness]}]
+    expr {$mu0 / (2 * $pi) * $l * 1e-6 * (log(2 * $l / $sum) + 0.50049 + $sum / (3 * $l))}
+}
+
+# geometric mean distance of two equal rectangles side by side
+proc greenhouse::gmd {distance width} {
+    if {$distance < $width} { error "greenhouse: conductors $distance um apart overlap at width $width um" }
+    set r [expr {$distance / $width}]
+    set sum 0.0
+    foreach {k n} {12 2 60 4 168 6 360 8 660 10} {
+        set sum [expr {$sum + 1.0 / ($k * pow($r, $n))}]
+    }
+    expr {$distance * exp(-$sum)}
+}
+
+# mutual inductance of two segments' centre lines (H), signed by the
+# currents: parallel pairs by Grover's formula for offset filaments (with
+# Greenhouse's distance for equal bars side by side), inclined pairs in one
+# plane by Grover's formula for filaments meeting at a point, taken four
+# times about the crossing of their lines
+proc greenhouse::mutual {a b} {
+    variable mu0
+    variable pi
+    set ux [dict get $a ux]
+    set uy [dict get $a uy]
+    set vx [dict get $b ux]
+    set vy [dict get $b uy]
+    set la [dict get $a length]
+    set lb [dict get $b length]
+    set rx [expr {[dict get $b x] - [dict get $a x]}]
+    set ry [expr {[dict get $b y] - [dict get $a y]}]
+    set dz [expr {[dict get $b z] - [dict get $a z]}]
+    set cross [expr {$ux * $vy - $uy * $vx}]
+    set scale [expr {$mu0 / (4 * $pi) * 1e-6}]
+
+    if {abs($cross) < 1e-9} {
+        set s1 [expr {$rx * $ux + $ry * $uy}]
+        set s2 [expr {$s1 + $lb * ($vx * $ux + $vy * $uy)}]
+        set distance [expr {hypot($rx * $uy - $ry * $ux, $dz)}]
+        if {$distance < 1e-9} { error "greenhouse: two segments on one line in one layer" }
+        if {$dz == 0 && [dict get $a width] == [dict get $b width]} {
+            set distance [gmd $distance [dict get $a width]]
+        }
+        return [expr {$scale * ([offset $s2 $distance] - [offset [expr {$s2 - $la}] $distance]
+            - [offset $s1 $distance] + [offset [expr {$s1 - $la}] $distance])}]
+    }
+
+    if {$dz != 0} { return [skew $a $b] }
+
+    # a's line at alpha and b's at beta from their first ends meet
+    set alpha [expr {($rx * $vy - $ry * $vx) / $cross}]
+    set beta [expr {($rx * $uy - $ry * $ux) / $cross}]
+    set cosine [expr {$ux * $vx + $uy * $vy}]
+    set p1 [expr {-$alpha}]
+    set p2 [expr {$la - $alpha}]
+    set q1 [expr {-$beta}]
+    set q2 [expr {$lb - $beta}]
+    expr {$scale * ([meeting $p2 $q2 $cosine] - [meeting $p2 $q1 $cosine]
+        - [meeting $p1 $q2 $cosine] + [meeting $p1 $q1 $cosine])}
+}
+
+# double integral of 1/r over parallel filaments, up to the terms that cancel
+proc greenhouse::offset {x distance} {
+    expr {$x * asinh($x / $distance) - hypot($x, $distance)}
+}
+
+# double integral of cos/r over two filaments from the crossing of their
+# lines to signed positions p and q
+proc greenhouse::meeting {p q cosine} {
+    if {abs($p) < 1e-12 || abs($q) < 1e-12} { return 0.0 }
+    set c [expr {($p > 0) == ($q > 0) ? $cosine : -$cosine}]
+    set l [expr {abs($p)}]
+    set m [expr {abs($q)}]
+    set r [expr {sqrt(max(0.0, $l * $l + $m * $m - 2 * $l * $m * $c))}]
+    expr {2 * $c * ($l * atanh($m / ($l + $r)) + $m * atanh($l / ($m + $r)))}
+}
+
+# inclined segments in different layers: the integral along b in closed
+# form, along a by Gauss-Legendre; the layers' spacing keeps it smooth
+proc greenhouse::skew {a b} {
+    variable mu0
+    variable pi
+    set ux [dict get $a ux]
+    set uy [dict get $a uy]
+    set vx [dict get $b ux]
+    set vy [dict get $b uy]
+    set la [dict get $a length]
+    set lb [dict get $b length]
+    set dz [expr {[dict get $b z] - [dict get $a z]}]
+    set sum 0.0
+    foreach {node weight} [gauss 32] {
+        set s [expr {$la * ($node + 1) / 2.0}]
+        set rx [expr {[dict get $a x] + $s * $ux - [dict get $b x]}]
+        set ry [expr {[dict get $a y] + $s * $uy - [dict get $b y]}]
+        set t0 [expr {$rx * $vx + $ry * $vy}]
+        set rho [expr {sqrt(max(0.0, $rx * $rx + $ry * $ry - $t0 * $t0) + $dz * $dz)}]
+        set sum [expr {$sum + $weight * (asinh(($lb - $t0) / $rho) + asinh($t0 / $rho))}]
+    }
+    expr {$mu0 / (4 * $pi) * 1e-6 * ($ux * $vx + $uy * $vy) * $sum * $la / 2.0}
+}
+
+# Gauss-Legendre nodes and weights on [-1, 1]
+proc greenhouse::gauss {n} {
+    variable nodes
+    if {[info exists nodes($n)]} { return $nodes($n) }
+    set pi [expr {acos(-1)}]
+    set result {}
+    for {set i 1} {$i <= $n} {incr i} {
+        set x [expr {cos($pi * ($i - 0.25) / ($n + 0.5))}]
+        for {set step 0} {$step < 100} {incr step} {
+            set p0 1.0
+            set p1 $x
+            for {set k 2} {$k <= $n} {incr k} {
+                set p2 [expr {((2 * $k - 1) * $x * $p1 - ($k - 1) * $p0) / $k}]
+                set p0 $p1
+                set p1 $p2
+            }
+            set slope [expr {$n * ($x * $p1 - $p0) / ($x * $x - 1)}]
+            set dx [expr {$p1 / $slope}]
+            set x [expr {$x - $dx}]
+            if {abs($dx) < 1e-15} { break }
+        }
+        lappend result $x [expr {2 / ((1 - $x * $x) * $slope * $slope)}]
+    }
+    set nodes($n) $result
+}
+
+# Greenhouse's sum: every self inductance and every pair's mutual twice
+proc greenhouse::inductance {segments} {
+    set total 0.0
+    set count [llength $segments]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $segments $i]
+        set total [expr {$total + [self $a]}]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set total [expr {$total + 2 * [mutual $a [lindex $segments $j]]}]
+        }
+    }
+    return $total
+}
+
+# sheet resistance with the skin effect, R = 1 / (sigma delta (1 - exp(-t/delta)))
+proc greenhouse::sheet {stack layer frequency} {
+    variable mu0
+    variable pi
+    set conductor [stack::conductor $stack $layer]
+    set thickness [expr {[dict get $conductor thickness] * 1e-6}]
+    set sigma [expr {1.0 / ([dict get $conductor rpsq] * $thickness)}]
+    set depth [expr {sqrt(2.0 / (2 * $pi * $frequency * $mu0 * $sigma))}]
+    expr {1.0 / ($sigma * $depth * (1 - exp(-$thickness / $depth)))}
+}
+
+proc greenhouse::resistance {segments stack frequency} {
+    set total 0.0
+    foreach segment $segments {
+        set total [expr {$total + [sheet $stack [dict get $segment layer] $frequency] \
+            * [dict get $segment length] / [dict get $segment width]}]
+    }
+    return $total
+}
+
+# polygons in 5 nm units, areas in um2
+
+proc greenhouse::area {polygon} {
+    set sum 0.0
+    set count [llength $polygon]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $polygon $i] x1 y1
+        lassign [lindex $polygon [expr {($i + 1) % $count}]] x2 y2
+        set sum [expr {$sum + double($x1) * $y2 - double($x2) * $y1}]
+    }
+    expr {$sum / 2.0 * 25e-6}
+}
+
+# the part of a polygon inside a convex one (Sutherland-Hodgman)
+proc greenhouse::clip {subject window} {
+    if {[area $window] < 0} { set window [lreverse $window] }
+    set count [llength $window]
+    for {set i 0} {$i < $count && [llength $subject]} {incr i} {
+        lassign [lindex $window $i] ax ay
+        lassign [lindex $window [expr {($i + 1) % $count}]] bx by
+        set input $subject
+        set subject {}
+        set n [llength $input]
+        for {set j 0} {$j < $n} {incr j} {
+            lassign [lindex $input $j] px py
+            lassign [lindex $input [expr {($j + 1) % $n}]] qx qy
+            set here [expr {($bx - $ax) * ($py - $ay) - ($by - $ay) * ($px - $ax)}]
+            set next [expr {($bx - $ax) * ($qy - $ay) - ($by - $ay) * ($qx - $ax)}]
+            if {$here >= 0} { lappend subject [list $px $py] }
+            if {($here >= 0) != ($next >= 0)} {
+                set f [expr {double($here) / ($here - $next)}]
+                lappend subject [list [expr {$px + $f * ($qx - $px)}] [expr {$py + $f * ($qy - $py)}]]
+            }
+        }
+    }
+    if {[llength $subject] < 3} { return {} }
+    return $subject
+}
+
+proc greenhouse::overlap {a b} {
+    set part [clip $a $b]
+    if {![llength $part]} { return 0.0 }
+    expr {abs([area $part])}
+}
+
+# length of a segment inside a convex polygon (um)
+proc greenhouse::inside {segment polygon} {
+    set low 0.0
+    set high [dict get $segment length]
+    if {[area $polygon] < 0} { set polygon [lreverse $polygon] }
+    set count [llength $polygon]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $polygon $i] ax ay
+        lassign [lindex $polygon [expr {($i + 1) % $count}]] bx by
+        foreach name {ax ay bx by} { set $name [expr {[set $name] * 0.005}] }
+        set ex [expr {$bx - $ax}]
+        set ey [expr {$by - $ay}]
+        set start [expr {$ex * ([dict get $segment y] - $ay) - $ey * ([dict get $segment x] - $ax)}]
+        set rate [expr {$ex * [dict get $segment uy] - $ey * [dict get $segment ux]}]
+        if {abs($rate) < 1e-12} {
+            if {$start < 0} { return 0.0 }
+            continue
+        }
+        set cut [expr {-$start / $rate}]
+        if {$rate > 0} { set low [expr {max($low, $cut)}] } else { set high [expr {min($high, $cut)}] }
+    }
+    expr {max(0.0, $high - $low)}
+}
+
+# regular octagon of apothem a (um), in 5 nm units
+proc greenhouse::octagon {apothem} {
+    set radius [expr {$apothem / cos(atan(1.0) / 2) / 0.005}]
+    set points {}
+    for {set k 0} {$k < 8} {incr k} {
+        set angle [expr {(2 * $k + 1) * atan(1.0) / 2}]
+        lappend points [list [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]]
+    }
+    return $points
+}
+
+# the single-pi model of a spiral drawn by spiral_oct
+#
+# Ls and Rs come from the centre lines, Cs from the underpass crossing the
+# winding, and Cox from the winding's area over the shield (or the substrate
+# outside it). Under a shield each side's Cox ends on the shield, which
+# reaches sub through its strips (Rsh) and couples to the substrate below
+# (Csh); the substrate is a disc of the shield's area on a half-space, with
+# the spreading resistance rho/4a and the capacitance 4 eps a of a disc of
+# radius a, so Rsi Csi is the substrate's own rho eps.
+proc greenhouse::model {geometry stack frequency resistivity} {
+    variable eps0
+    variable er_si
+    variable pi
+    foreach key {segments winding la stub underpass strips ring_box outer} {
+        if {![dict exists $geometry $key]} { error "greenhouse: the geometry has no $key" }
+    }
+    if {$frequency <= 0 || $resistivity <= 0} { error "greenhouse: frequency $frequency or resistivity $resistivity is not positive" }
+    set segments [prepare [dict get $geometry segments] $stack]
+    set ls [inductance $segments]
+    set rs [resistance $segments $stack $frequency]
+
+    # underpass crossings; the last side and the stub meet it at vias
+    set winding [dict get $geometry winding]
+    set crossing 0.0
+    set under_top 0.0
+    foreach piece [dict get $geometry underpass] {
+        foreach top [list {*}[lrange $winding 0 end-1] [dict get $geometry la]] {
+            set crossing [expr {$crossing + [overlap $piece $top]}]
+        }
+        foreach top [list {*}$winding [dict get $geometry la] [dict get $geometry stub]] {
+            set under_top [expr {$under_top + [overlap $piece $top]}]
+        }
+    }
+    set m1_top [stack::top $stack Metal1]
+    set cs [expr {$crossing * 1e-12 * [stack::per_area $stack [stack::top $stack TopMetal1] [stack::bottom $stack TopMetal2]]}]
+
+    # oxide: over the shield inside the ring, over the substrate elsewhere
+    set shielded [expr {[llength [dict get $geometry strips]] > 0}]
+    lassign [dict get $geometry ring_box] ring_in ring_out
+    set edge [octagon $ring_out]
+    set cox 0.0
+    foreach segment $segments {
+        set layer [dict get $segment layer]
+        set bottom [stack::bottom $stack $layer]
+        set length [dict get $segment length]
+        set covered [expr {$shielded ? [inside $segment $edge] : 0.0}]
+        set cox [expr {$cox + [dict get $segment width] * 1e-12 * ($covered * [stack::per_area $stack $m1_top $bottom]
+            + ($length - $covered) * [stack::per_area $stack 0.0 $bottom])}]
+    }
+
+    # TopMetal2 over the underpass faces TopMetal1, not the shield
+    set cox [expr {$cox - $under_top * 1e-12 * [stack::per_area $stack $m1_top [stack::bottom $stack TopMetal2]]}]
+
+    # the substrate under the shield, or under the winding
+    set apothem [expr {$shielded ? $ring_out : [dict get $geometry outer]}]
+    set footprint [expr {8 * $apothem * $apothem * tan(atan(1.0) / 2) * 1e-12}]
+    set radius [expr {sqrt($footprint / $pi)}]
+    set rsi [expr {$resistivity / (4 * $radius)}]
+    set csi [expr {4 * $er_si * $eps0 * $radius}]
+
+    set model [dict create ls $ls rs $rs cs $cs cox $cox rsi $rsi csi $csi shielded $shielded]
+    if {$shielded} {
+        set strip_width $spiral::rule(strip)
+        set sheet [sheet $stack Metal1 $frequency]
+        set conductance 0.0
+        set shield 0.0
+        foreach strip [dict get $geometry strips] {
+            set strip_area 0.0
+            foreach piece $strip { set strip_area [expr {$strip_area + abs([area $piece])}] }
+            set shield [expr {$shield + $strip_area}]
+
+            # charge enters along the strip, so a third of its resistance
+            set conductance [expr {$conductance + 3.0 * $strip_width * $strip_width / ($sheet * $strip_area)}]
+        }
+        foreach piece [dict get $geometry ring] { set shield [expr {$shield + abs([area $piece])}] }
+        dict set model rsh [expr {1.0 / $conductance}]
+        dict set model csh [expr {$shield * 1e-12 * [stack::per_area $stack 0.0 [stack::bottom $stack Metal1]]}]
+    }
+    return $model
+}
+
+# complex numbers as {re im}
+proc greenhouse::cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc greenhouse::cinv {a} {
+    lassign $a re im
+    set norm [expr {$re * $re + $im * $im}]
+    list [expr {$re / $norm}] [expr {-$im / $norm}]
+}
+proc greenhouse::parallel {args} {
+    set sum {0.0 0.0}
+    foreach z $args { set sum [cadd $sum [cinv $z]] }
+    cinv $sum
+}
+
+# impedance into LA with LB grounded, from the model's own elements: the
+# series branch, and LA's half of the shunt branch
+proc greenhouse::impedance {model frequency} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    set series [parallel [list [dict get $model rs] [expr {$w * [dict get $model ls]}]] \
+        [list 0.0 [expr {-1.0 / ($w * [dict get $model cs])}]]]
+    set substrate [parallel [list [expr {2 * [dict get $model rsi]}] 0.0] \
+        [list 0.0 [expr {-2.0 / ($w * [dict get $model csi])}]]]
+    if {[dict get $model shielded]} {
+        set substrate [parallel [list [expr {2 * [dict get $model rsh]}] 0.0] \
+            [cadd [list 0.0 [expr {-2.0 / ($w * [dict get $model csh])}]] $substrate]]
+    }
+    set shunt [cadd [list 0.0 [expr {-2.0 / ($w * [dict get $model cox])}]] $substrate]
+    parallel $series $shunt
+}
+
+# Im(Z)/w and Q = Im(Z)/Re(Z) with LB grounded
+proc greenhouse::inductive {model frequency} {
+    lassign [impedance $model $frequency] re im
+    list [expr {$im / (2 * acos(-1) * $frequency)}] [expr {$im / $re}]
+}
+
+# first self-resonance: Im(Z) with LB grounded crosses zero
+proc greenhouse::resonance {model} {
+    set low 1e8
+    if {[lindex [impedance $model $low] 1] <= 0} { error "greenhouse: not inductive at $low Hz" }
+    set high $low
+    while {[lindex [impedance $model $high] 1] > 0} {
+        set low $high
+        set high [expr {$high * 1.05}]
+        if {$high > 1e13} { error "greenhouse: no self-resonance below 10 THz" }
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lindex [impedance $model $middle] 1] > 0} { set low $middle } else { set high $middle }
+    }
+    expr {sqrt($low * $high)}
+}
+
+# the SPICE library: one inductor2 whose elements follow the instance's
+# sizes, from entries {cell parameters sizes model}
+#
+# An instance whose sizes are no spiral's gets pick 0, and the resistor
+# named for it an infinite value, which stops ngspice. Where the extraction
+# holds the oxide capacitance, the instance gives oxide=0.
+proc greenhouse::library {entries source} {
+    if {![llength $entries]} { error "greenhouse: no spirals for the library" }
+    set kinds {}
+    set seen [dict create]
+    foreach entry $entries {
+        lassign $entry cell parameters sizes model
+        set key [list [dict get $sizes w] [dict get $sizes s] [dict get $sizes d] [dict get $sizes nr_r]]
+        if {[dict exists $seen $key]} {
+            error "greenhouse: $cell and [dict get $seen $key] give the deck the same sizes $key"
+        }
+        dict set seen $key $cell
+        lappend kinds [dict get $model shielded]
+    }
+    if {[llength [lsort -unique $kinds]] != 1} { error "greenhouse: spirals with and without a shield in one library" }
+    set shielded [lindex $kinds 0]
+
+    set lines [list \
+        "* single-pi models of the project's spirals, generated by $source" \
+        "* from lib/spiral.tcl, lib/greenhouse.tcl and the kit's sg13g2_typ.itf; do not edit" \
+        "*"]
+    lappend lines [format "* %-14s %-28s %-38s %9s %7s %9s %9s %8s %9s" cell parameters "w s d nr_r" \
+        Ls Rs Cs Cox Rsi Csi]
+    set index 0
+    foreach entry $entries {
+        lassign $entry cell parameters sizes model
+        incr index
+        lappend lines [format "* %-14s %-28s %-38s %9.4g %7.4g %9.4g %9.4g %8.4g %9.4g" $cell \
+            [join [dict values $parameters]] \
+            [join [list [dict get $sizes w]u [dict get $sizes s]u [dict get $sizes d]u [dict get $sizes nr_r]]] \
+            [dict get $model ls] [dict get $model rs] [dict get $model cs] [dict get $model cox] \
+            [dict get $model rsi] [dict get $model csi]]
+    }
+    lappend lines "" ".subckt inductor2 LA LB sub w=0 s=0 d=0 nr_r=0 oxide=1"
+
+    # pick: 1-based index of the spiral whose sizes match to half a nanometre
+    set pick 0
+    set index [llength $entries]
+    foreach entry [lreverse $entries] {
+        set sizes [lindex $entry 2]
+        set pick [format "abs(w - %se-6) < 5e-10 && abs(s - %se-6) < 5e-10 && abs(d - %se-6) < 5e-10 && abs(nr_r - %s) < 0.5 ? %d : %s" \
+            [dict get $sizes w] [dict get $sizes s] [dict get $sizes d] [dict get $sizes nr_r] $index $pick]
+        incr index -1
+    }
+    lappend lines ".param pick = {$pick}"
+
+    set elements {ls rs cs cox_half rsi_double csi_half}
+    if {$shielded} { lappend elements rsh_double csh_half }
+    foreach name $elements {
+        set value 0
+        set index [llength $entries]
+        foreach entry [lreverse $entries] {
+            set model [lindex $entry 3]
+            switch -glob -- $name {
+                *_half { set number [expr {[dict get $model [string range $name 0 end-5]] / 2.0}] }
+                *_double { set number [expr {[dict get $model [string range $name 0 end-7]] * 2.0}] }
+                default { set number [dict get $model $name] }
+            }
+            set value [format "pick == %d ? %.9g : %s" $index $number $value]
+            incr index -1
+        }
+        lappend lines ".param $name = {$value}"
+    }
+
+    lappend lines "Rsizes_match_no_spiral_of_the_project sub nomatch {1 / pick}" \
+        "L1 LA n1 {ls}" "R1 n1 LB {rs}" "C1 LA LB {cs}"
+    foreach side {a b} port {LA LB} {
+        if {$shielded} {
+            lappend lines "Cox_$side $port shield_$side {cox_half * oxide}" \
+                "Rsh_$side shield_$side sub {rsh_double}" \
+                "Csh_$side shield_$side substrate_$side {csh_half}"
+        } else {
+            lappend lines "Cox_$side $port substrate_$side {cox_half * oxide}"
+        }
+        lappend lines "Rsi_$side substrate_$side sub {rsi_double}" "Csi_$side substrate_$side sub {csi_half}"
+    }
+    lappend lines ".ends inductor2" ""
+    join $lines \n
+}
+
+# relative difference of a figure from its reference, and whether it is
+# within the tolerance
+proc greenhouse::agree {value reference tolerance} {
+    foreach number [list $value $reference $tolerance] {
+        if {![string is double -strict $number]} { error "greenhouse: '$number' is not a number" }
+    }
+    if {$reference == 0} { error "greenhouse: a reference of zero" }
+    set difference [expr {abs($value - $reference) / abs($reference)}]
+    list [expr {$difference <= $tolerance}] $difference
+}

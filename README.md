@@ -2,7 +2,7 @@
 
 A 10 GHz LC oscillator tuned by bias current instead of varactors. A cross-coupled npn13G2 pair with emitter-follower buffers drives a tank of two octagonal TopMetal2 spirals over patterned ground shields, and a 4-bit binary-weighted current mirror sets the bias, so the tuning code moves the bias-dependent capacitance that the transistors present to the tank. Every layout is drawn by the project's own Magic Tcl library: hand-drawn leaves tiled into common-centroid mirrors, interdigitated pairs, matched HBT pairs and spirals. The block is handed over as the top cell `vco` with a symbol, a LEF abstract, a Verilog-A model and a datasheet.
 
-The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, the MIM and rppd leaves, and the octagonal spiral with its patterned ground shield. What is not built or not met yet is listed in `signoff/pending`.
+The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, the MIM and rppd leaves, the octagonal spiral with its patterned ground shield, and the spiral's single-pi model, which every simulation uses for the kit's `inductor2`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Cells
 
@@ -19,11 +19,11 @@ The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS
 | `spiral_oct` | octagonal TopMetal2 spiral, 1.5 turns, 80 um outer radius, 10 um lines, 3 um spacing, 20 um feed lines, over a patterned ground shield | LA LB GND |
 | `spiral_oct_2t` | the same with 2.5 turns and 100 um outer radius | LA LB GND |
 
-The tilers write their placement order beside the layout (`build/gds/CELL.place`). The spiral cells are extracted by the project (`build/extracted/`), and `make check` runs the shield check on them. Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`.
+The tilers write their placement order beside the layout (`build/gds/CELL.place`). The spiral cells are extracted by the project (`build/extracted/`), and `make check` runs the shield check on them. Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`. The `spiral` bench holds the extracted `spiral_oct` to the model of its drawn sizes (`doc/spiral.rst`).
 
 ## Tools
 
-The machine must provide Magic 8.3, KLayout (with the klayout Python module in `$PYTHON_EXE`), xschem, ngspice, netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. Debian's `tcl` and `make` and PyPI's `pytest` are installed by `make deps` where they are missing.
+The machine must provide Magic 8.3, KLayout (with the klayout Python module in `$PYTHON_EXE`), xschem, ngspice, netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. Debian's `tcl` and `make` and PyPI's `pytest` and `numpy` are installed by `make deps` where they are missing.
 
 ## Use
 
@@ -38,12 +38,13 @@ Both start with `make deps`, which installs the Debian packages the project uses
 
 | folder | contents |
 |---|---|
-| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `spiral.tcl` (octagonal spiral and shield), `tile.tcl` (mirror, pair and HBT pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer), `extract.tcl` (the spiral cells' own netlist) |
+| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `spiral.tcl` (octagonal spiral and shield), `tile.tcl` (mirror, pair and HBT pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer), `extract.tcl` (the spiral cells' own netlist), `stack.tcl` (the kit's layer stack), `greenhouse.tcl` (the spiral's single-pi model) |
 | `cells/` | one script for each signed-off cell |
 | `xschem/` | schematics |
 | `netlist/` | netlists written by xschem from `xschem/` (`tools/netlist.sh`), committed |
+| `models/` | `spiral.lib`, the single-pi model of every spiral cell, written by `make models` (`tools/spiral_model.tcl`), committed |
 | `benches/` | leaf benches run by signoff |
-| `tools/` | netlist writer, dependency check, the KLayout layer step (`layers.py`) and the spiral extraction (`spiral_extract.tcl`) |
+| `tools/` | netlist writer, dependency check, the KLayout layer step (`layers.py`), the spiral extraction (`spiral_extract.tcl`), the model's writer (`spiral_model.tcl`), the spiral's centre lines (`spiral_segments.tcl`) and the numpy Greenhouse twin (`greenhouse.py`) |
 | `checks/` | the shield check (`shield.py`) |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the pending list |
 | `doc/` | the layout library's reference, the leaf and spiral references and the design review table |
