@@ -181,12 +181,10 @@ cell (``tools/spiral_extract.tcl``, into ``build/extracted/``) is therefore
 the ``inductor2`` with the deck's sizes, plus the capacitance that Magic
 extracts from that net to ground, half at LA and half at LB. The winding
 capacitance is 30.85 fF for ``spiral_oct`` and 53.41 fF for
-``spiral_oct_2t`` (``make extracted``). A plate estimate of the same
-winding, with the TopMetal2 14.11 um and the bare TopMetal1 7.31 um above a
-Metal1 plane in oxide of permittivity 4.1 (the kit's typical layer stack),
-gives 21.4 fF and 37.3 fF. Magic's figures are 1.44 times as large, which is
-the fringe of a 10 um line at that height. The inductor model that will
-carry the rest of the spiral's capacitance comes in a later step.
+``spiral_oct_2t`` (``make extracted``). It is the oxide capacitance of the
+winding to the shield, which the model's Cox computes as 31.35 fF and
+54.79 fF (see Model). The instance therefore carries ``oxide=0``, and the
+model leaves its Cox out of the extracted netlist.
 
 LVS
 ---
@@ -245,3 +243,249 @@ the check passes but should fail are kept in the tests and listed in
 The planted fault ``tests/faults/shield_strips.patch`` draws the spirals
 without strips. The ``[[fault]]`` entry builds the patched copy and runs
 ``make check``, which must fail with ``strips missing under the winding``.
+
+Model
+-----
+
+No field solver is installed, so the single-pi model in ``models/spiral.lib``
+is the inductor in every simulation. It holds one subcircuit,
+``inductor2 LA LB sub``, whose parameters are the sizes that the kit's deck
+measures (``w``, ``s``, ``d``, ``nr_r``) and ``oxide`` (1 unless the
+extraction holds the oxide capacitance). The element values belong to the
+spiral cell whose sizes match the instance's within 0.5 nm. An instance
+that matches no spiral cell gives the resistor
+``Rsizes_match_no_spiral_of_the_project`` an infinite value, and ngspice
+stops with that name in its message. Because d follows the outer width
+alone and nr_r is 2 for every spiral, two cells of one outer radius would
+carry the same sizes, and the generator refuses such a pair.
+
+``make models`` writes the library with ``tools/spiral_model.tcl``. It draws
+every cell of ``spiral::cells`` with ``spiral_oct`` (nothing is painted),
+reads the kit's typical layer stack and computes the elements with
+``greenhouse::model``. The library is committed, and CI writes it again and
+fails when it differs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - between
+     - value
+   * - ``L1``, ``R1``
+     - LA and LB, in series
+     - Ls, Rs
+   * - ``C1``
+     - LA and LB
+     - Cs
+   * - ``Cox_a``, ``Cox_b``
+     - each port and its shield node
+     - Cox/2 each, times ``oxide``
+   * - ``Rsh_a``, ``Rsh_b``
+     - each shield node and sub
+     - 2 Rsh each
+   * - ``Csh_a``, ``Csh_b``
+     - each shield node and its substrate node
+     - Csh/2 each
+   * - ``Rsi_a``, ``Rsi_b``, ``Csi_a``, ``Csi_b``
+     - each substrate node and sub, in parallel
+     - 2 Rsi and Csi/2 each
+
+A spiral without a shield has no shield node, and its Cox ends on the
+substrate node. Every spiral cell of the project has a shield.
+
+Elements
+~~~~~~~~
+
+The layer stack is read from the kit's ``sg13g2_typ.itf`` by ``stack::read``.
+Only dielectrics add height there: each conductor stands on the dielectric
+listed below it, and the thickness of the dielectric above includes the
+conductor. A unit test holds the result to the isolator thicknesses of the
+process specification (section 2.16): 2.8 um between TopMetal1 and
+TopMetal2, 0.85 um between Metal5 and TopMetal1 and 0.54 um between metal
+layers. Heights are counted from the substrate's surface, so the bottom of
+TopMetal2 lies at 11.63 um, that of TopMetal1 at 6.83 um and the top of
+Metal1 at 1.90 um. The ITF lists ``oxTopMetal2`` twice, and both count.
+
+``spiral_oct`` returns the centre lines of the current path from LA to LB
+(``segments``): the LA feed up to the centre line of the first side, each
+side from corner to corner, where neighbouring centre lines cross, the last
+side up to the inner via, the TopMetal1 underpass and the TopMetal2 stub of
+LB. A unit test checks that every centre line lies on drawn metal of its
+layer and that the path runs without a gap from the LA end to the LB end.
+The vias, which run vertically, are left out.
+
+- Ls is Greenhouse's sum (Phase noise lecture notes, section Green House
+  method): the self inductance of every segment,
+  (mu0/2 pi) l [ln(2l/(w + t)) + 0.50049 + (w + t)/3l], and twice the
+  mutual inductance of every pair of centre lines. Parallel pairs use
+  Grover's formula for offset parallel filaments, with Greenhouse's
+  geometric mean distance for equal bars side by side in one layer and the
+  distance between the lines in 3-D otherwise. Inclined pairs in one layer
+  use Grover's formula for two filaments meeting at a point, taken four
+  times about the crossing of their lines, so a pair at 45 degrees counts
+  with cos 45 deg and a perpendicular pair with zero. Inclined pairs in two
+  layers (the underpass against the diagonal sides) are integrated, along
+  one line in closed form and along the other by 32-point Gauss-Legendre.
+  Signs follow the current directions.
+- Rs is the sum of R l/w over the segments with the sheet resistance
+  R = 1/(sigma delta (1 - exp(-t/delta))) of the thesis (section 3.1,
+  equation 3.2), where sigma = 1/(RPSQ t) and delta is the skin depth at the
+  design frequency of 10 GHz. R is 37.5 mohm for TopMetal2 and 43.0 mohm for
+  TopMetal1 against the ITF's 11 mohm and 18 mohm. Rs is fixed at its 10 GHz
+  value, so the model's Q below 10 GHz is low.
+- Cs is the area where the underpass crosses the winding, not counting its
+  two vias, over the 2.8 um of oxide between TopMetal1 and TopMetal2.
+- Cox is the area of each segment times the capacitance per area of the
+  dielectrics below it: down to the top of Metal1 inside the shield ring,
+  and down to the substrate outside it. TopMetal2 over the underpass faces
+  TopMetal1, not the shield, and is taken off.
+- Rsh is the strips of the shield in parallel, each with a third of its
+  resistance, because the charge enters along the strip. Csh is the strips
+  and the ring over the substrate.
+- Rsi and Csi are those of a disc of the shield's area (the winding's,
+  without a shield) on a half-space of 50 ohm cm (process specification,
+  section 2.13): Rsi = rho/4a and Csi = 4 eps_si a for the disc's radius a,
+  with a relative permittivity of 11.9. Their product is the substrate's
+  rho eps_si, 53 ps.
+
+Capacitance
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - schematic simulation
+     - extracted simulation
+   * - Ls, Rs, Cs
+     - model
+     - model
+   * - winding to shield and substrate
+     - model's Cox (``oxide=1``)
+     - Magic's winding capacitance, half at each port; the instance gives
+       ``oxide=0``
+   * - shield and substrate (Rsh, Csh, Rsi, Csi)
+     - model
+     - model, but reached by nothing once Cox is out
+
+In the extracted netlist the winding capacitance goes straight to GND, so
+the loss of Rsh (7 mohm a side for ``spiral_oct``) is lost with it. The
+``spiral`` bench of the sign-off holds the extracted ``spiral_oct`` to an
+``inductor2`` of its schematic sizes: Im(Z)/w at 10 GHz with LB grounded
+within 2 % and the capacitance to GND with both ports driven within 10 %.
+At commit 667da62, ``signoff sim signoff/vco.toml spiral --corner tt``
+gave 0.9995 and 0.984 on the extracted netlist (30.85 fF against
+31.35 fF).
+The planted fault ``tests/faults/oxide_twice.patch`` drops ``oxide=0`` from
+the extraction, and the capacitance row must fail.
+
+Figures
+~~~~~~~
+
+At 10 GHz, printed by ``make models`` at commit 667da62. Im(Z)/w and Q
+are taken into LA with LB grounded, and the self-resonance is where Im(Z)
+crosses zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - ``spiral_oct``
+     - ``spiral_oct_2t``
+   * - Ls (nH)
+     - 0.5355
+     - 1.437
+   * - Rs (ohm)
+     - 2.909
+     - 5.227
+   * - Cs (fF)
+     - 2.645
+     - 3.891
+   * - Cox (fF)
+     - 31.35
+     - 54.79
+   * - Rsh (mohm)
+     - 3.64
+     - 3.08
+   * - Csh (fF)
+     - 281.1
+     - 447.3
+   * - Rsi (ohm)
+     - 1486
+     - 1212
+   * - Csi (fF)
+     - 35.45
+     - 43.45
+   * - Im(Z)/w at 10 GHz (nH)
+     - 0.5569
+     - 1.745
+   * - Q at 10 GHz
+     - 11.1
+     - 14.2
+   * - self-resonance (GHz)
+     - 50.8
+     - 23.7
+
+References
+~~~~~~~~~~
+
+Each comparison is a test of ``make test``, with a case just past its bar.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reference
+     - bar
+     - result
+   * - numpy twin (``tools/greenhouse.py``), Neumann's integral by
+       Gauss-Legendre on pieces split at every singular point, against the
+       Tcl Ls
+     - 1 %
+     - both cells and a sweep of 24 geometries, 1.5 to 4.5 turns, 5 to 15 um
+       lines, 2 to 5 um spaces, 60 to 150 um radius: worst 7e-9
+   * - current-sheet expression for octagons (Mohan et al., 1999)
+     - 10 %
+     - passes for ``spiral_oct`` (+7.8 %) and 3 of the sweep; misses
+       ``spiral_oct_2t`` (+13.4 %) and 21 of the sweep, by +10.4 % to +20.7 %
+   * - Rs and Cox of ``spiral_oct`` by hand (below)
+     - 5 %
+     - 2.909 ohm against 2.91 ohm, 31.35 fF against 31.4 fF
+   * - ngspice ``.ac`` of ``inductor2`` for each cell, Im(Z)/w and Q at 1, 5
+       and 10 GHz with LB grounded, against the model's closed form
+     - 1e-6
+     - within 1e-8; with Cox and Csi swapped in a copy of the library
+       every point misses, by 1e-5 at 1 GHz up to 4.5e-3 at 10 GHz
+   * - the thesis's measured octagons (table 3.3, Cho de-embedding), for
+       comparison only
+     - factor 2
+     - 0.52 nH against 0.536 nH for ``spiral_oct``; 1.40 nH against
+       1.437 nH for ``spiral_oct_2t``
+
+The closed form's misses are listed in ``signoff/pending``. It is high in 25
+of the 26 geometries, by up to 20.7 %. Mohan's
+d_out and d_in describe concentric turns, while this winding steps inwards
+by a pitch every turn, so its mean diameter is about half a pitch smaller
+than the formula assumes. A run outside the tests (a short script on
+``tools/greenhouse.py``, not kept) made the same comparison with the
+radius reduced by half a pitch over cos 22.5 deg, and found -8.4 % to
++5.1 % over all 26 geometries. The bar is judged with the formula as
+published. The Greenhouse sum lies within 3 % of the
+thesis's measurements of both octagons, which were drawn the same way, in
+another process but with the same lines and spaces, and the current sheet
+lies 11 % and 16 % above them.
+
+The hand calculation for ``spiral_oct`` follows. The centre line of side k
+lies 73.91 - 5 - 1.625 k um from the centre, and a whole side is
+2 tan 22.5 deg times that. Sides 1 to 11 give 539.1 um, side 0 runs
+35.0 um from the LA feed to its corner and side 12 runs 14.0 um to the via,
+and the feeds add 25.0 um (LA) and 12.0 um (stub), so the TopMetal2 path is
+625.1 um long. The underpass runs from the top side's centre line at
+49.41 um down to the stub's via at -81.91 um, 131.3 um.
+
+- Rs = 37.5 mohm x 625.1/10 + 43.0 mohm x 131.3/10 = 2.344 + 0.565 =
+  2.91 ohm.
+- Over the shield (9.73 um of oxide of permittivity 4.1, 3.73 aF/um2) lie
+  6011 um2 of TopMetal2, less 400 um2 over the underpass: 20.9 fF. Outside
+  the ring each feed has 12 um, 240 um2 over 11.63 um of the stack
+  (3.18 aF/um2): 0.8 fF. The underpass has 1313 um2 over 4.93 um
+  (7.36 aF/um2): 9.7 fF. Cox = 31.4 fF.
