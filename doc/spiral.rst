@@ -371,8 +371,10 @@ Capacitance
 In the extracted netlist the winding capacitance goes straight to GND, so
 the loss of Rsh (7 mohm a side for ``spiral_oct``) is lost with it. The
 ``spiral`` bench of the sign-off holds the extracted ``spiral_oct`` to an
-``inductor2`` of its schematic sizes: Im(Z)/w at 10 GHz with LB grounded
-within 2 % and the capacitance to GND with both ports driven within 10 %.
+``inductor2`` of its schematic sizes in two rows of the project's own,
+which bind at every corner: Im(Z)/w at 10 GHz with LB grounded within 2 %
+(``spiral_l``) and the capacitance to GND with both ports driven within
+10 % (``spiral_c``).
 At commit 667da62, ``signoff sim signoff/vco.toml spiral --corner tt``
 gave 0.9995 and 0.984 on the extracted netlist (30.85 fF against
 31.35 fF).
