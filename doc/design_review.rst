@@ -220,3 +220,82 @@ and Hand-over views). Neither fix is built yet, so both cases are open.
        each spiral plus margin, and the built GDS holding the no-fill layers
        over each spiral
      - open, not built yet
+
+Review of the spiral model
+--------------------------
+
+The single-pi model of the spirals (The spiral and its shield, section
+Model) was reviewed against its requirements and the plan's section Spiral
+and its model before any circuit used it. Each case below was shown with a
+script or an ngspice deck on the model as first written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 20 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - M1
+     - Cox counted every segment inside the shield ring as over the shield,
+       but the strips end 3 um inside the innermost turn, and 88 um of the
+       131 um underpass of ``spiral_oct`` lie over bare substrate. Cox from
+       the drawn shield came out 7.0 % and 5.2 % below the library's for
+       the two cells, and the part over bare substrate ended on the lossless
+       shield node.
+     - medium
+     - ``spiral_oct`` returns the shield's open centre. Cox over it and
+       outside the ring goes through the whole stack to the substrate node
+       (``Coxo_a``, ``Coxo_b``), and the hand calculation counts it.
+     - ``greenhouse-8.1``, ``greenhouse-4.1``
+     - closed
+   * - M2
+     - Rs was one value at 10 GHz for every frequency: 2.91 ohm at DC
+       against 0.92 ohm of lines, Q 5.73 at 5 GHz against 7.50 and 19.5 at
+       20 GHz against 14.4 with the skin formula. Nor does it follow the
+       corners or temperature: Q at 10 GHz spans 9.6 to 13.5 over the sheet
+       resistance limits of the process specification (section 2.13) and is
+       9.2 at 125 degC, while the library gives 11.1.
+     - medium
+     - The series branch is Rdc with a skin branch (Rskin parallel to
+       Lskin) fitted to the skin formula at 10 and 20 GHz. The corners and
+       temperature are not modelled, because the kit ships one ITF.
+     - ``greenhouse-7.1``; the corners stay on the pending list
+       (``model:spiral_corners``)
+     - open
+   * - M3
+     - The two TopVia2 arrays (25 cuts each, 1.1 ohm a cut) were left out
+       of Rs, 0.088 ohm or 3 % of Rs at 10 GHz and 10 % at DC.
+     - low
+     - Each array adds RPV over its cuts, counted by the kit's Magic rule.
+     - ``greenhouse-7.3``, ``greenhouse-4.1``
+     - closed
+   * - M4
+     - Under the shield, Rsh (7 mohm a side) shorts the substrate branch, so
+       the ngspice comparison could not see Rsi or Csi: Rsi times 100 and
+       Csi times 0.001 moved Im(Z)/w by 2e-12.
+     - low
+     - A library of ``spiral_oct`` without its shield runs through the same
+       comparison, once as written and once with Cox and Csi swapped or Rsi
+       doubled.
+     - ``greenhouse-5.7``
+     - closed
+   * - M5
+     - The ITF's bottom layer (Trench, 0.4 um, permittivity 8.85) lies
+       between Metal1 and the substrate, which gives 28.7 aF/um2 against
+       CAMET1SUB's 31 to 43 (process specification, section 2.17).
+     - low
+     - None in the model, which takes the kit's stack as it is. The test
+       against the process specification stays in as a listed miss.
+     - ``stack-3.2``, listed in ``signoff/pending``
+     - open
+   * - M6
+     - NaN and Inf in the ITF passed the number check and failed later
+       without naming the file and line.
+     - low
+     - The reader takes finite numbers only.
+     - ``stack-2.9``
+     - closed

@@ -182,8 +182,8 @@ the ``inductor2`` with the deck's sizes, plus the capacitance that Magic
 extracts from that net to ground, half at LA and half at LB. The winding
 capacitance is 30.85 fF for ``spiral_oct`` and 53.41 fF for
 ``spiral_oct_2t`` (``make extracted``). It is the oxide capacitance of the
-winding to the shield, which the model's Cox computes as 31.35 fF and
-54.79 fF (see Model). The instance therefore carries ``oxide=0``, and the
+winding to the shield and the substrate, which the model's Cox computes as
+29.68 fF and 52.91 fF (see Model). The instance therefore carries ``oxide=0``, and the
 model leaves its Cox out of the extracted netlist.
 
 LVS
@@ -271,15 +271,18 @@ fails when it differs.
    * - element
      - between
      - value
-   * - ``L1``, ``R1``
+   * - ``L1``, ``R1``, then ``Rskin`` parallel to ``Lskin``
      - LA and LB, in series
-     - Ls, Rs
+     - L1, Rdc, Rskin, Lskin
    * - ``C1``
      - LA and LB
      - Cs
    * - ``Cox_a``, ``Cox_b``
      - each port and its shield node
-     - Cox/2 each, times ``oxide``
+     - half the Cox over the shield, times ``oxide``
+   * - ``Coxo_a``, ``Coxo_b``
+     - each port and its substrate node
+     - half the Cox over bare substrate, times ``oxide``
    * - ``Rsh_a``, ``Rsh_b``
      - each shield node and sub
      - 2 Rsh each
@@ -290,8 +293,12 @@ fails when it differs.
      - each substrate node and sub, in parallel
      - 2 Rsi and Csi/2 each
 
-A spiral without a shield has no shield node, and its Cox ends on the
+A spiral without a shield has no shield node, and its whole Cox ends on the
 substrate node. Every spiral cell of the project has a shield.
+
+The model is the kit's typical stack at its nominal temperature. The kit
+ships one ITF, so no element follows the process corners, and the metal's
+temperature coefficient is not applied.
 
 Elements
 ~~~~~~~~
@@ -299,12 +306,17 @@ Elements
 The layer stack is read from the kit's ``sg13g2_typ.itf`` by ``stack::read``.
 Only dielectrics add height there: each conductor stands on the dielectric
 listed below it, and the thickness of the dielectric above includes the
-conductor. A unit test holds the result to the isolator thicknesses of the
-process specification (section 2.16): 2.8 um between TopMetal1 and
-TopMetal2, 0.85 um between Metal5 and TopMetal1 and 0.54 um between metal
-layers. Heights are counted from the substrate's surface, so the bottom of
-TopMetal2 lies at 11.63 um, that of TopMetal1 at 6.83 um and the top of
+conductor. Heights are counted from the bottom of the stack, so the bottom
+of TopMetal2 lies at 11.63 um, that of TopMetal1 at 6.83 um and the top of
 Metal1 at 1.90 um. The ITF lists ``oxTopMetal2`` twice, and both count.
+Unit tests hold the result to the process specification: the isolator
+thicknesses of section 2.16 (2.8 um between TopMetal1 and TopMetal2,
+0.85 um between Metal5 and TopMetal1, 0.54 um between metal layers) and the
+area capacitances of section 2.17 between metal layers. Metal1 to the
+substrate comes out at 28.7 aF/um2 against CAMET1SUB's 31 to 43, because
+the ITF's bottom layer (Trench, 0.4 um of permittivity 8.85) lies in the
+path. That test is a listed miss. It bears on Csh and on the Cox over bare
+substrate.
 
 ``spiral_oct`` returns the centre lines of the current path from LA to LB
 (``segments``): the LA feed up to the centre line of the first side, each
@@ -312,7 +324,8 @@ side from corner to corner, where neighbouring centre lines cross, the last
 side up to the inner via, the TopMetal1 underpass and the TopMetal2 stub of
 LB. A unit test checks that every centre line lies on drawn metal of its
 layer and that the path runs without a gap from the LA end to the LB end.
-The vias, which run vertically, are left out.
+It also returns the shield's open centre (``hole``), the octagon inside the
+strips' inner ends.
 
 - Ls is Greenhouse's sum (Phase noise lecture notes, section Green House
   method): the self inductance of every segment,
@@ -326,19 +339,26 @@ The vias, which run vertically, are left out.
   with cos 45 deg and a perpendicular pair with zero. Inclined pairs in two
   layers (the underpass against the diagonal sides) are integrated, along
   one line in closed form and along the other by 32-point Gauss-Legendre.
-  Signs follow the current directions.
-- Rs is the sum of R l/w over the segments with the sheet resistance
+  Signs follow the current directions. The vertical vias are left out.
+- The series resistance follows the sheet resistance
   R = 1/(sigma delta (1 - exp(-t/delta))) of the thesis (section 3.1,
-  equation 3.2), where sigma = 1/(RPSQ t) and delta is the skin depth at the
-  design frequency of 10 GHz. R is 37.5 mohm for TopMetal2 and 43.0 mohm for
-  TopMetal1 against the ITF's 11 mohm and 18 mohm. Rs is fixed at its 10 GHz
-  value, so the model's Q below 10 GHz is low.
+  equation 3.2), where sigma = 1/(RPSQ t) and delta is the skin depth. At
+  10 GHz R is 37.5 mohm for TopMetal2 and 43.0 mohm for TopMetal1, against
+  the ITF's 11 mohm and 18 mohm. Each TopVia2 array adds RPV over its cuts,
+  which are counted by the kit's Magic rule (0.9 um cuts, 1.06 um apart,
+  0.5 um inside the via area): 25 cuts and 0.044 ohm for each of the two
+  arrays. Rdc is the lines at the ITF's sheet resistance and the vias, and
+  Rskin parallel to Lskin is set so that the real part of the series branch
+  is Rs at 10 GHz and at 20 GHz. L1 is Ls less what the skin branch adds at
+  10 GHz, so the branch gives Ls and Rs at the design frequency.
 - Cs is the area where the underpass crosses the winding, not counting its
   two vias, over the 2.8 um of oxide between TopMetal1 and TopMetal2.
 - Cox is the area of each segment times the capacitance per area of the
-  dielectrics below it: down to the top of Metal1 inside the shield ring,
-  and down to the substrate outside it. TopMetal2 over the underpass faces
-  TopMetal1, not the shield, and is taken off.
+  dielectrics below it: down to the top of Metal1 where the segment lies
+  over the strips, between the ring and the open centre, and down to the
+  substrate in the open centre and outside the ring. TopMetal2 over the
+  underpass faces TopMetal1, not the shield, and is taken off. The part
+  over the strips ends on the shield node, the rest on the substrate node.
 - Rsh is the strips of the shield in parallel, each with a third of its
   resistance, because the charge enters along the strip. Csh is the strips
   and the ring over the substrate.
@@ -347,6 +367,14 @@ The vias, which run vertically, are left out.
   section 2.13): Rsi = rho/4a and Csi = 4 eps_si a for the disc's radius a,
   with a relative permittivity of 11.9. Their product is the substrate's
   rho eps_si, 53 ps.
+
+The skin branch is a fit at two frequencies. For ``spiral_oct`` it gives
+1.05 ohm at 1 GHz and 1.84 ohm at 5 GHz, where the formula gives 1.52 ohm
+and 2.31 ohm, and 3.68 ohm at 15 GHz against 3.56 ohm, so Q below the
+tuning band is high. Greenhouse's sum assumes a uniform current, and the
+model places it at 10 GHz, so the branch raises the inductance below it,
+to 0.569 nH at 1 GHz. That 6 % is the uncertainty of Ls from the current
+crowding, which no reference here resolves.
 
 Capacitance
 ~~~~~~~~~~~
@@ -369,24 +397,23 @@ Capacitance
      - model, but reached by nothing once Cox is out
 
 In the extracted netlist the winding capacitance goes straight to GND, so
-the loss of Rsh (7 mohm a side for ``spiral_oct``) is lost with it. The
-``spiral`` bench of the sign-off holds the extracted ``spiral_oct`` to an
-``inductor2`` of its schematic sizes in two rows of the project's own,
-which bind at every corner: Im(Z)/w at 10 GHz with LB grounded within 2 %
-(``spiral_l``) and the capacitance to GND with both ports driven within
-10 % (``spiral_c``).
-At commit 667da62, ``signoff sim signoff/vco.toml spiral --corner tt``
-gave 0.9995 and 0.984 on the extracted netlist (30.85 fF against
-31.35 fF).
-The planted fault ``tests/faults/oxide_twice.patch`` drops ``oxide=0`` from
-the extraction, and the capacitance row must fail.
+the loss of Rsh and Rsi behind it is left out. The ``spiral`` bench of the
+sign-off holds the extracted ``spiral_oct`` to an ``inductor2`` of its
+schematic sizes in two rows of the project's own, which bind at every
+corner: Im(Z)/w at 10 GHz with LB grounded within 2 % (``spiral_l``) and
+the capacitance to GND with both ports driven within 10 % (``spiral_c``).
+At commit COMMIT_CODE, ``signoff sim signoff/vco.toml spiral --corner tt``
+gave L_RATIO and C_RATIO on the extracted netlist (30.85 fF of Magic's
+against 29.68 fF of the model). The planted fault
+``tests/faults/oxide_twice.patch`` drops ``oxide=0`` from the extraction,
+and ``spiral_c`` must fail.
 
 Figures
 ~~~~~~~
 
-At 10 GHz, printed by ``make models`` at commit 667da62. Im(Z)/w and Q
-are taken into LA with LB grounded, and the self-resonance is where Im(Z)
-crosses zero.
+Printed by ``make models`` at commit COMMIT_CODE. Ls and Rs are at 10 GHz,
+Im(Z)/w and Q are taken into LA with LB grounded, and the self-resonance is
+where that Im(Z) crosses zero.
 
 .. list-table::
    :header-rows: 1
@@ -398,14 +425,20 @@ crosses zero.
      - 0.5355
      - 1.437
    * - Rs (ohm)
-     - 2.909
-     - 5.227
+     - 2.997
+     - 5.315
+   * - Rdc (ohm), of which vias
+     - 1.012, 0.088
+     - 1.705, 0.088
+   * - Rskin (ohm), Lskin (pH), L1 (nH)
+     - 3.687, 63.37, 0.5063
+     - 6.706, 115.3, 1.383
    * - Cs (fF)
      - 2.645
      - 3.891
-   * - Cox (fF)
-     - 31.35
-     - 54.79
+   * - Cox (fF), of which over bare substrate
+     - 29.68, 5.66
+     - 52.91, 6.27
    * - Rsh (mohm)
      - 3.64
      - 3.08
@@ -419,14 +452,17 @@ crosses zero.
      - 35.45
      - 43.45
    * - Im(Z)/w at 10 GHz (nH)
-     - 0.5569
-     - 1.745
+     - 0.5558
+     - 1.733
    * - Q at 10 GHz
-     - 11.1
-     - 14.2
+     - 10.8
+     - 14.1
+   * - Q at 5 GHz
+     - 9.37
+     - 13.7
    * - self-resonance (GHz)
-     - 50.8
-     - 23.7
+     - 53.5
+     - 24.4
 
 References
 ~~~~~~~~~~
@@ -451,12 +487,14 @@ Each comparison is a test of ``make test``, with a case just past its bar.
        ``spiral_oct_2t`` (+13.4 %) and 21 of the sweep, by +10.4 % to +20.7 %
    * - Rs and Cox of ``spiral_oct`` by hand (below)
      - 5 %
-     - 2.909 ohm against 2.91 ohm, 31.35 fF against 31.4 fF
+     - 2.997 ohm against 3.00 ohm, 29.68 fF against 29.7 fF
    * - ngspice ``.ac`` of ``inductor2`` for each cell, Im(Z)/w and Q at 1, 5
        and 10 GHz with LB grounded, against the model's closed form
      - 1e-6
-     - within 1e-8; with Cox and Csi swapped in a copy of the library
-       every point misses, by 1e-5 at 1 GHz up to 4.5e-3 at 10 GHz
+     - within 1e-8; with Cox and Csi swapped in a copy of the library every
+       point misses, by 1e-4 at 1 GHz up to 1.3e-2 at 10 GHz; a library without a shield, whose substrate
+       branch is not shorted by the shield, agrees too and misses with Cox
+       and Csi swapped or Rsi doubled
    * - the thesis's measured octagons (table 3.3, Cho de-embedding), for
        comparison only
      - factor 2
@@ -464,17 +502,16 @@ Each comparison is a test of ``make test``, with a case just past its bar.
        1.437 nH for ``spiral_oct_2t``
 
 The closed form's misses are listed in ``signoff/pending``. It is high in 25
-of the 26 geometries, by up to 20.7 %. Mohan's
-d_out and d_in describe concentric turns, while this winding steps inwards
-by a pitch every turn, so its mean diameter is about half a pitch smaller
-than the formula assumes. A run outside the tests (a short script on
-``tools/greenhouse.py``, not kept) made the same comparison with the
-radius reduced by half a pitch over cos 22.5 deg, and found -8.4 % to
-+5.1 % over all 26 geometries. The bar is judged with the formula as
-published. The Greenhouse sum lies within 3 % of the
-thesis's measurements of both octagons, which were drawn the same way, in
-another process but with the same lines and spaces, and the current sheet
-lies 11 % and 16 % above them.
+of the 26 geometries, by up to 20.7 %. Mohan's d_out and d_in describe
+concentric turns, while this winding steps inwards by a pitch every turn,
+so its mean diameter is about half a pitch smaller than the formula
+assumes. A run outside the tests (a short script on ``tools/greenhouse.py``,
+not kept) made the same comparison with the radius reduced by half a pitch
+over cos 22.5 deg, and found -8.4 % to +5.1 % over all 26 geometries. The
+bar is judged with the formula as published. The Greenhouse sum lies within
+3 % of the thesis's measurements of both octagons, which were drawn the same
+way, in another process but with the same lines and spaces, and the current
+sheet lies 11 % and 16 % above them.
 
 The hand calculation for ``spiral_oct`` follows. The centre line of side k
 lies 73.91 - 5 - 1.625 k um from the centre, and a whole side is
@@ -482,12 +519,15 @@ lies 73.91 - 5 - 1.625 k um from the centre, and a whole side is
 35.0 um from the LA feed to its corner and side 12 runs 14.0 um to the via,
 and the feeds add 25.0 um (LA) and 12.0 um (stub), so the TopMetal2 path is
 625.1 um long. The underpass runs from the top side's centre line at
-49.41 um down to the stub's via at -81.91 um, 131.3 um.
+49.41 um down to the stub's via at -81.91 um, 131.3 um. The strips end 3 um
+inside the innermost turn, at 41.41 um above the centre and 47.91 um below
+it, so 89.3 um of the underpass lie over the open centre.
 
-- Rs = 37.5 mohm x 625.1/10 + 43.0 mohm x 131.3/10 = 2.344 + 0.565 =
-  2.91 ohm.
+- Rs = 37.5 mohm x 625.1/10 + 43.0 mohm x 131.3/10 + 2 x 1.1 ohm/25 =
+  2.344 + 0.565 + 0.088 = 3.00 ohm.
 - Over the shield (9.73 um of oxide of permittivity 4.1, 3.73 aF/um2) lie
   6011 um2 of TopMetal2, less 400 um2 over the underpass: 20.9 fF. Outside
-  the ring each feed has 12 um, 240 um2 over 11.63 um of the stack
-  (3.18 aF/um2): 0.8 fF. The underpass has 1313 um2 over 4.93 um
-  (7.36 aF/um2): 9.7 fF. Cox = 31.4 fF.
+  the ring each feed has 12 um, 240 um2 over the 11.63 um of the stack
+  (3.18 aF/um2): 0.8 fF. The underpass has 420 um2 over the strips
+  (4.93 um, 7.36 aF/um2): 3.1 fF, and 893 um2 over the open centre
+  (6.83 um of the stack, 5.49 aF/um2): 4.9 fF. Cox = 29.7 fF.

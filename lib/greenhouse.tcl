@@ -189,11 +189,13 @@ proc greenhouse::inductance {segments} {
     return $total
 }
 
-# sheet resistance with the skin effect, R = 1 / (sigma delta (1 - exp(-t/delta)))
+# sheet resistance with the skin effect, R = 1 / (sigma delta (1 - exp(-t/delta))),
+# and the ITF's own at DC
 proc greenhouse::sheet {stack layer frequency} {
     variable mu0
     variable pi
     set conductor [stack::conductor $stack $layer]
+    if {$frequency == 0} { return [dict get $conductor rpsq] }
     set thickness [expr {[dict get $conductor thickness] * 1e-6}]
     set sigma [expr {1.0 / ([dict get $conductor rpsq] * $thickness)}]
     set depth [expr {sqrt(2.0 / (2 * $pi * $frequency * $mu0 * $sigma))}]
@@ -289,26 +291,85 @@ proc greenhouse::octagon {apothem} {
     return $points
 }
 
+# TopVia2 array rule of the kit's Magic output: border, cut and space (um)
+proc greenhouse::via_rule {{file ""}} {
+    global env
+    if {$file eq ""} {
+        if {![info exists env(PDK_ROOT)]} { error "greenhouse: PDK_ROOT is not set" }
+        set file [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-cifout.tech]
+    }
+    if {![file readable $file]} { error "greenhouse: cannot read $file" }
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    set block [regexp -line -inline {^\s*layer\s+VIA6\s+via6\s*\n(?:[^\n]*\n)*?\s*squares-grid\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $text]
+    if {![llength $block]} { error "greenhouse: $file has no squares-grid for via6" }
+    set rule {}
+    foreach value [lrange $block 1 3] {
+        if {![string is integer -strict $value] || $value < 0} { error "greenhouse: $file: via6 squares-grid holds '$value'" }
+        lappend rule [expr {$value / 1000.0}]
+    }
+    lassign $rule border cut space
+    if {$cut <= 0} { error "greenhouse: $file: via6 cuts of size $cut" }
+    return $rule
+}
+
+# cuts in a via area (5 nm units), in rows and columns of its bounding box
+proc greenhouse::via_cuts {polygon rule} {
+    lassign $rule border cut space
+    set xs {}
+    set ys {}
+    foreach point $polygon {
+        lappend xs [lindex $point 0]
+        lappend ys [lindex $point 1]
+    }
+    set count 1
+    foreach values [list $xs $ys] {
+        set size [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) * 0.005}]
+        set count [expr {$count * max(0, int(floor(($size - 2 * $border + $space) / ($cut + $space) + 1e-9)))}]
+    }
+    if {$count == 0} { error "greenhouse: a via area holds no cut" }
+    return $count
+}
+
 # the single-pi model of a spiral drawn by spiral_oct
 #
-# Ls and Rs come from the centre lines, Cs from the underpass crossing the
-# winding, and Cox from the winding's area over the shield (or the substrate
-# outside it). Under a shield each side's Cox ends on the shield, which
-# reaches sub through its strips (Rsh) and couples to the substrate below
-# (Csh); the substrate is a disc of the shield's area on a half-space, with
-# the spreading resistance rho/4a and the capacitance 4 eps a of a disc of
-# radius a, so Rsi Csi is the substrate's own rho eps.
-proc greenhouse::model {geometry stack frequency resistivity} {
+# Ls comes from the centre lines, Cs from the underpass crossing the
+# winding, and Cox from the winding's area over the shield, or over the
+# substrate in the shield's open centre and outside its ring. Each side's
+# Cox over the shield ends on the shield, which reaches sub through its
+# strips (Rsh) and couples to the substrate below (Csh). The substrate is a
+# disc of the shield's area on a half-space, with the spreading resistance
+# rho/4a and the capacitance 4 eps a of a disc of radius a, so Rsi Csi is
+# the substrate's own rho eps. The series resistance is the DC resistance
+# of lines and vias and a skin branch (Rskin parallel to Lskin) that gives
+# the skin effect's resistance at the design frequency and at twice it,
+# with Ls at the design frequency.
+proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
     variable eps0
     variable er_si
     variable pi
-    foreach key {segments winding la stub underpass strips ring_box outer} {
+    foreach key {segments winding la stub underpass vias strips ring ring_box hole outer} {
         if {![dict exists $geometry $key]} { error "greenhouse: the geometry has no $key" }
     }
     if {$frequency <= 0 || $resistivity <= 0} { error "greenhouse: frequency $frequency or resistivity $resistivity is not positive" }
+    if {$rule eq ""} { set rule [via_rule] }
     set segments [prepare [dict get $geometry segments] $stack]
     set ls [inductance $segments]
-    set rs [resistance $segments $stack $frequency]
+
+    # series resistance at DC, at the design frequency and at twice it
+    set vias 0.0
+    set rpv [dict get [stack::via $stack TopVia2] rpv]
+    foreach via [dict get $geometry vias] {
+        set vias [expr {$vias + $rpv / [via_cuts $via $rule]}]
+    }
+    set rdc [expr {[resistance $segments $stack 0] + $vias}]
+    set rs [expr {[resistance $segments $stack $frequency] + $vias}]
+    set rs2 [expr {[resistance $segments $stack [expr {2 * $frequency}]] + $vias}]
+    lassign [skin $rdc $rs $rs2 $frequency] rskin lskin
+    set w [expr {2 * $pi * $frequency}]
+    set x [expr {$w * $lskin / $rskin}]
+    set l1 [expr {$ls - $lskin / (1 + $x * $x)}]
 
     # underpass crossings; the last side and the stub meet it at vias
     set winding [dict get $geometry winding]
@@ -325,22 +386,25 @@ proc greenhouse::model {geometry stack frequency resistivity} {
     set m1_top [stack::top $stack Metal1]
     set cs [expr {$crossing * 1e-12 * [stack::per_area $stack [stack::top $stack TopMetal1] [stack::bottom $stack TopMetal2]]}]
 
-    # oxide: over the shield inside the ring, over the substrate elsewhere
+    # oxide: over the strips between the ring and the open centre, over the
+    # substrate elsewhere; TopMetal2 over the underpass faces TopMetal1
     set shielded [expr {[llength [dict get $geometry strips]] > 0}]
     lassign [dict get $geometry ring_box] ring_in ring_out
     set edge [octagon $ring_out]
-    set cox 0.0
+    set hole [dict get $geometry hole]
+    set cox_shield 0.0
+    set cox_open 0.0
     foreach segment $segments {
-        set layer [dict get $segment layer]
-        set bottom [stack::bottom $stack $layer]
+        set bottom [stack::bottom $stack [dict get $segment layer]]
         set length [dict get $segment length]
-        set covered [expr {$shielded ? [inside $segment $edge] : 0.0}]
-        set cox [expr {$cox + [dict get $segment width] * 1e-12 * ($covered * [stack::per_area $stack $m1_top $bottom]
-            + ($length - $covered) * [stack::per_area $stack 0.0 $bottom])}]
+        set covered [expr {$shielded ? max(0.0, [inside $segment $edge] - [inside $segment $hole]) : 0.0}]
+        set width [expr {[dict get $segment width] * 1e-12}]
+        set cox_shield [expr {$cox_shield + $width * $covered * [stack::per_area $stack $m1_top $bottom]}]
+        set cox_open [expr {$cox_open + $width * ($length - $covered) * [stack::per_area $stack 0.0 $bottom]}]
     }
-
-    # TopMetal2 over the underpass faces TopMetal1, not the shield
-    set cox [expr {$cox - $under_top * 1e-12 * [stack::per_area $stack $m1_top [stack::bottom $stack TopMetal2]]}]
+    if {$shielded} {
+        set cox_shield [expr {$cox_shield - $under_top * 1e-12 * [stack::per_area $stack $m1_top [stack::bottom $stack TopMetal2]]}]
+    }
 
     # the substrate under the shield, or under the winding
     set apothem [expr {$shielded ? $ring_out : [dict get $geometry outer]}]
@@ -349,7 +413,9 @@ proc greenhouse::model {geometry stack frequency resistivity} {
     set rsi [expr {$resistivity / (4 * $radius)}]
     set csi [expr {4 * $er_si * $eps0 * $radius}]
 
-    set model [dict create ls $ls rs $rs cs $cs cox $cox rsi $rsi csi $csi shielded $shielded]
+    set model [dict create ls $ls rs $rs rdc $rdc vias $vias l1 $l1 rskin $rskin lskin $lskin \
+        frequency $frequency cs $cs cox [expr {$cox_shield + $cox_open}] cox_open $cox_open \
+        rsi $rsi csi $csi shielded $shielded]
     if {$shielded} {
         set strip_width $spiral::rule(strip)
         set sheet [sheet $stack Metal1 $frequency]
@@ -370,33 +436,70 @@ proc greenhouse::model {geometry stack frequency resistivity} {
     return $model
 }
 
+# Rskin parallel to Lskin in series with the DC resistance, so that the
+# real part is r1 at f and r2 at 2f
+proc greenhouse::skin {rdc r1 r2 frequency} {
+    variable pi
+    set a [expr {$r1 - $rdc}]
+    set b [expr {$r2 - $rdc}]
+    if {$a <= 0 || $b <= $a} { error "greenhouse: no skin branch for $rdc, $r1 and $r2 ohm" }
+    set ratio [expr {$b / $a}]
+    if {$ratio >= 4} { error "greenhouse: the skin effect grows by $ratio from f to 2f, more than a branch can" }
+    set x2 [expr {(4 - $ratio) / (4 * ($ratio - 1))}]
+    set rskin [expr {$a * (1 + $x2) / $x2}]
+    list $rskin [expr {$rskin * sqrt($x2) / (2 * $pi * $frequency)}]
+}
+
 # complex numbers as {re im}
 proc greenhouse::cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc greenhouse::csub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc greenhouse::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
 proc greenhouse::cinv {a} {
     lassign $a re im
     set norm [expr {$re * $re + $im * $im}]
     list [expr {$re / $norm}] [expr {-$im / $norm}]
 }
-proc greenhouse::parallel {args} {
-    set sum {0.0 0.0}
-    foreach z $args { set sum [cadd $sum [cinv $z]] }
-    cinv $sum
+proc greenhouse::cdiv {a b} { cmul $a [cinv $b] }
+
+# series branch LA to LB: L1, the DC resistance and the skin branch
+proc greenhouse::series {model frequency} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    set skin [cinv [cadd [list [expr {1.0 / [dict get $model rskin]}] 0.0] \
+        [cinv [list 0.0 [expr {$w * [dict get $model lskin]}]]]]]
+    cadd [list [dict get $model rdc] [expr {$w * [dict get $model l1]}]] $skin
 }
 
 # impedance into LA with LB grounded, from the model's own elements: the
-# series branch, and LA's half of the shunt branch
+# series branch with Cs across it, and LA's half of the shunt network, whose
+# shield and substrate nodes are solved by nodal analysis
 proc greenhouse::impedance {model frequency} {
     set w [expr {2 * acos(-1) * $frequency}]
-    set series [parallel [list [dict get $model rs] [expr {$w * [dict get $model ls]}]] \
-        [list 0.0 [expr {-1.0 / ($w * [dict get $model cs])}]]]
-    set substrate [parallel [list [expr {2 * [dict get $model rsi]}] 0.0] \
-        [list 0.0 [expr {-2.0 / ($w * [dict get $model csi])}]]]
+    set series [cadd [cinv [series $model $frequency]] [list 0.0 [expr {$w * [dict get $model cs]}]]]
+    set cox_open [dict get $model cox_open]
+    set y_open [list 0.0 [expr {$w * $cox_open / 2}]]
+    set y_ground [list [expr {0.5 / [dict get $model rsi]}] [expr {$w * [dict get $model csi] / 2}]]
     if {[dict get $model shielded]} {
-        set substrate [parallel [list [expr {2 * [dict get $model rsh]}] 0.0] \
-            [cadd [list 0.0 [expr {-2.0 / ($w * [dict get $model csh])}]] $substrate]]
+        set y_shield [list 0.0 [expr {$w * ([dict get $model cox] - $cox_open) / 2}]]
+        set y_strips [list [expr {0.5 / [dict get $model rsh]}] 0.0]
+        set y_between [list 0.0 [expr {$w * [dict get $model csh] / 2}]]
+
+        # port at 1 V: shield node s and substrate node u
+        set a11 [cadd [cadd $y_shield $y_strips] $y_between]
+        set a22 [cadd [cadd $y_open $y_ground] $y_between]
+        set a12 [csub {0.0 0.0} $y_between]
+        set det [csub [cmul $a11 $a22] [cmul $a12 $a12]]
+        set vs [cdiv [csub [cmul $y_shield $a22] [cmul $a12 $y_open]] $det]
+        set vu [cdiv [csub [cmul $a11 $y_open] [cmul $a12 $y_shield]] $det]
+        set shunt [cadd [cmul $y_shield [csub {1.0 0.0} $vs]] [cmul $y_open [csub {1.0 0.0} $vu]]]
+    } else {
+        set vu [cdiv $y_open [cadd $y_open $y_ground]]
+        set shunt [cmul $y_open [csub {1.0 0.0} $vu]]
     }
-    set shunt [cadd [list 0.0 [expr {-2.0 / ($w * [dict get $model cox])}]] $substrate]
-    parallel $series $shunt
+    cinv [cadd $series $shunt]
 }
 
 # Im(Z)/w and Q = Im(Z)/Re(Z) with LB grounded
@@ -448,19 +551,18 @@ proc greenhouse::library {entries source} {
         "* single-pi models of the project's spirals, generated by $source" \
         "* from lib/spiral.tcl, lib/greenhouse.tcl and the kit's sg13g2_typ.itf; do not edit" \
         "*"]
-    lappend lines [format "* %-14s %-28s %-38s %9s %7s %9s %9s %8s %9s" cell parameters "w s d nr_r" \
-        Ls Rs Cs Cox Rsi Csi]
-    set index 0
+    lappend lines [format "* %-14s %-28s %-38s %9s %7s %7s %9s %9s %8s %9s" cell parameters "w s d nr_r" \
+        Ls Rs Rdc Cs Cox Rsi Csi]
     foreach entry $entries {
         lassign $entry cell parameters sizes model
-        incr index
-        lappend lines [format "* %-14s %-28s %-38s %9.4g %7.4g %9.4g %9.4g %8.4g %9.4g" $cell \
+        lappend lines [format "* %-14s %-28s %-38s %9.4g %7.4g %7.4g %9.4g %9.4g %8.4g %9.4g" $cell \
             [join [dict values $parameters]] \
             [join [list [dict get $sizes w]u [dict get $sizes s]u [dict get $sizes d]u [dict get $sizes nr_r]]] \
-            [dict get $model ls] [dict get $model rs] [dict get $model cs] [dict get $model cox] \
-            [dict get $model rsi] [dict get $model csi]]
+            [dict get $model ls] [dict get $model rs] [dict get $model rdc] [dict get $model cs] \
+            [dict get $model cox] [dict get $model rsi] [dict get $model csi]]
     }
-    lappend lines "" ".subckt inductor2 LA LB sub w=0 s=0 d=0 nr_r=0 oxide=1"
+    lappend lines "* Ls and Rs at [format %g [expr {[dict get [lindex $entries 0 3] frequency] / 1e9}]] GHz" \
+        "" ".subckt inductor2 LA LB sub w=0 s=0 d=0 nr_r=0 oxide=1"
 
     # pick: 1-based index of the spiral whose sizes match to half a nanometre
     set pick 0
@@ -473,16 +575,18 @@ proc greenhouse::library {entries source} {
     }
     lappend lines ".param pick = {$pick}"
 
-    set elements {ls rs cs cox_half rsi_double csi_half}
-    if {$shielded} { lappend elements rsh_double csh_half }
+    set elements {l1 rdc rskin lskin cs cox_open_half rsi_double csi_half}
+    if {$shielded} { lappend elements cox_shield_half rsh_double csh_half }
     foreach name $elements {
         set value 0
         set index [llength $entries]
         foreach entry [lreverse $entries] {
             set model [lindex $entry 3]
-            switch -glob -- $name {
-                *_half { set number [expr {[dict get $model [string range $name 0 end-5]] / 2.0}] }
-                *_double { set number [expr {[dict get $model [string range $name 0 end-7]] * 2.0}] }
+            switch -- $name {
+                cox_open_half { set number [expr {[dict get $model cox_open] / 2.0}] }
+                cox_shield_half { set number [expr {([dict get $model cox] - [dict get $model cox_open]) / 2.0}] }
+                rsi_double - rsh_double { set number [expr {[dict get $model [string range $name 0 2]] * 2.0}] }
+                csi_half - csh_half { set number [expr {[dict get $model [string range $name 0 2]] / 2.0}] }
                 default { set number [dict get $model $name] }
             }
             set value [format "pick == %d ? %.9g : %s" $index $number $value]
@@ -492,16 +596,15 @@ proc greenhouse::library {entries source} {
     }
 
     lappend lines "Rsizes_match_no_spiral_of_the_project sub nomatch {1 / pick}" \
-        "L1 LA n1 {ls}" "R1 n1 LB {rs}" "C1 LA LB {cs}"
+        "L1 LA n1 {l1}" "R1 n1 n2 {rdc}" "Rskin n2 LB {rskin}" "Lskin n2 LB {lskin}" "C1 LA LB {cs}"
     foreach side {a b} port {LA LB} {
         if {$shielded} {
-            lappend lines "Cox_$side $port shield_$side {cox_half * oxide}" \
+            lappend lines "Cox_$side $port shield_$side {cox_shield_half * oxide}" \
                 "Rsh_$side shield_$side sub {rsh_double}" \
                 "Csh_$side shield_$side substrate_$side {csh_half}"
-        } else {
-            lappend lines "Cox_$side $port substrate_$side {cox_half * oxide}"
         }
-        lappend lines "Rsi_$side substrate_$side sub {rsi_double}" "Csi_$side substrate_$side sub {csi_half}"
+        lappend lines "Coxo_$side $port substrate_$side {cox_open_half * oxide}" \
+            "Rsi_$side substrate_$side sub {rsi_double}" "Csi_$side substrate_$side sub {csi_half}"
     }
     lappend lines ".ends inductor2" ""
     join $lines \n

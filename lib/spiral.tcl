@@ -345,7 +345,7 @@ proc spiral_oct {turns width space radius feed} {
     dict create winding $winding la $la stub $stub underpass $underpass vias $vias \
         markers $markers strips [dict get $shield strips] ring [dict get $shield ring] \
         la_end $la_end lb_end $lb_end ring_box [list $ring_in $ring_out] sizes $sizes \
-        segments $segments outer $bottom
+        segments $segments outer $bottom hole [dict get $shield hole]
 }
 
 # centre lines of the current path from LA to LB (um), for the model
@@ -443,6 +443,7 @@ proc spiral::shield {sides orient inners corners leads ring_in ring_out} {
     set strips {}
     set ring {}
     set ties {}
+    set open {}
 
     for {set d 0} {$d < 8} {incr d} {
 
@@ -468,6 +469,7 @@ proc spiral::shield {sides orient inners corners leads ring_in ring_out} {
             if {[lindex $orient $k] == $d} { lappend floor [distance [lindex $inners $k]] }
         }
         set floor [expr {[tcl::mathfunc::min {*}$floor] - $rule(shield_inside)}]
+        lappend open [below $d [level $d $floor]]
 
         # slot centres
         set centres 0.0
@@ -558,7 +560,7 @@ proc spiral::shield {sides orient inners corners leads ring_in ring_out} {
             }
         }
     }
-    dict create strips $strips ring $ring ties $ties
+    dict create strips $strips ring $ring ties $ties hole [convex $open]
 }
 
 # the ring's one cut, in the middle of the left side, over a slot

@@ -40,7 +40,7 @@ proc stack::read {{file ""}} {
             if {![regexp {^([A-Z_]+)=(\S+)$} $pair -> key value]} {
                 error "stack: $file:$number: cannot read '$pair'"
             }
-            if {$key ni $stack::words && ![string is double -strict $value]} {
+            if {$key ni $stack::words && !([string is double -strict $value] && [finite $value])} {
                 error "stack: $file:$number: $key of $name is not a number: $value"
             }
             dict set values $key $value
@@ -52,6 +52,7 @@ proc stack::read {{file ""}} {
     set height 0.0
     set conductors [dict create]
     set dielectrics {}
+    set vias [dict create]
     foreach layer [lreverse $layers] {
         lassign $layer kind name values number
         switch -- $kind {
@@ -68,10 +69,19 @@ proc stack::read {{file ""}} {
                     rpsq [positive $file $number $name $values RPSQ] \
                     bottom $height]
             }
+            VIA {
+                dict set vias $name [dict create \
+                    area [positive $file $number $name $values AREA] \
+                    rpv [positive $file $number $name $values RPV]]
+            }
         }
     }
     if {![llength $dielectrics] || ![dict size $conductors]} { error "stack: $file holds no layer stack" }
-    dict create file $file conductors $conductors dielectrics $dielectrics
+    dict create file $file conductors $conductors dielectrics $dielectrics vias $vias
+}
+
+proc stack::finite {value} {
+    expr {$value == $value && abs($value) < Inf}
 }
 
 proc stack::positive {file number name values key} {
@@ -84,6 +94,11 @@ proc stack::positive {file number name values key} {
 proc stack::conductor {stack name} {
     if {![dict exists $stack conductors $name]} { error "stack: no conductor $name in [dict get $stack file]" }
     dict get $stack conductors $name
+}
+
+proc stack::via {stack name} {
+    if {![dict exists $stack vias $name]} { error "stack: no via $name in [dict get $stack file]" }
+    dict get $stack vias $name
 }
 
 # bottom, middle and top of a conductor (um)

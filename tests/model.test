@@ -80,6 +80,27 @@ test stack-2.8 "no dielectric above the stack" -body {
     stack::per_area $stack 1.5 7.0
 } -returnCodes error -result "stack: the dielectrics end below 7.0 um"
 
+test stack-3.1 "area capacitances against the process specification (section 2.17)" -body {
+    set result {}
+    foreach {low high min max} {
+        Metal1 Metal2 54 82  Metal2 Metal3 54 82  Metal5 TopMetal1 36 49  TopMetal1 TopMetal2 10 16
+    } {
+        set aF [expr {[stack::per_area $kit [stack::top $kit $low] [stack::bottom $kit $high]] * 1e6}]
+        lappend result [expr {$aF >= $min && $aF <= $max}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test stack-3.2 "Metal1 to the substrate against CAMET1SUB, 31 to 43 aF/um2 (section 2.17)" -body {
+    set aF [expr {[stack::per_area $kit 0.0 [stack::bottom $kit Metal1]] * 1e6}]
+    list [format %.1f $aF] [expr {$aF >= 31 && $aF <= 43}]
+} -result {28.7 1}
+
+test stack-2.9 "a value that is not finite fails" -body {
+    list [catch {stack::read [file join $cases stack nan.itf]} nan] $nan \
+        [catch {stack::read [file join $cases stack inf.itf]} inf] $inf
+} -match glob -result {1 {*nan.itf:4: THICKNESS of upper is not a number: NaN} 1 {*inf.itf:7: THICKNESS of bottom is not a number: Inf}}
+
 # mutual inductance
 
 test greenhouse-1.1 "parallel filaments in two layers against the closed form" -body {
@@ -213,8 +234,8 @@ test greenhouse-3.1 "every centre line lies on its drawn layer and the path runs
 test greenhouse-4.1 "Rs and Cox of spiral_oct within 5 % of the hand calculation" -body {
     lassign [cell_model spiral_oct] geometry model
 
-    # The spiral and its shield, section Model: hand calculation
-    list [near [dict get $model rs] 2.91 0.05] [near [dict get $model cox] 31.4e-15 0.05]
+    # The spiral and its shield, section References: hand calculation
+    list [near [dict get $model rs] 3.00 0.05] [near [dict get $model cox] 29.7e-15 0.05]
 } -result {1 1}
 
 test greenhouse-4.2 "the 5 % bar, just inside and just past, in both orders" -body {
@@ -287,7 +308,7 @@ test greenhouse-5.2 "a library with Cox and Csi swapped misses the closed form" 
     set fd [open $library]
     set text [read $fd]
     close $fd
-    set text [string map {"{cox_half * oxide}" "{csi_half * oxide}" "substrate_a sub {csi_half}" "substrate_a sub {cox_half}" "substrate_b sub {csi_half}" "substrate_b sub {cox_half}"} $text]
+    set text [string map {"{cox_shield_half * oxide}" "{csi_half * oxide}" "substrate_a sub {csi_half}" "substrate_a sub {cox_shield_half}" "substrate_b sub {csi_half}" "substrate_b sub {cox_shield_half}"} $text]
     set swapped [makeFile $text swapped.lib]
     set misses [ac_misses [ac_run $swapped [dict get $geometry sizes]] $model 1e-6]
     removeFile swapped.lib
@@ -301,7 +322,7 @@ test greenhouse-5.3 "the 1e-6 bar, just inside and just past, in both orders" -b
 test greenhouse-5.4 "with oxide=0 the model leaves out Cox" -body {
     lassign [cell_model spiral_oct] geometry model
     set points [ac_run $library [dict get $geometry sizes] 0]
-    list [ac_misses $points [dict replace $model cox 1e-30] 1e-6] [expr {[llength [ac_misses $points $model 1e-6]] > 0}]
+    list [ac_misses $points [dict replace $model cox 0.0 cox_open 0.0] 1e-6] [expr {[llength [ac_misses $points $model 1e-6]] > 0}]
 } -result {{} 1}
 
 test greenhouse-5.5 "sizes of no spiral of the project stop ngspice" -body {
@@ -318,10 +339,82 @@ test greenhouse-5.6 "each spiral cell picks its own values" -body {
     set result
 } -result {{} {}}
 
+test greenhouse-5.7 "without a shield ngspice gives the closed form, and misses it with Cox and Csi swapped or Rsi doubled" -body {
+    set geometry [spiral_oct 1.5 10.0 3.0 80.0 20.0]
+    set geometry [dict replace $geometry strips {}]
+    set model [greenhouse::model $geometry $kit 10e9 0.5]
+    set bare [makeFile [greenhouse::library [list [list bare {} [dict get $geometry sizes] $model]] test] bare.lib]
+    set fd [open $bare]
+    set text [read $fd]
+    close $fd
+    set swapped [makeFile [string map {"{cox_open_half * oxide}" "{csi_half * oxide}" "sub {csi_half}" "sub {cox_open_half}"} $text] swapped.lib]
+    set doubled [makeFile [string map {"sub {rsi_double}" "sub {2 * rsi_double}"} $text] doubled.lib]
+    set result [list [ac_misses [ac_run $bare [dict get $geometry sizes]] $model 1e-6]]
+    foreach mutant [list $swapped $doubled] {
+        lappend result [expr {[llength [ac_misses [ac_run $mutant [dict get $geometry sizes]] $model 1e-6]] > 0}]
+    }
+    foreach name {bare.lib swapped.lib doubled.lib} { removeFile $name }
+    set result
+} -result {{} 1 1}
+
+# series branch and vias
+
+test greenhouse-7.1 "the skin branch gives Rs and Ls at the design frequency and the ITF's resistance at DC" -body {
+    lassign [cell_model spiral_oct] geometry model
+    set w [expr {2 * acos(-1) * 10e9}]
+    lassign [greenhouse::series $model 10e9] re im
+    lassign [greenhouse::series $model 1.0] dc
+    set segments [greenhouse::prepare [dict get $geometry segments] $kit]
+    set twice [expr {[greenhouse::resistance $segments $kit 20e9] + [dict get $model vias]}]
+    lassign [greenhouse::series $model 20e9] re2
+    list [near $re [dict get $model rs] 1e-9] [near [expr {$im / $w}] [dict get $model ls] 1e-9] \
+        [near $dc [dict get $model rdc] 1e-9] [near $re2 $twice 1e-9] \
+        [near [dict get $model rdc] [expr {[greenhouse::resistance $segments $kit 0] + [dict get $model vias]}] 1e-12]
+} -result {1 1 1 1 1}
+
+test greenhouse-7.2 "a skin effect that falls or grows fourfold has no branch" -body {
+    list [catch {greenhouse::skin 1.0 2.0 1.9 10e9}] [catch {greenhouse::skin 1.0 2.0 5.0 10e9}] \
+        [catch {greenhouse::skin 1.0 2.0 4.9 10e9}]
+} -result {1 1 0}
+
+test greenhouse-7.3 "TopVia2 cuts: 25 in a 10 um square by the kit's rule" -body {
+    set rule [greenhouse::via_rule]
+    list $rule [greenhouse::via_cuts {{0 0} {2000 0} {2000 2000} {0 2000}} $rule] \
+        [greenhouse::via_cuts {{0 0} {2000 0} {2000 600} {0 600}} $rule]
+} -result {{0.5 0.9 1.06} 25 5}
+
+test greenhouse-7.4 "a via rule file without the rule fails" -body {
+    greenhouse::via_rule [file join $cases stack small.itf]
+} -returnCodes error -match glob -result "greenhouse: *small.itf has no squares-grid for via6"
+
+test greenhouse-7.5 "a missing via rule file fails" -body {
+    greenhouse::via_rule [file join $cases stack nothing.tech]
+} -returnCodes error -match glob -result "greenhouse: cannot read *nothing.tech"
+
+test greenhouse-7.6 "a via too small for a cut fails" -body {
+    greenhouse::via_cuts {{0 0} {300 0} {300 300} {0 300}} {0.5 0.9 1.06}
+} -returnCodes error -result "greenhouse: a via area holds no cut"
+
+# oxide over the open centre
+
+test greenhouse-8.1 "spiral_oct's underpass lies 89.32 um over the open centre and the feeds 12 um each outside the ring" -body {
+    set geometry [spiral_oct 1.5 10.0 3.0 80.0 20.0]
+    set segments [greenhouse::prepare [dict get $geometry segments] $kit]
+    set edge [greenhouse::octagon [lindex [dict get $geometry ring_box] 1]]
+    set open {}
+    foreach segment $segments {
+        set covered [expr {[greenhouse::inside $segment $edge] - [greenhouse::inside $segment [dict get $geometry hole]]}]
+        set bare [expr {[dict get $segment length] - $covered}]
+        if {$bare > 1e-6} { lappend open [dict get $segment layer] [format %.2f $bare] }
+    }
+    set open
+} -result {TopMetal2 12.00 TopMetal1 89.32 TopMetal2 12.00}
+
 # the library's writer
 
 proc entry {cell turns {d 88.832} {strips 1}} {
-    set model [dict create ls 1e-9 rs 1.0 cs 1e-15 cox 1e-14 rsi 1000.0 csi 1e-14 shielded $strips rsh 0.01 csh 1e-13]
+    set model [dict create ls 1e-9 rs 1.0 rdc 0.5 vias 0.05 l1 0.98e-9 rskin 2.0 lskin 3e-11 frequency 10e9 \
+        cs 1e-15 cox 1e-14 cox_open 2e-15 rsi 1000.0 csi 1e-14 shielded $strips rsh 0.01 csh 1e-13]
     list $cell [list turns $turns] [dict create w 9.998 s 2.998 d $d nr_r 2] $model
 }
 
@@ -339,7 +432,7 @@ test greenhouse-6.3 "no spirals fail" -body {
 
 test greenhouse-6.4 "without a shield Cox ends on the substrate" -body {
     set text [greenhouse::library [list [entry one 1.5 88.832 0]] test]
-    list [regexp -line {^Cox_a LA substrate_a } $text] [regexp {Rsh_} $text]
+    list [regexp -line {^Coxo_a LA substrate_a } $text] [regexp {Rsh_|Cox_a} $text]
 } -result {1 0}
 
 cleanupTests

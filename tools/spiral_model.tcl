@@ -37,10 +37,13 @@ file rename -force $output.partial $output
 # the datasheet's figures
 foreach entry $entries {
     lassign $entry cell parameters sizes model
-    puts [format "%-14s Ls %.4g nH  Rs %.4g ohm  Cs %.4g fF  Cox %.4g fF  Rsi %.4g ohm  Csi %.4g fF  Rsh %.4g ohm  Csh %.4g fF" \
-        $cell [expr {[dict get $model ls] * 1e9}] [dict get $model rs] [expr {[dict get $model cs] * 1e15}] \
-        [expr {[dict get $model cox] * 1e15}] [dict get $model rsi] [expr {[dict get $model csi] * 1e15}] \
-        [dict get $model rsh] [expr {[dict get $model csh] * 1e15}]]
+    puts [format "%-14s Ls %.4g nH  Rs %.4g ohm  Rdc %.4g ohm (vias %.3g)  Rskin %.4g ohm  Lskin %.4g pH  L1 %.4g nH" \
+        $cell [expr {[dict get $model ls] * 1e9}] [dict get $model rs] [dict get $model rdc] [dict get $model vias] \
+        [dict get $model rskin] [expr {[dict get $model lskin] * 1e12}] [expr {[dict get $model l1] * 1e9}]]
+    puts [format "%-14s Cs %.4g fF  Cox %.4g fF (open %.4g)  Rsh %.4g mohm  Csh %.4g fF  Rsi %.4g ohm  Csi %.4g fF" \
+        $cell [expr {[dict get $model cs] * 1e15}] [expr {[dict get $model cox] * 1e15}] \
+        [expr {[dict get $model cox_open] * 1e15}] [expr {[dict get $model rsh] * 1e3}] \
+        [expr {[dict get $model csh] * 1e15}] [dict get $model rsi] [expr {[dict get $model csi] * 1e15}]]
     foreach f {1e9 5e9 10e9} {
         lassign [greenhouse::inductive $model $f] inductance q
         puts [format "%-14s %5.1f GHz  Im(Z)/w %.4g nH  Q %.3g" $cell [expr {$f / 1e9}] [expr {$inductance * 1e9}] $q]
