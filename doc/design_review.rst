@@ -225,8 +225,9 @@ Review of the spiral model
 --------------------------
 
 The single-pi model of the spirals (The spiral and its shield, section
-Model) was reviewed against its requirements and the plan's section Spiral
-and its model before any circuit used it. Each case below was shown with a
+Model) was reviewed against its requirements and against the architecture
+(Architecture of the current-tuned 10 GHz oscillator, section Spiral and its
+model) before any circuit used it. Each case below was shown with a
 script or an ngspice deck on the model as first written.
 
 .. list-table::

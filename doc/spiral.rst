@@ -485,7 +485,7 @@ Each comparison is a test of ``make test``, with a case just past its bar.
      - 10 %
      - passes for ``spiral_oct`` (+7.8 %) and 3 of the sweep; misses
        ``spiral_oct_2t`` (+13.4 %) and 21 of the sweep, by +10.4 % to +20.7 %
-   * - Rs and Cox of ``spiral_oct`` by hand (below)
+   * - hand calculation of Rs and Cox of ``spiral_oct`` (below)
      - 5 %
      - 2.997 ohm against 3.00 ohm, 29.68 fF against 29.7 fF
    * - ngspice ``.ac`` of ``inductor2`` for each cell, Im(Z)/w and Q at 1, 5
