@@ -280,17 +280,6 @@ proc greenhouse::inside {segment polygon} {
     expr {max(0.0, $high - $low)}
 }
 
-# regular octagon of apothem a (um), in 5 nm units
-proc greenhouse::octagon {apothem} {
-    set radius [expr {$apothem / cos(atan(1.0) / 2) / 0.005}]
-    set points {}
-    for {set k 0} {$k < 8} {incr k} {
-        set angle [expr {(2 * $k + 1) * atan(1.0) / 2}]
-        lappend points [list [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]]
-    }
-    return $points
-}
-
 # TopVia2 array rule of the kit's Magic output: border, cut and space (um)
 proc greenhouse::via_rule {{file ""}} {
     global env
@@ -349,7 +338,7 @@ proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
     variable eps0
     variable er_si
     variable pi
-    foreach key {segments winding la stub underpass vias strips ring ring_box hole outer} {
+    foreach key {segments winding la stub underpass vias strips ring edge hole outer} {
         if {![dict exists $geometry $key]} { error "greenhouse: the geometry has no $key" }
     }
     if {$frequency <= 0 || $resistivity <= 0} { error "greenhouse: frequency $frequency or resistivity $resistivity is not positive" }
@@ -389,8 +378,7 @@ proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
     # oxide: over the strips between the ring and the open centre, over the
     # substrate elsewhere; TopMetal2 over the underpass faces TopMetal1
     set shielded [expr {[llength [dict get $geometry strips]] > 0}]
-    lassign [dict get $geometry ring_box] ring_in ring_out
-    set edge [octagon $ring_out]
+    set edge [dict get $geometry edge]
     set hole [dict get $geometry hole]
     set cox_shield 0.0
     set cox_open 0.0
@@ -407,8 +395,12 @@ proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
     }
 
     # the substrate under the shield, or under the winding
-    set apothem [expr {$shielded ? $ring_out : [dict get $geometry outer]}]
-    set footprint [expr {8 * $apothem * $apothem * tan(atan(1.0) / 2) * 1e-12}]
+    if {$shielded} {
+        set footprint [expr {abs([area $edge]) * 1e-12}]
+    } else {
+        set outer [dict get $geometry outer]
+        set footprint [expr {8 * $outer * $outer * tan(atan(1.0) / 2) * 1e-12}]
+    }
     set radius [expr {sqrt($footprint / $pi)}]
     set rsi [expr {$resistivity / (4 * $radius)}]
     set csi [expr {4 * $er_si * $eps0 * $radius}]

@@ -345,7 +345,8 @@ proc spiral_oct {turns width space radius feed} {
     dict create winding $winding la $la stub $stub underpass $underpass vias $vias \
         markers $markers strips [dict get $shield strips] ring [dict get $shield ring] \
         la_end $la_end lb_end $lb_end ring_box [list $ring_in $ring_out] sizes $sizes \
-        segments $segments outer $bottom hole [dict get $shield hole]
+        segments $segments outer $bottom hole [dict get $shield hole] \
+        edge [dict get $shield edge]
 }
 
 # centre lines of the current path from LA to LB (um), for the model
@@ -444,6 +445,7 @@ proc spiral::shield {sides orient inners corners leads ring_in ring_out} {
     set ring {}
     set ties {}
     set open {}
+    set outside {}
 
     for {set d 0} {$d < 8} {incr d} {
 
@@ -560,7 +562,10 @@ proc spiral::shield {sides orient inners corners leads ring_in ring_out} {
             }
         }
     }
-    dict create strips $strips ring $ring ties $ties hole [convex $open]
+    for {set d 0} {$d < 8} {incr d} {
+        lappend outside [below $d [level $d $ring_out]]
+    }
+    dict create strips $strips ring $ring ties $ties hole [convex $open] edge [convex $outside]
 }
 
 # the ring's one cut, in the middle of the left side, over a slot

@@ -400,7 +400,7 @@ test greenhouse-7.6 "a via too small for a cut fails" -body {
 test greenhouse-8.1 "spiral_oct's underpass lies 89.32 um over the open centre and the feeds 12 um each outside the ring" -body {
     set geometry [spiral_oct 1.5 10.0 3.0 80.0 20.0]
     set segments [greenhouse::prepare [dict get $geometry segments] $kit]
-    set edge [greenhouse::octagon [lindex [dict get $geometry ring_box] 1]]
+    set edge [dict get $geometry edge]
     set open {}
     foreach segment $segments {
         set covered [expr {[greenhouse::inside $segment $edge] - [greenhouse::inside $segment [dict get $geometry hole]]}]
