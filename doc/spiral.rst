@@ -325,7 +325,9 @@ side up to the inner via, the TopMetal1 underpass and the TopMetal2 stub of
 LB. A unit test checks that every centre line lies on drawn metal of its
 layer and that the path runs without a gap from the LA end to the LB end.
 It also returns the shield's open centre (``hole``), the octagon inside the
-strips' inner ends.
+strips' inner ends, and its outer edge (``edge``), which the model reads
+for the part of each segment over the strips and for the substrate's
+area.
 
 - Ls is Greenhouse's sum (Phase noise lecture notes, section Green House
   method): the self inductance of every segment,
@@ -411,7 +413,7 @@ and ``spiral_c`` must fail.
 Figures
 ~~~~~~~
 
-Printed by ``make models`` at commit e27313c. Ls and Rs are at 10 GHz,
+Printed by ``make models`` at commit 83eced0. Ls and Rs are at 10 GHz,
 Im(Z)/w and Q are taken into LA with LB grounded, and the self-resonance is
 where that Im(Z) crosses zero.
 
@@ -449,7 +451,7 @@ where that Im(Z) crosses zero.
      - 1486
      - 1212
    * - Csi (fF)
-     - 35.45
+     - 35.46
      - 43.45
    * - Im(Z)/w at 10 GHz (nH)
      - 0.5558
