@@ -56,12 +56,15 @@ netlist/%.spice: xschem/%.sch xschem/spiral.sym tools/netlist.sh
 signoff: deps all
 	signoff run signoff/vco.toml
 
-unit:
+unit: $(SPIRALS:%=build/gds/%.gds)
 	tclsh tests/run.tcl
-	"$(PYTHON_EXE)" -m pytest -q tests
+	"$(PYTHON_EXE)" -m pytest -q -rx tests
 
-check: $(SPIRALS:%=build/gds/%.gds)
-	"$(PYTHON_EXE)" checks/shield.py $^
+# the kit's LVS deck stands in for signoff's lvs where a 'tool:' row of
+# the pending list holds it
+check: layout
+	"$(PYTHON_EXE)" checks/shield.py $(SPIRALS:%=build/gds/%.gds)
+	tclsh checks/lvs_standin.tcl signoff/pending build
 
 test: deps all unit check
 	signoff run signoff/vco.toml
