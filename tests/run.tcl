@@ -52,15 +52,36 @@ proc ::tcltest::test {name args} {
     lappend ::run::ran $name
     set failed $::tcltest::numTests(Failed)
     set passed $::tcltest::numTests(Passed)
-    uplevel 1 [list ::tcltest::unlisted_test $name {*}$args]
+
+    # tcltest's report goes to a file, so that a known miss is not printed
+    # under its FAILED banner
+    set outfile [::tcltest::configure -outfile]
+    close [file tempfile report]
+    ::tcltest::outputChannel $report
+    set status [catch {uplevel 1 [list ::tcltest::unlisted_test $name {*}$args]} message]
+    ::tcltest::outputChannel $outfile
+    set fd [open $report]
+    set lines [split [string trim [read $fd]] \n]
+    close $fd
+    file delete $report
+    if {$status} { return -code $status $message }
+
+    set out [::tcltest::outputChannel]
     if {$::tcltest::numTests(Failed) > $failed} {
         incr ::tcltest::numTests(Failed) -1
         lappend ::run::known $name
-        puts "known miss $name: [dict get $::run::misses $name]"
+        puts $out "known miss $name: [dict get $::run::misses $name]"
+        set first [lsearch -glob $lines "---- *"]
+        if {$first >= 0} {
+            foreach line [lsearch -all -inline -not -glob [lrange $lines $first end] "==== *"] {
+                puts $out "    $line"
+            }
+        }
     } else {
         if {$::tcltest::numTests(Passed) > $passed} { incr ::tcltest::numTests(Passed) -1 }
         lappend ::run::stale $name
-        puts "$name is listed as a miss in signoff/pending but did not fail"
+        if {[llength $lines]} { puts $out [join $lines \n] }
+        puts $out "$name is listed as a miss in signoff/pending but did not fail"
     }
 }
 

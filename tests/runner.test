@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # the runner on a tree of its own: one test that passes, one that fails
-proc runner {pending} {
+proc runner {pending {whole 0}} {
     set tree [file join [tcltest::temporaryDirectory] runner[pid]]
     file delete -force $tree
     file mkdir [file join $tree tests] [file join $tree signoff]
@@ -22,6 +22,7 @@ proc runner {pending} {
     set status [catch {exec tclsh [file join $tree tests run.tcl] 2>@1} output]
     file delete -force $tree
     set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    if {$whole} { return [list $status $lines] }
     list $status [lindex $lines end]
 }
 
@@ -52,5 +53,15 @@ test runner-1.6 "a missing pending list fails the run" -body {
 test runner-1.7 "rows of other kinds and pytest names are left alone" -body {
     runner "vco:spec:icc  not built\ntests:test_twin\[a\]  a pytest miss\ntests:fail-1  its figure is 2, not 3"
 } -result {0 {1 passed, 0 failed, 1 known misses}}
+
+test runner-2.1 "a known miss is printed with its result, under no FAILED banner" -body {
+    lassign [runner "tests:fail-1  its figure is 2, not 3" 1] status lines
+    list $status [lsearch -all -inline -glob $lines *FAILED*] [lrange $lines 0 4]
+} -result {0 {} {{known miss fail-1: its figure is 2, not 3} {    ---- Result was:} {    2} {    ---- Result should have been (exact matching):} {    3}}}
+
+test runner-2.2 "an unlisted failure keeps its FAILED banner" -body {
+    lassign [runner "# nothing listed" 1] status lines
+    list $status [llength [lsearch -all -inline -glob $lines "==== fail-1*FAILED"]]
+} -result {1 2}
 
 cleanupTests
