@@ -1,6 +1,3 @@
-# the kit's KLayout LVS deck on every cell whose signoff lvs stands as a
-# 'tool:' row of the pending list
-
 namespace eval standin {
     # signoff's lvs holds sizes to 1 %, while the deck's inductor class
     # accepts w, s and d within 5 %, so the sizes are compared here as well
@@ -32,8 +29,7 @@ proc standin::cells {pending} {
     return [lsort -unique $cells]
 }
 
-# the deck extracts an inductor2 as class inductor, but its reader keeps
-# the name of a subcircuit call, so the copy writes an L element instead
+# the deck extracts class inductor where its reader keeps inductor2, so the copy names an L element of class inductor
 proc standin::schematic_copy {text} {
     set lines {}
     foreach line [split $text \n] {

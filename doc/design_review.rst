@@ -19,7 +19,8 @@ First review
 ------------
 
 Only finding 6 has its covering run in the repository so far, and that run is
-held open by a tool fault. Every finding is open.
+held open by a tool fault, with the kit's deck standing in for it in
+``make check``. Every finding is open.
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +108,10 @@ held open by a tool fault. Every finding is open.
        own.
      - signoff's lvs of the spiral cells
      - open: the layer step, the underpass and the schematic sizes are
-       built, and the kit's deck, run once outside signoff, matched both
-       spiral cells, but signoff's lvs of them fails on a tool fault listed
-       in the pending list (The spiral and its shield, section LVS)
+       built, but signoff's lvs of the spiral cells fails on a tool fault
+       listed in the pending list. Until it is mended, ``make check`` runs
+       the kit's deck on both cells on every landing and holds their sizes
+       to 1 % (The spiral and its shield, section LVS)
    * - 7
      - An opened emitter stops the oscillation. A 16-code run whose crossing
        measures fail is voided, which catches nothing, and a post script that

@@ -196,13 +196,29 @@ and ``LB`` texts on 27/25 that the deck needs on the pins, and the deck names
 the lead nets after those texts. signoff then finds no label on the ports LA
 and LB. This is listed as a tool fault in ``signoff/pending``.
 
-In its place the kit's deck was run once outside signoff with ``run_lvs.py``
-(flat) on each built GDS, against the schematic netlist with the device
-written as
-``L1 LA LB GND inductor ...``, because run_lvs names the extracted class
-``inductor`` while its reader keeps ``inductor2``. Both cells matched. The
-same run with d set to 80 um for ``spiral_oct`` did not match, so the deck
-compares d.
+While that row stands, ``make check`` runs the kit's deck itself on every
+landing (``checks/lvs_standin.tcl``). It takes its cells from the
+``NAME:lvs:CELL`` rows of ``signoff/pending`` whose reason starts with
+``tool:``, so a cell leaves the stand-in when its row goes. For each cell it
+runs ``run_lvs.py`` flat on the built GDS against a copy of the schematic
+netlist in ``build/lvs/CELL/``. The deck extracts the spiral as class
+``inductor``, but its reader keeps ``inductor2`` from the subcircuit call, so
+the copy gives the device as ``LL1 LA LB GND inductor ...``. The check fails
+unless the deck's log reports that the netlists match.
+
+The deck's inductor class accepts w, s and d within 5 %, so a schematic with
+d or w 2 % off the drawn spiral still matches in the deck alone. signoff's
+lvs holds sizes to 1 %, and the stand-in does the same: it compares every
+size of each schematic inductor with the device that the deck extracted on
+the same nodes. The tests in ``tests/lvs_standin.test`` run the deck on both
+built cells, on copies of the ``spiral_oct`` schematic with d and w moved by
+2 % (both fail on the size comparison) and on a schematic that the deck does
+not match, and feed the check a missing layout, a missing schematic, a file
+that is not GDS, a missing deck and deck logs without a verdict.
+
+``make check`` prints the deck's run time for each cell. On the 8-core
+machine of this workplace it was 3.6 to 4.5 s for ``spiral_oct`` and 3.7 to
+4.4 s for ``spiral_oct_2t`` over several runs, and the deck runs on one core.
 
 The spiral was also drawn with 1, 1.125, 1.25, 1.375, 1.625, 1.75, 1.875,
 2 and 3 turns at 100 um, outside CI. Every variant was clean in the three

@@ -1,6 +1,6 @@
 # Current-tuned 10 GHz oscillator on IHP SG13G2
 
-A 10 GHz LC oscillator tuned by bias current instead of varactors. A cross-coupled npn13G2 pair with emitter-follower buffers drives a tank of two octagonal TopMetal2 spirals over patterned ground shields, and a 4-bit binary-weighted current mirror sets the bias, so the tuning code moves the bias-dependent capacitance that the transistors present to the tank. Every layout is drawn by the project's own Magic Tcl library: hand-drawn leaves tiled into common-centroid mirrors, interdigitated pairs, matched HBT pairs and spirals. The block is handed over as the top cell `vco` with a symbol, a LEF abstract, a Verilog-A model and a datasheet.
+A 10 GHz LC oscillator tuned by bias current instead of varactors. A cross-coupled npn13G2 pair with emitter-follower buffers drives a tank of two octagonal TopMetal2 spirals over patterned ground shields. Each follower drives a small capacitor on its emitter, and the pole that its emitter resistance forms there lags the loop's phase, so the tank runs below its own resonance by an amount that the follower current sets. A 4-bit current DAC steers fixed unit currents between the pair's tail and the two followers: a higher code moves units from the tail to the followers, which shortens the lag and raises the frequency, while the swing stays nearly level. Every layout is drawn by the project's own Magic Tcl library: hand-drawn leaves tiled into common-centroid mirrors, interdigitated pairs, matched HBT pairs and spirals. The block is handed over as the top cell `vco` with a symbol, a LEF abstract, a Verilog-A model and a datasheet.
 
 The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, the MIM and rppd leaves, the octagonal spiral with its patterned ground shield, and the spiral's single-pi model, which every simulation uses for the kit's `inductor2`. What is not built or not met yet is listed in `signoff/pending`.
 
@@ -19,7 +19,7 @@ The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS
 | `spiral_oct` | octagonal TopMetal2 spiral, 1.5 turns, 80 um outer radius, 10 um lines, 3 um spacing, 20 um feed lines, over a patterned ground shield | LA LB GND |
 | `spiral_oct_2t` | the same with 2.5 turns and 100 um outer radius | LA LB GND |
 
-The tilers write their placement order beside the layout (`build/gds/CELL.place`). The spiral cells are extracted by the project (`build/extracted/`), and `make check` runs the shield check on them. Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`. The `spiral` bench holds the extracted `spiral_oct` to the model of its drawn sizes (`doc/spiral.rst`).
+The tilers write their placement order beside the layout (`build/gds/CELL.place`). The spiral cells are extracted by the project (`build/extracted/`), and `make check` runs the shield check on them and the kit's KLayout LVS deck in place of signoff's lvs, which a tool fault holds (see below). Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`. The `spiral` bench holds the extracted `spiral_oct` to the model of its drawn sizes (`doc/spiral.rst`).
 
 ## Tools
 
@@ -30,9 +30,15 @@ The machine must provide Magic 8.3, KLayout (with the klayout Python module in `
 On a fresh machine two commands do all set-up:
 
     make signoff    # builds every layout and netlist, then runs signoff run signoff/vco.toml
-    make test       # the Tcl and pytest unit tests, the shield check, then the whole sign-off
+    make test       # the Tcl and pytest unit tests, the own checks, then the whole sign-off
 
 Both start with `make deps`, which installs the Debian packages the project uses and stops with a message when a tool of the machine is missing. `make -j` builds the layouts in parallel, one Magic process a cell. CI runs `.ci/run`, which calls the same targets and prints the pending list.
+
+A fresh clone ends with `SIGNOFF OPEN` rather than `SIGNOFF PASS`. Every check that fails there is a row of `signoff/pending`, the list of what is not yet built or met (the blocks and their specification rows, the studies, the views and the later release), each with its reason, and nothing is signed off until that list is empty. In a fresh clone, `make signoff` takes about 1 minute and `make test` about 3 minutes, both on the 8-core machine of this workplace and held to 2 of its cores (`taskset -c 0,1`), because most of the time goes to steps that run on one core.
+
+Known misses, the `tests:` rows of `signoff/pending`, run with the tests and do not fail them. The Tcl runner prints each as `known miss NAME: reason` with its result and counts them after the totals, and pytest prints them as `x` and lists them as `XFAIL` with their reasons before its totals (`N xfailed`). A listed test that passes fails the run, so a row goes when its miss is mended.
+
+signoff's lvs cannot judge the spiral cells (a 'tool:' row of `signoff/pending` says why). While such a row stands, `make check` runs the kit's KLayout LVS deck on the cell's built GDS against its schematic and holds the inductor's sizes to 1 %, and it fails when they do not match.
 
 ## Layout
 
@@ -45,7 +51,7 @@ Both start with `make deps`, which installs the Debian packages the project uses
 | `models/` | `spiral.lib`, the single-pi model of every spiral cell, written by `make models` (`tools/spiral_model.tcl`), committed |
 | `benches/` | leaf benches run by signoff |
 | `tools/` | netlist writer, dependency check, the KLayout layer step (`layers.py`), the spiral extraction (`spiral_extract.tcl`), the model's writer (`spiral_model.tcl`), the spiral's centre lines (`spiral_segments.tcl`) and the numpy Greenhouse twin (`greenhouse.py`) |
-| `checks/` | the shield check (`shield.py`) |
+| `checks/` | the shield check (`shield.py`) and the LVS stand-in for cells held by a signoff tool fault (`lvs_standin.tcl`) |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the pending list |
 | `doc/` | the layout library's reference, the leaf and spiral references and the design review table |
 | `tests/` | tcltest runner, pytest tests, cases, fixtures and planted faults (`faults/`) |
