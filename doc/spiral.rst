@@ -214,7 +214,10 @@ the same nodes. The tests in ``tests/lvs_standin.test`` run the deck on both
 built cells, on copies of the ``spiral_oct`` schematic with d and w moved by
 2 % (both fail on the size comparison) and on a schematic that the deck does
 not match, and feed the check a missing layout, a missing schematic, a file
-that is not GDS, a missing deck and deck logs without a verdict.
+that is not GDS, a missing deck and deck logs without a verdict. The planted
+fault ``schematic_d`` (``tests/faults/schematic_d.patch``) gives the
+``spiral_oct`` schematic a d 2 % above the drawn one, and signoff's faults
+check requires ``make check`` to fail on it with the size message.
 
 ``make check`` prints the deck's run time for each cell. On the 8-core
 machine of this workplace it was 3.6 to 4.5 s for ``spiral_oct`` and 3.7 to
