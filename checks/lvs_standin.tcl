@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. lib extract.tcl]
+
 namespace eval standin {
     # signoff's lvs holds sizes to 1 %, while the deck's inductor class
     # accepts w, s and d within 5 %, so the sizes are compared here as well
@@ -45,17 +47,6 @@ proc standin::schematic_copy {text} {
     return [join $lines \n]
 }
 
-# a SPICE number with its scale
-proc standin::number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} \
-            $text -> mantissa scale]} {
-        error "lvs stand-in: cannot read the number $text"
-    }
-    if {$scale eq ""} { return [expr {double($mantissa)}] }
-    return [expr {$mantissa * [dict get $scales [string tolower $scale]]}]
-}
-
 # inductors of a netlist in either form: nodes and sizes
 proc standin::inductors {text} {
     set found {}
@@ -70,7 +61,7 @@ proc standin::inductors {text} {
             if {![regexp {^([^=]+)=(.+)$} $word -> name value]} {
                 error "lvs stand-in: cannot read '$word' in '$line'"
             }
-            dict set sizes [string tolower $name] [list [number $value] $value]
+            dict set sizes [string tolower $name] [list [extract::value $value] $value]
         }
         lappend found [dict create nodes [lrange $words 1 $first-2] sizes $sizes]
     }

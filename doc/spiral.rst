@@ -220,7 +220,7 @@ fault ``schematic_d`` (``tests/faults/schematic_d.patch``) gives the
 check requires ``make check`` to fail on it with the size message.
 
 ``make check`` prints the deck's run time for each cell. On the 8-core
-machine of this workplace it was 3.5 to 5.0 s for either cell over several
+machine of this workplace it was 3.5 to 5.2 s for either cell over several
 runs of ``make check`` and ``.ci/run``, on one core.
 
 The spiral was also drawn with 1, 1.125, 1.25, 1.375, 1.625, 1.75, 1.875,

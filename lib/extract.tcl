@@ -25,10 +25,11 @@ proc extract::read_sizes {file} {
     return $sizes
 }
 
-proc extract::farads {word} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 a 1e-18}
-    if {[regexp {^([0-9.eE+-]+)([fpna]?)$} $word -> number unit] && [string is double -strict $number]} {
-        return [expr {$number * ($unit eq "" ? 1.0 : [dict get $scale $unit])}]
+# a SPICE value with its scale
+proc extract::value {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {[regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $word -> number scale]} {
+        return [expr {double($number) * ($scale eq "" ? 1.0 : [dict get $scales [string tolower $scale]])}]
     }
     error "extract: cannot read the value $word"
 }
@@ -57,7 +58,7 @@ proc extract::winding_farads {text cell} {
                 if {!([lindex $nodes 0] eq "GND" && [lindex $nodes 1] in {LA LB})} {
                     error "extract: a capacitor between $a and $b, not from the winding to GND"
                 }
-                set total [expr {$total + [farads $value]}]
+                set total [expr {$total + [value $value]}]
             }
             default { error "extract: unexpected line '$line'" }
         }

@@ -58,6 +58,18 @@ test extract-farads-2.8 "an empty netlist" -body {
     extract::winding_farads "" spiral_oct
 } -returnCodes error -result {extract: no whole .subckt spiral_oct}
 
+test extract-value-1.1 "SPICE scales" -body {
+    lmap text {1.5meg 2k 3m 4u 5n 6p 7f 8a 9 1e-3 .5 1.5MEG 2F} { format %.3g [extract::value $text] }
+} -result {1.5e+06 2e+03 0.003 4e-06 5e-09 6e-12 7e-15 8e-18 9 0.001 0.5 1.5e+06 2e-15}
+
+test extract-value-2.1 "a unit that is no scale" -body {
+    extract::value 3x
+} -returnCodes error -result {extract: cannot read the value 3x}
+
+test extract-value-2.2 "two signs" -body {
+    extract::value --3
+} -returnCodes error -result {extract: cannot read the value --3}
+
 test extract-sizes-1.1 "the sizes of the built spiral" -body {
     set sizes [extract::read_sizes [file join $root tests cases extract spiral_oct.spiral]]
     list [dict get $sizes cell] [dict get $sizes deck_w] [dict get $sizes deck_d] [dict get $sizes deck_nr_r]

@@ -96,13 +96,9 @@ test lvs-sizes-1.1 "the deck's extracted spiral" -body {
         [dict map {name size} [dict get $device sizes] { format "%.6g %s" {*}$size }]
 } -result {1 {LA LB GND} {w {9.998e-06 9.998u} s {2.998e-06 2.998u} d {8.8832e-05 88.832u} nr_r {2 2}}}
 
-test lvs-sizes-1.2 "scales of SPICE numbers" -body {
-    lmap text {1.5meg 2k 3m 4u 5n 6p 7f 8 9e-3 1.5MEG} { format %.3g [standin::number $text] }
-} -result {1.5e+06 2e+03 0.003 4e-06 5e-09 6e-12 7e-15 8 0.009 1.5e+06}
-
 test lvs-sizes-2.1 "a size that is not a number" -body {
     standin::inductors "L1 LA LB GND inductor w=wide s=2.998u"
-} -returnCodes error -result {lvs stand-in: cannot read the number wide}
+} -returnCodes error -result {extract: cannot read the value wide}
 
 test lvs-sizes-2.2 "a parameter without a value" -body {
     standin::inductors "L1 LA LB GND inductor w=9.998u s="
