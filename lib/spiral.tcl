@@ -15,6 +15,7 @@ namespace eval spiral {
         slot           1.0
         sector_gap     0.5
         end_step       0.2
+        strip_end      2.5
         shield_inside  3.0
         ring           3.0
         ring_margin    5.0
@@ -118,7 +119,7 @@ proc spiral::clip {polygon plane} {
         }
     }
 
-    # a repeated point keeps the line of the later copy
+    # a repeated point keeps the line of the later copy, which leaves it
     set clean {}
     foreach vertex $result {
         if {[llength $clean] && [lrange [lindex $clean end] 0 1] eq [lrange $vertex 0 1]} {
@@ -127,8 +128,9 @@ proc spiral::clip {polygon plane} {
             lappend clean $vertex
         }
     }
+    # round the end the first copy holds the line that leaves the point
     while {[llength $clean] > 1 && [lrange [lindex $clean 0] 0 1] eq [lrange [lindex $clean end] 0 1]} {
-        set clean [lrange $clean 1 end]
+        set clean [lrange $clean 0 end-1]
     }
     return $clean
 }
@@ -185,18 +187,25 @@ proc spiral::paint {type points} {
 # anticlockwise inwards. Both leads leave the bottom, a spacing apart, and
 # end on the marker's edge feed um below the outer turn: LA from the start of
 # the outer turn, LB from the inner end on a TopMetal1 underpass that runs
-# down through the centre and returns to TopMetal2 below the outer turn. The
-# kit's deck measures d only when every pin lies on one edge of the spiral's
-# extent. The result is a dict of the drawn geometry and of the sizes that
-# the deck measures.
-proc spiral_oct {turns width space radius feed} {
+# down through the centre and returns to TopMetal2 below the outer turn. A
+# whole number of eighths ends in the middle of a side, an odd sixteenth at
+# the end of one. One turn is a single loop at one radius, wound clockwise
+# from LA back to LB beside it, with no underpass. With shield 0 nothing is
+# drawn in Metal1 or Activ, which only the model uses. The kit's deck
+# measures d only when every pin lies on one edge of the spiral's extent.
+# The result is a dict of the drawn geometry and of the sizes that the deck
+# measures.
+proc spiral_oct {turns width space radius feed {shield 1}} {
     upvar 0 spiral::rule rule
     set grid $spiral::grid
 
-    set sides [expr {round($turns * 8)}]
-    if {abs($turns * 8 - $sides) > 1e-9 || $sides < 8} {
-        error "spiral: turns must be a multiple of 1/8 from 1 up, not $turns"
+    set sixteenths [expr {round($turns * 16)}]
+    if {abs($turns * 16 - $sixteenths) > 1e-9 || $sixteenths < 16} {
+        error "spiral: turns must be a multiple of 1/16 from 1 up, not $turns"
     }
+    set sides [expr {$sixteenths / 2}]
+    set corner_end [expr {$sixteenths % 2}]
+    set loop [expr {$sixteenths == 16}]
     foreach {name value} [list width $width space $space radius $radius feed $feed] {
         if {abs($value / $grid - round($value / $grid)) > 1e-6 || $value <= 0} {
             error "spiral: $name $value is not a positive multiple of 5 nm"
@@ -205,16 +214,22 @@ proc spiral_oct {turns width space radius feed} {
     set pitch [expr {$width + $space}]
     set cos [expr {cos(atan(1.0) / 2)}]
     set first [expr {$radius * $cos}]
-    set last_inner [expr {$first - $sides * $pitch / 8.0 - $width}]
+    set steps [expr {$loop ? 0 : $sides}]
+    set last_inner [expr {$first - $steps * $pitch / 8.0 - $width}]
     if {$last_inner < 2 * $pitch} {
         error "spiral: $turns turns of pitch $pitch do not fit in radius $radius"
     }
 
-    # edge lines of every side
+    # edge lines of every side; the loop runs clockwise at one radius
     set diagonal_width [spiral::level 1 $width]
     for {set k 0} {$k <= $sides} {incr k} {
-        set d [expr {(6 + $k) % 8}]
-        set outer [spiral::level $d [expr {$first - $k * $pitch / 8.0}]]
+        if {$loop} {
+            set d [expr {(6 - $k) % 8}]
+            set outer [spiral::level $d $first]
+        } else {
+            set d [expr {(6 + $k) % 8}]
+            set outer [spiral::level $d [expr {$first - $k * $pitch / 8.0}]]
+        }
         set inner [expr {$outer - ($d % 2 ? $diagonal_width : round($width / $grid))}]
         lappend orient $d
         lappend outers [list $d $outer]
@@ -227,6 +242,11 @@ proc spiral_oct {turns width space radius feed} {
     set offset [expr {($width + $space) / 2.0}]
     set bottom [spiral::distance [lindex $outers 0]]
     set reach [expr {$bottom + $feed}]
+    set la_low [spiral::level 0 [expr {-$offset - $half}]]
+    set la_high [spiral::level 0 [expr {-$offset + $half}]]
+    set lane_low [expr {$offset - $half}]
+    set lane_high [expr {$offset + $half}]
+    set gap [expr {([spiral::level 0 $lane_low] - $la_high) * $grid}]
 
     set ring_in [expr {$bottom + $rule(ring_margin)}]
     set ring_out [expr {$ring_in + $rule(ring)}]
@@ -235,17 +255,43 @@ proc spiral_oct {turns width space radius feed} {
         error "spiral: feed $feed does not reach past the shield ring"
     }
 
-    # the winding ends over the LB lane where it ends at the top or bottom
-    switch -- $end_d {
-        2 { set via_t [expr {-$offset}] }
-        6 { set via_t $offset }
-        default { set via_t 0.0 }
-    }
+    # The winding ends over the LB lane on the top or bottom side and in the
+    # middle of any other side. With an odd sixteenth it ends square at the
+    # last side's inner corner, which keeps the end off the next sector of
+    # the shield.
     set across [expr {$end_d + 2}]
-    set via_low [spiral::level $across [expr {$via_t - $half}]]
-    set via_high [spiral::level $across [expr {$via_t + $half}]]
-    set start_cap [spiral::above 0 [spiral::level 0 [expr {-$offset - $half}]]]
-    set end_cap [spiral::below $across $via_high]
+    set over_lane [expr {!$corner_end && ($end_d == 2 || $end_d == 6)}]
+    if {$corner_end} {
+        set next_d [expr {($end_d + 1) % 8}]
+        set next_outer [spiral::level $next_d [expr {$first - ($sides + 1) * $pitch / 8.0}]]
+        set next_inner [expr {$next_outer - ($next_d % 2 ? $diagonal_width : round($width / $grid))}]
+        set end_corner [list $end_d \
+            [spiral::cross [lindex $outers end] [list $next_d $next_outer]] \
+            [spiral::cross [lindex $inners end] [list $next_d $next_inner]]]
+        lassign [spiral::normal $across] nx ny
+        lassign [lindex $end_corner 2] x y
+        set via_high [expr {$nx * $x + $ny * $y}]
+        if {$across % 2 && $via_high % 2} { incr via_high -1 }
+        set via_low [expr {$via_high - ($across % 2 ? $diagonal_width : round($width / $grid))}]
+        set via_t [expr {([spiral::distance [list $across $via_low]] + [spiral::distance [list $across $via_high]]) / 2.0}]
+        set end_t [spiral::distance [list $across $via_high]]
+    } else {
+        switch -- $end_d {
+            2 { set via_t [expr {-$offset}] }
+            6 { set via_t $offset }
+            default { set via_t 0.0 }
+        }
+        set via_low [spiral::level $across [expr {$via_t - $half}]]
+        set via_high [spiral::level $across [expr {$via_t + $half}]]
+        set end_t [expr {$via_t + $half}]
+    }
+    if {$loop} {
+        set start_cap [spiral::below 0 $la_high]
+        set end_cap [spiral::above 0 [spiral::level 0 $lane_low]]
+    } else {
+        set start_cap [spiral::above 0 $la_low]
+        set end_cap [spiral::below $across $via_high]
+    }
 
     # winding, one convex piece a side
     set winding {}
@@ -268,43 +314,50 @@ proc spiral_oct {turns width space radius feed} {
         lappend winding [spiral::convex $planes]
     }
 
-    # corners between the sides, for the shield's sector edges
+    # corners between the sides, named by the lower of their two
+    # directions, for the shield's sector edges
     set corners {}
     for {set k 0} {$k < $sides} {incr k} {
         set next [expr {$k + 1}]
-        lappend corners [list [lindex $orient $k] \
+        lappend corners [list [lindex $orient [expr {$loop ? $next : $k}]] \
             [spiral::cross [lindex $outers $k] [lindex $outers $next]] \
             [spiral::cross [lindex $inners $k] [lindex $inners $next]]]
     }
+    if {$corner_end} { lappend corners $end_corner }
 
     # LA feed
-    set la [spiral::frame_box 6 \
-        [spiral::level 0 [expr {-$offset - $half}]] [spiral::level 0 [expr {-$offset + $half}]] \
-        [lindex $inners 0 1] [spiral::level 6 $reach]]
+    set la [spiral::frame_box 6 $la_low $la_high [lindex $inners 0 1] [spiral::level 6 $reach]]
 
     # LB: underpass from the inner end to its lane, then down past the
-    # outer turn, and the stub back on TopMetal2
-    set end_inner [lindex $inners end 1]
-    set end_outer [lindex $outers end 1]
-    set inner_via [spiral::via_area $end_d $via_low $via_high $end_inner $end_outer]
-    set end_middle [expr {([spiral::distance [list $end_d $end_inner]] + [spiral::distance [list $end_d $end_outer]]) / 2.0}]
-    lassign [spiral::frame_point $end_d $end_middle $via_t] end_x end_y
-    set lane_low [expr {$offset - $half}]
-    set lane_high [expr {$offset + $half}]
+    # outer turn, and the stub back on TopMetal2; the loop's own end is LB's
+    # feed
     set stub_start [expr {$bottom + $space}]
     set stub_via [expr {$stub_start + $width}]
     set underpass {}
-    if {$end_d == 2 || $end_d == 6} {
-        set lane_top [expr {$end_d == 2 ? [spiral::distance [list 2 $end_outer]] : -[spiral::distance [list 6 $end_inner]]}]
+    set vias {}
+    if {$loop} {
+        set stub [spiral::frame_box 6 [spiral::level 0 $lane_low] [spiral::level 0 $lane_high] \
+            [lindex $inners end 1] [spiral::level 6 $reach]]
+        set end_x $offset
+        set end_y [expr {-([spiral::distance [lindex $outers end]] + [spiral::distance [lindex $inners end]]) / 2.0}]
     } else {
-        set lane_top [expr {$end_y + $half}]
-        lappend underpass [spiral::axis_box \
-            [expr {min($end_x - $half, $lane_low)}] [expr {$end_y - $half}] \
-            [expr {max($end_x + $half, $lane_high)}] [expr {$end_y + $half}]]
+        set end_inner [lindex $inners end 1]
+        set end_outer [lindex $outers end 1]
+        set inner_via [spiral::via_area $end_d $via_low $via_high $end_inner $end_outer]
+        set end_middle [expr {([spiral::distance [list $end_d $end_inner]] + [spiral::distance [list $end_d $end_outer]]) / 2.0}]
+        lassign [spiral::frame_point $end_d $end_middle $via_t] end_x end_y
+        if {$over_lane} {
+            set lane_top [expr {$end_d == 2 ? [spiral::distance [list 2 $end_outer]] : -[spiral::distance [list 6 $end_inner]]}]
+        } else {
+            set lane_top [expr {$end_y + $half}]
+            lappend underpass [spiral::axis_box \
+                [expr {min($end_x - $half, $lane_low)}] [expr {$end_y - $half}] \
+                [expr {max($end_x + $half, $lane_high)}] [expr {$end_y + $half}]]
+        }
+        lappend underpass [spiral::axis_box $lane_low -$stub_via $lane_high $lane_top]
+        set stub [spiral::axis_box $lane_low -$reach $lane_high -$stub_start]
+        set vias [list $inner_via [spiral::axis_box $lane_low -$stub_via $lane_high -$stub_start]]
     }
-    lappend underpass [spiral::axis_box $lane_low -$stub_via $lane_high $lane_top]
-    set stub [spiral::axis_box $lane_low -$reach $lane_high -$stub_start]
-    set vias [list $inner_via [spiral::axis_box $lane_low -$stub_via $lane_high -$stub_start]]
 
     # marker: octagon past the ring, and one corridor for both leads
     set octagon {}
@@ -317,9 +370,17 @@ proc spiral_oct {turns width space radius feed} {
         [expr {$offset + $half + $rule(corridor)}] [expr {-$marker + $rule(corridor)}]]
 
     # shield
-    set leads [dict create 6 [list [expr {-$offset - $half}] [expr {-$offset + $half}] $lane_low $lane_high]]
-    dict lappend leads $end_d [expr {$via_t + $half}]
-    set shield [spiral::shield $sides $orient $inners $corners $leads $ring_in $ring_out]
+    set pattern [dict create strips {} ring {} ties {} hole {} edge {}]
+    if {$shield} {
+        set leads [dict create 6 [list [expr {-$offset - $half}] [expr {-$offset + $half}] $lane_low $lane_high]]
+        if {$corner_end} {
+            set base [expr {$end_d == 6 ? $lane_high : 0.0}]
+            dict lappend leads $end_d {*}[spiral::end_slots $base $end_t]
+        } elseif {!$loop} {
+            dict lappend leads $end_d $end_t
+        }
+        set pattern [spiral::shield $sides $orient $inners $corners $leads $ring_in $ring_out]
+    }
 
     foreach piece $winding { spiral::paint metal7 $piece }
     spiral::paint metal7 $la
@@ -327,37 +388,39 @@ proc spiral_oct {turns width space radius feed} {
     foreach piece $underpass { spiral::paint metal6 $piece }
     foreach via $vias { spiral::paint via6 $via }
     foreach piece $markers { spiral::paint inductor $piece }
-    foreach strip [dict get $shield strips] {
+    foreach strip [dict get $pattern strips] {
         foreach piece $strip { spiral::paint metal1 $piece }
     }
-    foreach piece [dict get $shield ring] { spiral::paint metal1 $piece }
-    spiral::ring_cut $ring_in $ring_out
-    foreach tie [dict get $shield ties] { spiral::tie {*}$tie }
+    foreach piece [dict get $pattern ring] { spiral::paint metal1 $piece }
+    if {$shield} { spiral::ring_cut $ring_in $ring_out }
+    foreach tie [dict get $pattern ties] { spiral::tie {*}$tie }
 
+    set route [expr {$loop ? "loop" : $over_lane ? "lane" : "across"}]
     set segments [spiral::centre_lines $sides $outers $inners $width $offset $reach \
-        [list $end_x $end_y] [expr {$end_d == 2 || $end_d == 6}] [expr {$stub_start + $half}]]
+        [list $end_x $end_y] $route [expr {$stub_start + $half}]]
 
     set la_end [spiral::lead_end 6 [expr {-$offset - $half}] [expr {-$offset + $half}] $reach]
     set lb_end [spiral::lead_end 6 $lane_low $lane_high $reach]
-    set sizes [spiral::deck_sizes $sides $outers $inners $width $space \
-        [list {*}$winding $la $stub {*}$underpass] [list $la_end $lb_end]]
+    set sizes [spiral::deck_sizes $sides $outers $inners $width $gap \
+        [list {*}$winding $la $stub {*}$underpass] [list $la_end $lb_end] [expr {$loop ? 1 : 2}]]
 
     dict create winding $winding la $la stub $stub underpass $underpass vias $vias \
-        markers $markers strips [dict get $shield strips] ring [dict get $shield ring] \
+        markers $markers strips [dict get $pattern strips] ring [dict get $pattern ring] \
         la_end $la_end lb_end $lb_end ring_box [list $ring_in $ring_out] sizes $sizes \
-        segments $segments outer $bottom hole [dict get $shield hole] \
-        edge [dict get $shield edge]
+        segments $segments outer $bottom hole [dict get $pattern hole] \
+        edge [dict get $pattern edge]
 }
 
 # centre lines of the current path from LA to LB (um), for the model
 #
 # The winding's sides meet where their centre lines cross. LA runs up to the
-# centre line of side 0, the last side ends over the inner via, and the
-# underpass runs from there to the stub's via, across when the last side is
-# not a top or bottom side and then down.
-proc spiral::centre_lines {sides outers inners width offset reach end over_lane stub_via} {
+# centre line of side 0, and the last side ends at end. On the route lane
+# that is over the inner via on LB's lane, on across over an inner via off
+# the lane, from which the underpass runs across to the lane first, and on
+# loop at LB's feed, which runs down on TopMetal2.
+proc spiral::centre_lines {sides outers inners width offset reach end route stub_via} {
     # over the lane the end lies on it, to the last bit
-    if {$over_lane} { set end [list $offset [lindex $end 1]] }
+    if {$route eq "lane"} { set end [list $offset [lindex $end 1]] }
 
     set centres {}
     for {set k 0} {$k <= $sides} {incr k} {
@@ -374,9 +437,13 @@ proc spiral::centre_lines {sides outers inners width offset reach end over_lane 
     for {set k 0} {$k <= $sides} {incr k} {
         lappend segments [segment [lindex $points $k] [lindex $points [expr {$k + 1}]] $width TopMetal2]
     }
+    if {$route eq "loop"} {
+        lappend segments [segment $end [list $offset -$reach] $width TopMetal2]
+        return $segments
+    }
     lassign $end end_x end_y
     set lane [list $offset $end_y]
-    if {!$over_lane} {
+    if {$route eq "across"} {
         lappend segments [segment $end $lane $width TopMetal1]
     }
     lappend segments [segment $lane [list $offset -$stub_via] $width TopMetal1]
@@ -568,6 +635,38 @@ proc spiral::shield {sides orient inners corners leads ring_in ring_out} {
     dict create strips $strips ring $ring ties $ties hole [convex $open] edge [convex $outside]
 }
 
+# slot centres about a winding end at t, in a sector whose slots run at
+# their pitch from base
+#
+# Only the slots next to the end move, so the sector's corners keep the
+# strips of a spiral without that end. Slots spread evenly from the end left
+# the outer turn's corner bare in some spirals. The strips beside the end
+# stay between a third of a strip and 1.77 um wide, because the shield check
+# takes only edges up to 2.5 um for the 45 degree ends of strips.
+proc spiral::end_slots {base t} {
+    variable rule
+    set pitch [expr {$rule(strip) + $rule(slot)}]
+    if {$t <= $base} { return [list $t] }
+    set low [expr {$base + $pitch * floor(($t - $base) / $pitch)}]
+    while {$low > $base && ![even_strips [expr {$t - $low}]]} {
+        set low [expr {$low - $pitch}]
+    }
+    set high [expr {$low + $pitch * ceil(($t - $low) / $pitch + 1e-9)}]
+    while {![even_strips [expr {$high - $t}]]} {
+        set high [expr {$high + $pitch}]
+    }
+    list [expr {max($low, $base)}] $t $high
+}
+
+# whether the shield spreads the span between two slot centres into strips
+# that it keeps and whose 45 degree ends pass as strip ends
+proc spiral::even_strips {span} {
+    variable rule
+    set pitch [expr {$rule(strip) + $rule(slot)}]
+    set width [expr {$span / max(1, round($span / $pitch)) - $rule(slot)}]
+    expr {$width >= $rule(strip) / 3.0 && $width <= $rule(strip_end) / sqrt(2.0)}
+}
+
 # the ring's one cut, in the middle of the left side, over a slot
 proc spiral::ring_cut {ring_in ring_out} {
     variable rule
@@ -607,8 +706,10 @@ proc spiral::tie {d t_low t_high n_low n_high} {
 # The deck takes the least TopMetal2 width and space, the number of
 # TopMetal2 pieces for the turns, and for d the edges of the core's extent
 # that neither touch a pin nor meet such an edge, less the turns' widths and
-# spaces. With both pins on the bottom edge only the top edge is left.
-proc spiral::deck_sizes {sides outers inners width space core ends} {
+# spaces. With both pins on the bottom edge only the top edge is left. A
+# spiral is two pieces, the winding with LA and the return of LB, and the
+# loop of one turn is one, with no turn beside another.
+proc spiral::deck_sizes {sides outers inners width space core ends {pieces 2}} {
     variable grid
     set widths [list $width]
     set spaces [list $space]
@@ -616,7 +717,7 @@ proc spiral::deck_sizes {sides outers inners width space core ends} {
         set outer [distance [lindex $outers $k]]
         set inner [distance [lindex $inners $k]]
         lappend widths [expr {$outer - $inner}]
-        if {$k + 8 <= $sides} {
+        if {$pieces > 1 && $k + 8 <= $sides} {
             lappend spaces [expr {$inner - [distance [lindex $outers [expr {$k + 8}]]]}]
         }
     }
@@ -624,7 +725,6 @@ proc spiral::deck_sizes {sides outers inners width space core ends} {
     # the deck measures to the nanometre
     set w [expr {round(1000 * [tcl::mathfunc::min {*}$widths]) / 1000.0}]
     set s [expr {round(1000 * [tcl::mathfunc::min {*}$spaces]) / 1000.0}]
-    set pieces 2
 
     set xs {}
     set ys {}
