@@ -2,7 +2,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-SPIRALS := spiral_oct spiral_oct_2t
+SPIRALS := spiral_oct spiral_oct_2t spiral_1t_350p spiral_1t_450p spiral_1t_550p
 CELLS := nmos_finger pmos_finger mirror_cc_demo pair_id_demo npn13g2_unit hbt_pair_demo cmim_unit rppd_unit $(SPIRALS)
 LIB := lib/place.tcl lib/leaf.tcl lib/tile.tcl lib/passive.tcl lib/spiral.tcl lib/build.tcl
 NPN := build/npn/npn13g2_core.gds
@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=netlist/%.spice)
 EXTRACTED := $(SPIRALS:%=build/extracted/%.spice)
 ITF := $(PDK_ROOT)/$(PDK)/libs.tech/parasitics/itf/sg13g2_typ.itf
 
-.PHONY: all layout netlists extracted models check signoff test unit deps clean
+.PHONY: all layout netlists extracted models studies check signoff test unit deps clean
 .DELETE_ON_ERROR:
 
 all: layout netlists extracted models
@@ -47,8 +47,18 @@ build/extracted/%.spice: build/gds/%.gds lib/extract.tcl tools/spiral_extract.tc
 	tclsh tools/spiral_extract.tcl $* build
 
 # the spirals' single-pi model, committed
-models/spiral.lib: tools/spiral_model.tcl lib/spiral.tcl lib/stack.tcl lib/greenhouse.tcl $(ITF)
+models/spiral.lib: tools/spiral_model.tcl lib/spiral.tcl lib/stack.tcl lib/current.tcl lib/greenhouse.tcl $(ITF)
 	tclsh tools/spiral_model.tcl $@
+
+# the spiral reference's tables, committed
+STUDIES := thesis shield corners tank
+
+studies: $(STUDIES:%=doc/spiral/%.rst)
+
+doc/spiral/%.rst: studies/spiral.tcl studies/thesis.itf lib/spiral.tcl lib/stack.tcl lib/current.tcl lib/greenhouse.tcl $(ITF)
+	@mkdir -p doc/spiral
+	tclsh studies/spiral.tcl $* > $@.partial
+	mv $@.partial $@
 
 netlist/%.spice: xschem/%.sch xschem/spiral.sym tools/netlist.sh
 	tools/netlist.sh $*

@@ -261,7 +261,9 @@ script or an ngspice deck on the model as first written.
        20 GHz against 14.4 with the skin formula. Nor does it follow the
        corners or temperature: Q at 10 GHz spans 9.6 to 13.5 over the sheet
        resistance limits of the process specification (section 2.13) and is
-       9.2 at 125 degC, while the library gives 11.1.
+       9.2 at 125 degC, while the library gives 11.1. That run was not kept;
+       ``tclsh studies/spiral.tcl corners`` gives the spread of the present
+       model, 15.5 to 23.0 and 15.5 at 125 degC against 18.7.
      - medium
      - The series branch is Rdc with a skin branch (Rskin parallel to
        Lskin) fitted to the skin formula at 10 and 20 GHz. The corners and
@@ -301,4 +303,72 @@ script or an ngspice deck on the model as first written.
      - low
      - The reader takes finite numbers only.
      - ``stack-2.9``
+     - closed
+
+Review of the built library and the spiral model
+------------------------------------------------
+
+The built library, the spiral cells and the spiral model went to a reviewer
+who had not worked on them, with the requirements, to be read as a designer
+would read them. Three of its findings concern the spiral model and the tank
+spiral (Architecture of the current-tuned 10 GHz oscillator, section Spiral
+and its model). Findings 18 and 19 belong to the core and the DAC, and wait
+for those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 20 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 16
+     - The series resistance used the one-sided skin formula, which puts a
+       3 um TopMetal2 line at 3.4 times its DC resistance at 10 GHz. The
+       model gave the thesis's 0.5 nH octagon a Q of about 11 at 11 GHz and
+       the 0.4 nH one about 11.6 at 15 GHz, against 16 and 19 measured
+       (High-Q spiral inductors and a current-tuned oscillator, table 3.3).
+       A Q a third low inflates the span that a lag buys and misstates the
+       swing and the phase noise.
+     - high
+     - The resistance of each line comes from a two-dimensional solve of its
+       cross-section with the turns beside it, and so do the underpass and
+       the TopVia2 arrays. A numpy twin solves the same cross-sections. The
+       model runs on the thesis's own process against its measured
+       octagons, with bars of 10 % on L and 20 % on Q.
+     - ``tests/current.test``, ``tests/test_current.py``,
+       ``thesis-1.1`` to ``thesis-2.4`` in ``tests/study.test`` and
+       ``doc/spiral/thesis.rst`` (``make studies``)
+     - open: the winding's part is repaired, but the 0.4 nH octagon's Q
+       still misses by 32 %, and L misses on three octagons (listed in
+       ``signoff/pending``)
+   * - 17
+     - Both leads leave one side because the kit's deck measures d only
+       then. On a 1.5-turn spiral this sends a TopMetal1 underpass of 131 um
+       through the centre, about a fifth of Rs.
+     - medium
+     - The tank spiral is chosen among spirals whose leads leave one side:
+       one turn needs no underpass and two turns a short one. The
+       candidates are signed-off cells with their models, and the tuning
+       study chooses among them by the worst code's Leeson figure.
+     - ``doc/spiral/tank.rst`` (``make studies``), and the candidate cells
+       in signoff's drc, pex and the LVS stand-in
+     - closed for the comparison; the choice is the tuning study's
+   * - 23
+     - The plan held Rs to a DC hand calculation within 5 %. The repaired Rs
+       is about 1.8 times DC at 10 GHz, and a surface-resistance estimate
+       over the perimeter gives 34 % less than the solve, so neither can
+       hold 5 %.
+     - medium
+     - Two exact hand points hold the solve: the DC limit of the sheet
+       resistance, and the two-sided plate formula on a strip of w/t 100.
+       The plate formula assumes a current uniform across the width, so the
+       strip is solved as one column of filaments. A free strip crowds its
+       current to the edges and comes out at about twice the formula. The
+       winding's own lines are held to the numpy twin within 2 %.
+     - ``current-1.1``, ``current-1.2`` and ``current-1.4``, and the twin's
+       tests in ``tests/test_current.py``
      - closed

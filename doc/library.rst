@@ -155,12 +155,14 @@ Spiral
 
 .. code-block:: tcl
 
-   spiral_oct turns width space radius feed
+   spiral_oct turns width space radius feed ?shield?
 
 draws an octagonal TopMetal2 spiral with its TopMetal1 underpass, both feed
 lines on the bottom side, a patterned ground shield in Metal1 with its ring
 and substrate ties, and the IND marker, all about the origin. Turns are a
-multiple of 1/8 from 1 up, and the other sizes lie on the 5 nm grid. The
+multiple of 1/16 from 1 up, and one turn is a single loop without an
+underpass. The other sizes lie on the 5 nm grid. With ``shield`` 0 the
+shield, its ring and ties are left out, for the model's comparisons. The
 result holds every drawn polygon, the lead ends, the sizes that the kit's
 LVS deck measures and the centre lines of the current path from LA to LB
 (``segments``: ends in um, width and layer of each straight piece), and
@@ -170,12 +172,15 @@ spiral cells and their parameters are listed in ``spiral::cells``.
 .. code-block:: tcl
 
    stack::read ?file?
-   greenhouse::model geometry stack frequency resistivity
+   greenhouse::model geometry stack frequency resistivity ?rule? ?permittivity?
+   current::resistance conductors frequencies ?columns? ?rows?
 
 ``stack::read`` reads the kit's typical ITF and gives each conductor's
 thickness, sheet resistance and height and each dielectric's thickness,
 permittivity and height. ``greenhouse::model`` turns the result of
-``spiral_oct`` into the single-pi model's elements. The construction, the
+``spiral_oct`` into the single-pi model's elements, and
+``current::resistance`` solves the current distribution over the
+cross-section of parallel conductors for their resistance per length. The construction, the
 shield, its check and the model are described in the spiral reference (The
 spiral and its shield).
 

@@ -4,8 +4,8 @@ The spiral and its shield
 ``spiral_oct`` in ``lib/spiral.tcl`` draws an octagonal TopMetal2 spiral over
 a patterned ground shield in Metal1, with its feed lines, its TopMetal1
 underpass and the inductor marker. It is set by the number of turns (a
-multiple of 1/8 from 1 up), the line width, the spacing, the outer radius and
-the feed length. Two cells are signed off.
+multiple of 1/16 from 1 up), the line width, the spacing, the outer radius and
+the feed length. Five cells are signed off.
 
 .. list-table::
    :header-rows: 1
@@ -16,21 +16,47 @@ the feed length. Two cells are signed off.
      - width (um)
      - spacing (um)
      - feed (um)
+     - Ls (nH)
    * - ``spiral_oct``
      - 1.5
      - 80
      - 10
      - 3
      - 20
+     - 0.536
    * - ``spiral_oct_2t``
      - 2.5
      - 100
      - 10
      - 3
      - 20
+     - 1.437
+   * - ``spiral_1t_350p``
+     - 1
+     - 107.5
+     - 20
+     - 3
+     - 20
+     - 0.350
+   * - ``spiral_1t_450p``
+     - 1
+     - 128.5
+     - 20
+     - 3
+     - 20
+     - 0.450
+   * - ``spiral_1t_550p``
+     - 1
+     - 148.5
+     - 20
+     - 3
+     - 20
+     - 0.550
 
-The first is the thesis's 1.5-turn octagon (High-Q spiral inductors and a
-current-tuned oscillator, section 2.3.1, table 2.2).
+The first two are the thesis's 1.5-turn and 2.5-turn octagons (High-Q spiral
+inductors and a current-tuned oscillator, section 2.3.1, table 2.2), kept for
+comparison. The three single turns are the candidates for the oscillator's
+tank (see Tank spiral).
 
 .. list-table::
    :header-rows: 1
@@ -44,10 +70,10 @@ current-tuned oscillator, section 2.3.1, table 2.2).
    * - ``LB``
      - TopMetal2
      - inner end, brought out by the underpass, at the end of its feed line
-       on the bottom edge
+       on the bottom edge; the other end of the loop for one turn
    * - ``GND``
      - Metal1
-     - the shield's ring and its substrate tie
+     - the shield's ring, in the middle of its right side
 
 Winding
 -------
@@ -78,8 +104,16 @@ second array brings it back to TopMetal2 one spacing below the outer turn,
 inside the marker. Where the winding ends at the top or the bottom, it stops
 over the lane, so ``spiral_oct`` is 6.5 um of line short of 1.5 turns. Where
 it ends on another side, a horizontal piece of the underpass joins the inner
-end to the lane. Both leads on one side is what a user of the block expects,
-and it is also what the kit's deck needs to measure d (see below).
+end to the lane. A whole number of eighths ends in the middle of a side. An
+odd sixteenth ends at the inner corner of the last side, where the via
+sits, and an underpass piece joins it to the lane. Both leads on one side is
+what a user of the block expects, and it is also what the kit's deck needs
+to measure d (see below).
+
+One turn is drawn as a single loop at one radius. LA leaves the middle of
+the bottom side away from LB, the loop runs clockwise round to LB's lane,
+and the two ends lie a spacing apart. Nothing crosses, so the loop has no
+underpass and no via, and its TopMetal2 is one piece.
 
 Shield
 ------
@@ -138,13 +172,15 @@ it measures.
 - ``s`` is the least space of that TopMetal2.
 - ``nr_r`` is the number of TopMetal2 pieces in the marker. The winding with
   LA is one piece and the return of LB the other, so it is 2 for every
-  spiral, whatever its turns.
+  spiral with an underpass, whatever its turns, and 1 for the loop of one
+  turn.
 - ``d`` is taken from the extent of the TopMetal2 and TopMetal1 in the
   marker. The edges of that box that touch a pin are dropped, and so are
   the edges that meet a dropped edge. What is left is summed, less
   2 (nr_r - 1) s and 2 nr_r w. With both pins on the bottom edge only the
-  top edge is left, so d is the outer width less 2 s and 4 w. With pins on
-  two edges nothing is left and d is 0, which signoff refuses as a size.
+  top edge is left, so d is the outer width less 2 s and 4 w, or less 2 w
+  for the loop. With pins on two edges nothing is left and d is 0, which
+  signoff refuses as a size.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +200,21 @@ it measures.
      - 2.998
      - 125.792
      - 2
+   * - ``spiral_1t_350p``
+     - 19.997
+     - 3.0
+     - 158.636
+     - 1
+   * - ``spiral_1t_450p``
+     - 19.997
+     - 3.0
+     - 197.446
+     - 1
+   * - ``spiral_1t_550p``
+     - 19.997
+     - 3.0
+     - 234.396
+     - 1
 
 ``spiral::deck_sizes`` computes the same figures from the drawn lines, and
 the build writes them beside the GDS (``build/gds/CELL.spiral``). The values
@@ -180,17 +231,38 @@ LA and LB it joins them into one net. The project's own netlist of a spiral
 cell (``tools/spiral_extract.tcl``, into ``build/extracted/``) is therefore
 the ``inductor2`` with the deck's sizes, plus the capacitance that Magic
 extracts from that net to ground, half at LA and half at LB. The winding
-capacitance is 30.85 fF for ``spiral_oct`` and 53.41 fF for
-``spiral_oct_2t`` (``make extracted``). It is the oxide capacitance of the
-winding to the shield and the substrate, which the model's Cox computes as
-29.68 fF and 52.91 fF (see Model). The instance therefore carries ``oxide=0``, and the
-model leaves its Cox out of the extracted netlist.
+capacitance (``make extracted``) is the oxide capacitance of the winding
+to the shield and the substrate, which the model's Cox also computes (see
+Model). The instance therefore carries ``oxide=0``, and the model leaves its
+Cox out of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Magic's winding capacitance (fF)
+     - the model's Cox (fF)
+   * - ``spiral_oct``
+     - 30.85
+     - 29.68
+   * - ``spiral_oct_2t``
+     - 53.41
+     - 52.91
+   * - ``spiral_1t_350p``
+     - 46.95
+     - 46.67
+   * - ``spiral_1t_450p``
+     - 56.38
+     - 56.26
+   * - ``spiral_1t_550p``
+     - 65.39
+     - 65.40
 
 LVS
 ---
 
-signoff matches the spiral cells with the kit's KLayout deck. Both cells are
-clean in drc and pass pex, but signoff's lvs fails on them. signoff renames
+signoff matches the spiral cells with the kit's KLayout deck. Every spiral
+cell is clean in drc and passes pex, but signoff's lvs fails on them. signoff renames
 every metal label to ``label<N>x`` before the deck runs, but not the ``LA``
 and ``LB`` texts on 27/25 that the deck needs on the pins, and the deck names
 the lead nets after those texts. signoff then finds no label on the ports LA
@@ -210,8 +282,8 @@ The deck's inductor class accepts w, s and d within 5 %, so a schematic with
 d or w 2 % off the drawn spiral still matches in the deck alone. signoff's
 lvs holds sizes to 1 %, and the stand-in does the same: it compares every
 size of each schematic inductor with the device that the deck extracted on
-the same nodes. The tests in ``tests/lvs_standin.test`` run the deck on both
-built cells, on copies of the ``spiral_oct`` schematic with d and w moved by
+the same nodes. The tests in ``tests/lvs_standin.test`` run the deck on
+``spiral_oct``, ``spiral_oct_2t`` and the single turn ``spiral_1t_350p``, on copies of the ``spiral_oct`` schematic with d and w moved by
 2 % (both fail on the size comparison) and on a schematic that the deck does
 not match, and feed the check a missing layout, a missing schematic, a file
 that is not GDS, a missing deck and deck logs without a verdict. The planted
@@ -220,13 +292,7 @@ fault ``schematic_d`` (``tests/faults/schematic_d.patch``) gives the
 check requires ``make check`` to fail on it with the size message.
 
 ``make check`` prints the deck's run time for each cell. On the 8-core
-machine of this workplace it was 3.5 to 5.2 s for either cell over several
-runs of ``make check`` and ``.ci/run``, on one core.
-
-The spiral was also drawn with 1, 1.125, 1.25, 1.375, 1.625, 1.75, 1.875,
-2 and 3 turns at 100 um, outside CI. Every variant was clean in the three
-DRC runs that signoff makes, passed the shield check, and gave an
-``inductor2`` in the kit's deck.
+machine of this workplace it was 3.5 to 5.2 s for a cell, on one core.
 
 Shield check
 ------------
@@ -263,6 +329,12 @@ The planted fault ``tests/faults/shield_strips.patch`` draws the spirals
 without strips. The ``[[fault]]`` entry builds the patched copy and runs
 ``make check``, which must fail with ``strips missing under the winding``.
 
+The check finds faults of the generator too. Two turns of 10 um at an outer
+radius of 69 to 72 um, and of 15 um at 95 to 105 um, leave a stretch of the
+innermost turn near its end uncovered, where the sector edge through the
+outer corners cuts the strips short. No signed-off cell is drawn so, and
+the fault is listed in ``signoff/pending``.
+
 Model
 -----
 
@@ -275,8 +347,8 @@ spiral cell whose sizes match the instance's within 0.5 nm. An instance
 that matches no spiral cell gives the resistor
 ``Rsizes_match_no_spiral_of_the_project`` an infinite value, and ngspice
 stops with that name in its message. Because d follows the outer width
-alone and nr_r is 2 for every spiral, two cells of one outer radius would
-carry the same sizes, and the generator refuses such a pair.
+alone, two cells of one outer radius and one nr_r would carry the same
+sizes, and the generator refuses such a pair.
 
 ``make models`` writes the library with ``tools/spiral_model.tcl``. It draws
 every cell of ``spiral::cells`` with ``spiral_oct`` (nothing is painted),
@@ -317,7 +389,8 @@ substrate node. Every spiral cell of the project has a shield.
 
 The model is the kit's typical stack at its nominal temperature. The kit
 ships one ITF, so no element follows the process corners, and the metal's
-temperature coefficient is not applied.
+temperature coefficient is not applied. The spread that the corners would
+give is shown under Corners and temperature.
 
 Elements
 ~~~~~~~~
@@ -328,25 +401,26 @@ listed below it, and the thickness of the dielectric above includes the
 conductor. Heights are counted from the bottom of the stack, so the bottom
 of TopMetal2 lies at 11.63 um, that of TopMetal1 at 6.83 um and the top of
 Metal1 at 1.90 um. The ITF lists ``oxTopMetal2`` twice, and both count.
-Unit tests hold the result to the process specification: the isolator
-thicknesses of section 2.16 (2.8 um between TopMetal1 and TopMetal2,
-0.85 um between Metal5 and TopMetal1, 0.54 um between metal layers) and the
-area capacitances of section 2.17 between metal layers. Metal1 to the
-substrate comes out at 28.7 aF/um2 against CAMET1SUB's 31 to 43, because
-the ITF's bottom layer (Trench, 0.4 um of permittivity 8.85) lies in the
-path. That test is a listed miss. It bears on Csh and on the Cox over bare
-substrate.
+Unit tests hold the result to the process specification: the sheet
+resistance of TopMetal2 and TopMetal1 (11 and 18 mohm, section 2.13) and
+their thickness (3.0 and 2.0 um, section 2.16), the isolator thicknesses of
+section 2.16 (2.8 um between TopMetal1 and TopMetal2, 0.85 um between Metal5
+and TopMetal1, 0.54 um between metal layers) and the area capacitances of
+section 2.17 between metal layers. Metal1 to the substrate comes out at
+28.7 aF/um2 against CAMET1SUB's 31 to 43, because the ITF's bottom layer
+(Trench, 0.4 um of permittivity 8.85) lies in the path. That test is a
+listed miss. It bears on Csh and on the Cox over bare substrate.
 
 ``spiral_oct`` returns the centre lines of the current path from LA to LB
 (``segments``): the LA feed up to the centre line of the first side, each
 side from corner to corner, where neighbouring centre lines cross, the last
 side up to the inner via, the TopMetal1 underpass and the TopMetal2 stub of
-LB. A unit test checks that every centre line lies on drawn metal of its
-layer and that the path runs without a gap from the LA end to the LB end.
-It also returns the shield's open centre (``hole``), the octagon inside the
-strips' inner ends, and its outer edge (``edge``), which the model reads
-for the part of each segment over the strips and for the substrate's
-area.
+LB, or for the loop the LB feed. A unit test checks that every centre line
+lies on drawn metal of its layer and that the path runs without a gap from
+the LA end to the LB end. It also returns the shield's open centre
+(``hole``), the octagon inside the strips' inner ends, and its outer edge
+(``edge``), which the model reads for the part of each segment over the
+strips and for the substrate's area.
 
 - Ls is Greenhouse's sum (Phase noise lecture notes, section Green House
   method): the self inductance of every segment,
@@ -354,24 +428,24 @@ area.
   mutual inductance of every pair of centre lines. Parallel pairs use
   Grover's formula for offset parallel filaments, with Greenhouse's
   geometric mean distance for equal bars side by side in one layer and the
-  distance between the lines in 3-D otherwise. Inclined pairs in one layer
-  use Grover's formula for two filaments meeting at a point, taken four
-  times about the crossing of their lines, so a pair at 45 degrees counts
-  with cos 45 deg and a perpendicular pair with zero. Inclined pairs in two
+  distance between the lines in 3-D otherwise. Pairs on one line, which the
+  loop's two bottom sides are, take the same formula at zero distance,
+  where the terms in the distance cancel. Inclined pairs in one layer use
+  Grover's formula for two filaments meeting at a point, taken four times
+  about the crossing of their lines, so a pair at 45 degrees counts with
+  cos 45 deg and a perpendicular pair with zero. Inclined pairs in two
   layers (the underpass against the diagonal sides) are integrated, along
   one line in closed form and along the other by 32-point Gauss-Legendre.
   Signs follow the current directions. The vertical vias are left out.
-- The series resistance follows the sheet resistance
-  R = 1/(sigma delta (1 - exp(-t/delta))) of the thesis (section 3.1,
-  equation 3.2), where sigma = 1/(RPSQ t) and delta is the skin depth. At
-  10 GHz R is 37.5 mohm for TopMetal2 and 43.0 mohm for TopMetal1, against
-  the ITF's 11 mohm and 18 mohm. Each TopVia2 array adds RPV over its cuts,
-  which are counted by the kit's Magic rule (0.9 um cuts, 1.06 um apart,
-  0.5 um inside the via area): 25 cuts and 0.044 ohm for each of the two
-  arrays. Rdc is the lines at the ITF's sheet resistance and the vias, and
-  Rskin parallel to Lskin is set so that the real part of the series branch
-  is Rs at 10 GHz and at 20 GHz. L1 is Ls less what the skin branch adds at
-  10 GHz, so the branch gives Ls and Rs at the design frequency.
+- Rs comes from the current distribution over each line's cross-section,
+  described below. Rdc is the lines at the ITF's sheet resistance and the
+  TopVia2 arrays, each RPV over its cuts, which are counted by the kit's
+  Magic rule (0.9 um cuts, 1.06 um apart, 0.5 um inside the via area): 25
+  cuts and 0.044 ohm for each of the two arrays of a spiral with an
+  underpass. Rskin parallel to Lskin is set so that the real part of the
+  series branch is Rs at 10 GHz and at 20 GHz. L1 is Ls less what the skin
+  branch adds at 10 GHz, so the branch gives Ls and Rs at the design
+  frequency.
 - Cs is the area where the underpass crosses the winding, not counting its
   two vias, over the 2.8 um of oxide between TopMetal1 and TopMetal2.
 - Cox is the area of each segment times the capacitance per area of the
@@ -380,22 +454,93 @@ area.
   substrate in the open centre and outside the ring. TopMetal2 over the
   underpass faces TopMetal1, not the shield, and is taken off. The part
   over the strips ends on the shield node, the rest on the substrate node.
-- Rsh is the strips of the shield in parallel, each with a third of its
-  resistance, because the charge enters along the strip. Csh is the strips
-  and the ring over the substrate.
+- Rsh is the resistance from the strips to the GND pin. The strips are in
+  parallel, each with a third of its resistance, because the charge enters
+  along the strip. Their charge then runs along the ring, which is cut in
+  the middle of its left side, to the pin in the middle of its right side.
+  Each strip brings charge in proportion to its area at the point of the
+  ring nearest its direction, and the ring's loss over the square of the
+  whole current is added. The ring is most of Rsh (1.55 of 1.56 ohm for
+  ``spiral_oct``). The substrate ties along the ring reach the substrate,
+  not the pin, and are left out of this path. Csh is the strips and the
+  ring over the substrate.
 - Rsi and Csi are those of a disc of the shield's area (the winding's,
   without a shield) on a half-space of 50 ohm cm (process specification,
   section 2.13): Rsi = rho/4a and Csi = 4 eps_si a for the disc's radius a,
   with a relative permittivity of 11.9. Their product is the substrate's
   rho eps_si, 53 ps.
 
-The skin branch is a fit at two frequencies. For ``spiral_oct`` it gives
-1.05 ohm at 1 GHz and 1.84 ohm at 5 GHz, where the formula gives 1.52 ohm
-and 2.31 ohm, and 3.68 ohm at 15 GHz against 3.56 ohm, so Q below the
-tuning band is high. Greenhouse's sum assumes a uniform current, and the
-model places it at 10 GHz, so the branch raises the inductance below it,
-to 0.569 nH at 1 GHz. That 6 % is the uncertainty of Ls from the current
-crowding, which no reference here resolves.
+Series resistance
+~~~~~~~~~~~~~~~~~
+
+Each segment of the path is cut where another segment of its layer that
+runs parallel to it, and the same way, starts or ends beside it. These are
+the turns beside it in its side of the octagon, which carry the same
+current. Each piece is then solved as a cross-section of its own line and
+those turns (``current::resistance`` in ``lib/current.tcl``). Lines that
+run the other way, on the far side of the octagon and in the feeds, are not
+in the cross-section. Offsets are taken to 10 nm, within which the diagonal
+sides' grid steps lie, and each cross-section is solved once.
+
+Each rectangle of a cross-section is cut into 16 columns and 8 rows of
+filaments, 0.15 skin depths wide at the edges at twice the design frequency
+and growing geometrically towards the middle. A filament carries a uniform
+current, and the filaments of one line share one voltage per length. The
+partial inductance per length between two filaments is -(mu0/2 pi) times
+the mean of ln r over both rectangles, exact where they are near and by a
+second-order expansion about their centres where they lie more than four
+times their size apart. The constant of ln r drops out because every line's
+current is given. The loss of each line over the square of its current is
+its resistance per length. Mirror symmetries of the cross-section and its
+currents, one line's top and bottom and two turns about their middle, cut
+the filaments that are solved for.
+
+``tclsh tools/spiral_sections.tcl 2.5 10 3 100 20`` prints every
+cross-section of ``spiral_oct_2t`` with its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cross-section
+     - R/Rdc at 10 GHz
+     - R/Rdc at 20 GHz
+   * - 10 um of TopMetal2, alone
+     - 1.80
+     - 2.51
+   * - 10 um of TopMetal2, with a turn 3 um away
+     - 1.97
+     - 2.78
+   * - 10 um of TopMetal2, the outer two of three turns
+     - 2.36
+     - 3.38
+   * - 10 um of TopMetal2, the middle of three turns
+     - 1.60
+     - 2.26
+   * - 10 um of TopMetal1 (the underpass), alone
+     - 1.43
+     - 1.82
+   * - TopVia2 array of 5 by 5 cuts
+     - 1.013
+     - 1.049
+
+The one-sided skin formula R = l/(sigma w delta (1 - exp(-t/delta))) of the
+thesis (section 3.1, equation 3.2) takes the current to flow near one face
+and gives 3.4 times DC for the 10 um line at 10 GHz. The current crowds to
+both faces and to the edges, and the turns beside a line push it further to
+its outer edges, so the middle of three turns carries the least loss.
+
+A TopVia2 cut is mostly interface resistance, so each cut is given the
+resistivity that RPV makes over its area and the 2.8 um between TopMetal1
+and TopMetal2, and the cuts of an array are solved as one conductor. The
+solve takes them as long bars, which overstates the crowding of an array
+shorter than it is wide, and the array's resistance is the ratio times
+its DC value. The shield's strips and ring are solved alone in the same way,
+and their Metal1, 0.42 um thick, stays within 0.4 % of its sheet
+resistance at 10 GHz.
+
+The skin branch is a fit at 10 and 20 GHz. For ``spiral_oct`` Rs is
+1.731 ohm at 10 GHz against 1.012 ohm at DC, of which the underpass's
+TopMetal1 is 0.34 ohm, about a fifth.
 
 Capacitance
 ~~~~~~~~~~~
@@ -423,18 +568,17 @@ sign-off holds the extracted ``spiral_oct`` to an ``inductor2`` of its
 schematic sizes in two rows of the project's own, which bind at every
 corner: Im(Z)/w at 10 GHz with LB grounded within 2 % (``spiral_l``) and
 the capacitance to GND with both ports driven within 10 % (``spiral_c``).
-At commit e27313c, ``signoff sim signoff/vco.toml spiral --corner tt``
-gave 1.0014 and 1.043 on the extracted netlist (30.85 fF of Magic's
-against 29.68 fF of the model). The planted fault
-``tests/faults/oxide_twice.patch`` drops ``oxide=0`` from the extraction,
-and ``spiral_c`` must fail.
+``signoff sim signoff/vco.toml spiral --corner tt`` gives 1.0014 and 1.043
+on the extracted netlist (30.85 fF of Magic's against 29.68 fF of the
+model). The planted fault ``tests/faults/oxide_twice.patch`` drops
+``oxide=0`` from the extraction, and ``spiral_c`` must fail.
 
 Figures
 ~~~~~~~
 
-Printed by ``make models`` at commit 83eced0. Ls and Rs are at 10 GHz,
-Im(Z)/w and Q are taken into LA with LB grounded, and the self-resonance is
-where that Im(Z) crosses zero.
+Printed by ``make models``. Ls and Rs are at 10 GHz, Im(Z)/w and Q are taken
+into LA with LB grounded, and the self-resonance is where that Im(Z)
+crosses zero.
 
 .. list-table::
    :header-rows: 1
@@ -442,48 +586,122 @@ where that Im(Z) crosses zero.
    * - element
      - ``spiral_oct``
      - ``spiral_oct_2t``
+     - ``spiral_1t_350p``
+     - ``spiral_1t_450p``
+     - ``spiral_1t_550p``
    * - Ls (nH)
      - 0.5355
      - 1.437
+     - 0.3499
+     - 0.4500
+     - 0.5500
    * - Rs (ohm)
-     - 2.997
-     - 5.315
+     - 1.731
+     - 3.190
+     - 0.7308
+     - 0.8802
+     - 1.022
    * - Rdc (ohm), of which vias
      - 1.012, 0.088
      - 1.705, 0.088
+     - 0.3459, 0
+     - 0.4166, 0
+     - 0.4840, 0
    * - Rskin (ohm), Lskin (pH), L1 (nH)
-     - 3.687, 63.37, 0.5063
-     - 6.706, 115.3, 1.383
+     - 1.888, 23.56, 0.5209
+     - 3.776, 48.38, 1.407
+     - 0.9451, 12.47, 0.3425
+     - 1.138, 15.02, 0.4411
+     - 1.322, 17.44, 0.5396
    * - Cs (fF)
      - 2.645
      - 3.891
+     - 0
+     - 0
+     - 0
    * - Cox (fF), of which over bare substrate
      - 29.68, 5.66
      - 52.91, 6.27
-   * - Rsh (mohm)
-     - 3.64
-     - 3.08
+     - 46.67, 1.53
+     - 56.26, 1.53
+     - 65.40, 1.53
+   * - Rsh (ohm)
+     - 1.56
+     - 1.95
+     - 2.15
+     - 2.55
+     - 2.92
    * - Csh (fF)
      - 281.1
      - 447.3
+     - 363.3
+     - 439.2
+     - 511.6
    * - Rsi (ohm)
      - 1486
      - 1212
+     - 1134
+     - 960.5
+     - 838.2
    * - Csi (fF)
      - 35.46
      - 43.45
+     - 46.45
+     - 54.85
+     - 62.85
    * - Im(Z)/w at 10 GHz (nH)
-     - 0.5558
-     - 1.733
+     - 0.5559
+     - 1.734
+     - 0.3615
+     - 0.4736
+     - 0.5919
    * - Q at 10 GHz
-     - 10.8
-     - 14.1
+     - 18.7
+     - 22.8
+     - 28.9
+     - 30.1
+     - 30.5
    * - Q at 5 GHz
-     - 9.37
-     - 13.7
+     - 13.3
+     - 19.5
+     - 22.7
+     - 24.1
+     - 25.2
    * - self-resonance (GHz)
-     - 53.5
-     - 24.4
+     - 52.8
+     - 24.3
+     - 56.3
+     - 45.2
+     - 37.9
+
+Shield
+~~~~~~
+
+The shield's worth is the model run on each signed-off spiral with its
+shield and without it (``spiral_oct ... 0``), at the design frequency of
+10 GHz. Without the shield the Cox of the whole winding ends on the
+50 ohm cm substrate.
+
+.. include:: spiral/shield.rst
+
+On this substrate the shield adds 2 % to 13 % to Q at 10 GHz and costs a
+quarter to a third of the self-resonance, because the winding then faces Metal1 at
+9.73 um instead of the substrate at 11.63 um and more. Its main purpose is
+to hold the substrate's loss and its spread out of the tank, which the
+model's single substrate resistivity does not show.
+
+Corners and temperature
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The library follows no corner, so the spread of Q at 10 GHz is shown here:
+TopMetal2 and TopMetal1 at the least and greatest sheet resistance of the
+process specification (section 2.13, 7.5 to 14.5 and 15 to 21 mohm) with
+TopVia2 at 0.5 and 2.2 ohm a cut (section 2.14), and the typical values at
+125 degC by the temperature coefficients of section 2.13 (3800 and
+3700 ppm/K about 300 K). The thickness is kept, so the skin depth follows
+the resistivity.
+
+.. include:: spiral/corners.rst
 
 References
 ~~~~~~~~~~
@@ -500,39 +718,57 @@ Each comparison is a test of ``make test``, with a case just past its bar.
        Gauss-Legendre on pieces split at every singular point, against the
        Tcl Ls
      - 1 %
-     - both cells and a sweep of 24 geometries, 1.5 to 4.5 turns, 5 to 15 um
-       lines, 2 to 5 um spaces, 60 to 150 um radius: worst 7e-9
+     - the five cells and a sweep of 24 geometries, 1.5 to 4.5 turns, 5 to
+       15 um lines, 2 to 5 um spaces, 60 to 150 um radius: worst 7e-9
+   * - numpy twin of the current solve (``tools/current.py``), its own mesh
+       and its own mean of ln r, on every cross-section of the five cells at
+       10 and 20 GHz
+     - 2 %
+     - within 0.6 % on every line and on the via arrays
+   * - the solve at 1 MHz against the sheet resistance over the width
+     - 5 %
+     - exact to 1e-5
+   * - the solve of a strip of 300 um by 3 um of TopMetal2, its current held
+       uniform across the width (one column of filaments), against the
+       two-sided plate formula (x/2)(sinh x + sin x)/(cosh x - cos x),
+       x = t/delta, 1.507 at 10 GHz
+     - 5 %
+     - 1.47 in the Tcl and 1.48 in the twin
    * - current-sheet expression for octagons (Mohan et al., 1999)
      - 10 %
-     - passes for ``spiral_oct`` (+7.8 %) and 3 of the sweep; misses
-       ``spiral_oct_2t`` (+13.4 %) and 21 of the sweep, by +10.4 % to +20.7 %
-   * - hand calculation of Rs and Cox of ``spiral_oct`` (below)
+     - passes for ``spiral_oct`` (+7.8 %), the three single turns (+3.7 % to
+       +4.9 %) and 3 of the sweep; misses ``spiral_oct_2t`` (+13.4 %) and 21 of
+       the sweep, by +10.4 % to +20.7 %
+   * - hand calculation of Rdc and Cox of ``spiral_oct`` (below)
      - 5 %
-     - 2.997 ohm against 3.00 ohm, 29.68 fF against 29.7 fF
+     - 1.012 ohm against 1.012 ohm, 29.68 fF against 29.7 fF
+   * - hand calculation of the ring's resistance: two equal strips at the
+       top and bottom of the ring each bring half the charge two sides from
+       the pin
+     - 1e-6
+     - exact
    * - ngspice ``.ac`` of ``inductor2`` for each cell, Im(Z)/w and Q at 1, 5
        and 10 GHz with LB grounded, against the model's closed form
      - 1e-6
      - within 1e-8; with Cox and Csi swapped in a copy of the library every
-       point misses, by 1e-4 at 1 GHz up to 1.3e-2 at 10 GHz; a library without a shield, whose substrate
-       branch is not shorted by the shield, agrees too and misses with Cox
-       and Csi swapped or Rsi doubled
-   * - the thesis's measured octagons (table 3.3, Cho de-embedding), for
-       comparison only
-     - factor 2
-     - 0.52 nH against 0.536 nH for ``spiral_oct``; 1.40 nH against
-       1.437 nH for ``spiral_oct_2t``
+       point misses; a library without a shield, whose substrate branch is
+       not shorted by the shield, agrees too and misses with Cox and Csi
+       swapped or Rsi doubled
+   * - the thesis's measured octagons on the thesis's process (below)
+     - L 10 %, Q 20 %
+     - 4 of 8 figures pass
 
-The closed form's misses are listed in ``signoff/pending``. It is high in 25
-of the 26 geometries, by up to 20.7 %. Mohan's d_out and d_in describe
+A free strip solved with its width cut into filaments does not reach the
+plate formula. The current crowds to its edges, and 300 um of TopMetal2
+comes out at 3.1 times DC at 10 GHz in both codes, about twice the
+formula. The plate formula holds where the current is uniform across the
+width, so its hand point solves the strip as one column.
+
+The closed form's misses are listed in ``signoff/pending``. It is high in 28
+of the 29 geometries, by up to 20.7 %. Mohan's d_out and d_in describe
 concentric turns, while this winding steps inwards by a pitch every turn,
-so its mean diameter is about half a pitch smaller than the formula
-assumes. A run outside the tests (a short script on ``tools/greenhouse.py``,
-not kept) made the same comparison with the radius reduced by half a pitch
-over cos 22.5 deg, and found -8.4 % to +5.1 % over all 26 geometries. The
-bar is judged with the formula as published. The Greenhouse sum lies within
-3 % of the thesis's measurements of both octagons, which were drawn the same
-way, in another process but with the same lines and spaces, and the current
-sheet lies 11 % and 16 % above them.
+so its mean diameter is smaller than the formula assumes. The bar is judged
+with the formula as published.
 
 The hand calculation for ``spiral_oct`` follows. The centre line of side k
 lies 73.91 - 5 - 1.625 k um from the centre, and a whole side is
@@ -544,11 +780,71 @@ and the feeds add 25.0 um (LA) and 12.0 um (stub), so the TopMetal2 path is
 inside the innermost turn, at 41.41 um above the centre and 47.91 um below
 it, so 89.3 um of the underpass lie over the open centre.
 
-- Rs = 37.5 mohm x 625.1/10 + 43.0 mohm x 131.3/10 + 2 x 1.1 ohm/25 =
-  2.344 + 0.565 + 0.088 = 3.00 ohm.
+- Rdc = 11 mohm x 625.1/10 + 18 mohm x 131.3/10 + 2 x 1.1 ohm/25 =
+  0.688 + 0.236 + 0.088 = 1.012 ohm.
 - Over the shield (9.73 um of oxide of permittivity 4.1, 3.73 aF/um2) lie
   6011 um2 of TopMetal2, less 400 um2 over the underpass: 20.9 fF. Outside
   the ring each feed has 12 um, 240 um2 over the 11.63 um of the stack
   (3.18 aF/um2): 0.8 fF. The underpass has 420 um2 over the strips
   (4.93 um, 7.36 aF/um2): 3.1 fF, and 893 um2 over the open centre
   (6.83 um of the stack, 5.49 aF/um2): 4.9 fF. Cox = 29.7 fF.
+
+The thesis's octagons
+~~~~~~~~~~~~~~~~~~~~~
+
+The model is run on the thesis's own process to hold its Q to measurements
+(``studies/thesis.itf``): the material table of the thesis (table 3.7, top
+metal of 10 mohm a square 4.8 um above the substrate, underpass metal of
+30 mohm a square at 3.3 um, oxide of permittivity 3.9, 10 ohm cm of
+substrate of permittivity 11.7) with the 3 um and 1 um metal thicknesses of
+section 2.3, no shield, and the kit's TopVia2, for which the thesis gives
+no figure. The octagons are those of table 2.2, 10 um lines and 3 um
+spaces, with the sixteenth of a turn added to the 0.4 nH octagon and the
+three sixteenths added to the 1.0 nH one. The pads and feed lines were
+de-embedded in the measurement, so the drawn feed is the least that the
+generator allows, 12 um. Each model is fitted at the octagon's measured
+peak-Q frequency and compared with the basic inductors of table 3.3 (Cho
+de-embedding) there. The last column is the winding's own Q, w Ls/Rs.
+
+.. include:: spiral/thesis.rst
+
+The misses are listed in ``signoff/pending``. The winding alone would give
+22.4 and 20.0 at 15 and 11 GHz, against the measured 19 and 16, so most of
+the 0.4 nH octagon's miss lies in the substrate branch: a disc of the
+winding's area on a half-space of 10 ohm cm takes Q from 22.4 to 13.2 at
+15 GHz, and the measured octagons lost less to their substrate. The drawn
+spirals bring both leads out on the bottom side, and the thesis's 0.4 nH
+octagon had a shorter and wider underpass (thesis, section 2.3.1, figure
+2.11), which bears on L of the two smallest octagons. The 1.0 nH
+octagon measured 1.42 nH, as much as the 1.5 nH one, where its drawing
+gives 1.2 nH.
+
+Tank spiral
+-----------
+
+The tank's spiral is not chosen by Q alone (Architecture of the
+current-tuned 10 GHz oscillator, section Frequency and tuning). At code 0
+and a fixed swing Leeson's figure goes as 1/Q_L + 4 Q_L S0^2, so a better
+spiral lowers the current that a swing needs at codes 8 and 15 but does not
+help code 0, which gains from a smaller inductance carrying more current.
+The candidates are octagons of about 0.35 to 0.55 nH whose leads both leave
+the bottom side: one turn, which needs no underpass, 1.5 turns, whose
+underpass runs through the centre, and two turns, whose underpass is short.
+Each was drawn with lines of 10 to 20 um and 3 um spaces, and its outer
+radius set on a 0.5 um step so that Ls comes nearest the target. A geometry
+whose least radius that fits gives an Ls more than 5 % over the target is
+left out, which removes every two-turn spiral but one and the wider
+1.5-turn ones at 0.35 and 0.45 nH. The figures are at 10 GHz
+(``tclsh studies/spiral.tcl tank``).
+
+.. include:: spiral/tank.rst
+
+At each inductance the single turn has the highest Q, by 15 % to 21 % over
+1.5 turns of the same width, because it has no underpass and no turn
+beside it to crowd its current. Wider lines raise Q up to 20 um and add
+Cox, which the tank's capacitance takes in. The two-turn spiral at 0.55 nH
+is the smallest in area but has a Q of 20.9, and its shield fails the
+shield check (see Shield check). The three single turns of 20 um are
+therefore signed off as ``spiral_1t_350p``, ``spiral_1t_450p`` and
+``spiral_1t_550p``, with their models in the library, and the tuning study
+chooses among them by the worst code's Leeson figure.

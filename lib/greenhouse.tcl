@@ -87,7 +87,13 @@ proc greenhouse::mutual {a b} {
         set s1 [expr {$rx * $ux + $ry * $uy}]
         set s2 [expr {$s1 + $lb * ($vx * $ux + $vy * $uy)}]
         set distance [expr {hypot($rx * $uy - $ry * $ux, $dz)}]
-        if {$distance < 1e-9} { error "greenhouse: two segments on one line in one layer" }
+        if {$distance < 1e-9} {
+            if {max($s1, $s2) > 1e-9 && min($s1, $s2) < $la - 1e-9} {
+                error "greenhouse: two segments overlap on one line"
+            }
+            return [expr {$scale * ([collinear $s2] - [collinear [expr {$s2 - $la}]]
+                - [collinear $s1] + [collinear [expr {$s1 - $la}]])}]
+        }
         if {$dz == 0 && [dict get $a width] == [dict get $b width]} {
             set distance [gmd $distance [dict get $a width]]
         }
@@ -112,6 +118,12 @@ proc greenhouse::mutual {a b} {
 # double integral of 1/r over parallel filaments, up to the terms that cancel
 proc greenhouse::offset {x distance} {
     expr {$x * asinh($x / $distance) - hypot($x, $distance)}
+}
+
+# the same on one line, where the terms in ln(2/distance) cancel
+proc greenhouse::collinear {x} {
+    set x [expr {abs($x)}]
+    expr {$x < 1e-12 ? 0.0 : $x * log($x) - $x}
 }
 
 # double integral of cos/r over two filaments from the crossing of their
@@ -189,26 +201,257 @@ proc greenhouse::inductance {segments} {
     return $total
 }
 
-# sheet resistance with the skin effect, R = 1 / (sigma delta (1 - exp(-t/delta))),
-# and the ITF's own at DC
-proc greenhouse::sheet {stack layer frequency} {
-    variable mu0
-    variable pi
-    set conductor [stack::conductor $stack $layer]
-    if {$frequency == 0} { return [dict get $conductor rpsq] }
-    set thickness [expr {[dict get $conductor thickness] * 1e-6}]
-    set sigma [expr {1.0 / ([dict get $conductor rpsq] * $thickness)}]
-    set depth [expr {sqrt(2.0 / (2 * $pi * $frequency * $mu0 * $sigma))}]
-    expr {1.0 / ($sigma * $depth * (1 - exp(-$thickness / $depth)))}
-}
-
-proc greenhouse::resistance {segments stack frequency} {
+# the DC resistance of the lines at the ITF's sheet resistance
+proc greenhouse::resistance {segments stack} {
     set total 0.0
     foreach segment $segments {
-        set total [expr {$total + [sheet $stack [dict get $segment layer] $frequency] \
-            * [dict get $segment length] / [dict get $segment width]}]
+        set rpsq [dict get [stack::conductor $stack [dict get $segment layer]] rpsq]
+        set total [expr {$total + $rpsq * [dict get $segment length] / [dict get $segment width]}]
     }
     return $total
+}
+
+# resistivity of a layer (ohm m) from the ITF's sheet resistance and thickness
+proc greenhouse::resistivity {stack layer} {
+    set conductor [stack::conductor $stack $layer]
+    expr {[dict get $conductor rpsq] * [dict get $conductor thickness] * 1e-6}
+}
+
+# sheet resistance of a lone line of a layer at a frequency, from its
+# current distribution
+proc greenhouse::sheet {stack layer width frequency} {
+    set rho [resistivity $stack $layer]
+    set thickness [dict get [stack::conductor $stack $layer] thickness]
+    set section [list [dict create rho $rho current 1.0 rects [list [list 0.0 $width 0.0 $thickness]]]]
+    expr {[lindex [current::resistance $section $frequency] 0 0] * $width * 1e-6}
+}
+
+# pieces of a segment and the lines beside each
+#
+# Other segments of the same layer that run parallel to it and the same
+# way are the turns beside it in its side of the winding. The segment is
+# cut where one of them starts or ends beside it, and each piece lists the
+# offsets of the lines across it (um, to the left, its own at 0) with
+# their widths. Lines that run the other way lie on the far side of the
+# winding or in the feeds, and are left out.
+proc greenhouse::pieces {segments index} {
+    set a [lindex $segments $index]
+    set ux [dict get $a ux]
+    set uy [dict get $a uy]
+    set length [dict get $a length]
+    set beside {}
+    set cuts [list 0.0 $length]
+    set i 0
+    foreach b $segments {
+        if {$i == $index || [dict get $b layer] ne [dict get $a layer]
+            || abs($ux * [dict get $b uy] - $uy * [dict get $b ux]) > 1e-9
+            || $ux * [dict get $b ux] + $uy * [dict get $b uy] < 0} {
+            incr i
+            continue
+        }
+        incr i
+        set rx [expr {[dict get $b x] - [dict get $a x]}]
+        set ry [expr {[dict get $b y] - [dict get $a y]}]
+        set offset [expr {$ux * $ry - $uy * $rx}]
+        if {abs($offset) < 1e-6} { continue }
+        set start [expr {$rx * $ux + $ry * $uy}]
+        set end [expr {$start + [dict get $b length]}]
+        set low [expr {max(0.0, $start)}]
+        set high [expr {min($length, $end)}]
+        if {$high - $low < 1e-6} { continue }
+        lappend beside [list $low $high $offset [dict get $b width]]
+        lappend cuts $low $high
+    }
+    set cuts [lsort -real -unique $cuts]
+    set pieces {}
+    foreach low [lrange $cuts 0 end-1] high [lrange $cuts 1 end] {
+        if {$high - $low < 1e-6} { continue }
+        set middle [expr {($low + $high) / 2}]
+        set lines [list [list 0.0 [dict get $a width]]]
+        foreach line $beside {
+            lassign $line from to offset width
+            if {$middle > $from && $middle < $to} { lappend lines [list $offset $width] }
+        }
+        lappend pieces [list [expr {$high - $low}] [lsort -real -index 0 $lines]]
+    }
+    return $pieces
+}
+
+# resistance per length (ohm/m) of the line at offset 0 among parallel lines
+# {offset width} of one layer, each carrying the same current, at each
+# frequency; the cross-sections are kept, since a winding repeats few
+proc greenhouse::line_resistance {stack layer lines frequencies} {
+    variable sections
+    # offsets to 10 nm, which the diagonal sides' grid steps stay within
+    set base [lindex $lines 0 0]
+    set bottom [stack::bottom $stack $layer]
+    set top [stack::top $stack $layer]
+    set rho [resistivity $stack $layer]
+    set key [list $layer [lmap frequency $frequencies {format %.6g $frequency}] \
+        [format %.6g $rho] [format %.4f $bottom] [format %.4f $top]]
+    set rounded {}
+    foreach line $lines {
+        set offset [format %.2f [expr {[lindex $line 0] - $base}]]
+        set width [format %.3f [lindex $line 1]]
+        lappend rounded [list $offset $width]
+        lappend key $offset $width
+    }
+    set self [lsearch -exact -real -index 0 $lines 0.0]
+    if {![info exists sections($key)]} {
+        set conductors {}
+        foreach line $rounded {
+            lassign $line x width
+            lappend conductors [dict create rho $rho current 1.0 \
+                rects [list [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}] $bottom $top]]]
+        }
+        set sections($key) [list $conductors [current::resistance $conductors $frequencies]]
+    }
+    set result {}
+    foreach row [lindex $sections($key) 1] { lappend result [lindex $row $self] }
+    return $result
+}
+
+# the cross-sections solved so far, as {key conductors resistances}
+proc greenhouse::solved {} {
+    variable sections
+    set result {}
+    foreach key [lsort [array names sections]] {
+        lappend result [list $key {*}$sections($key)]
+    }
+    return $result
+}
+
+# series resistance of the lines at each frequency, from the current
+# distribution over each piece's cross-section
+proc greenhouse::ac_resistance {segments stack frequencies} {
+    set totals [lrepeat [llength $frequencies] 0.0]
+    for {set i 0} {$i < [llength $segments]} {incr i} {
+        set layer [dict get [lindex $segments $i] layer]
+        foreach piece [pieces $segments $i] {
+            lassign $piece length lines
+            set k 0
+            foreach value [line_resistance $stack $layer $lines $frequencies] {
+                lset totals $k [expr {[lindex $totals $k] + $value * $length * 1e-6}]
+                incr k
+            }
+        }
+    }
+    return $totals
+}
+
+# the TopVia2 array's resistance at each frequency over its DC value: its
+# cuts in parallel, as a cross-section across the vertical current
+#
+# A cut's resistance is mostly its interfaces, so each cut is given the
+# resistivity that RPV makes over its area and the height between TopMetal1
+# and TopMetal2. The solve takes the cuts as long bars, which overstates the
+# crowding of an array shorter than it is wide.
+proc greenhouse::via_factor {stack polygon rule frequencies} {
+    variable sections
+    lassign $rule border cut space
+    set xs {}
+    set ys {}
+    foreach point $polygon {
+        lappend xs [expr {[lindex $point 0] * 0.005}]
+        lappend ys [expr {[lindex $point 1] * 0.005}]
+    }
+    set counts {}
+    foreach values [list $xs $ys] {
+        set size [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        lappend counts [expr {max(0, int(floor(($size - 2 * $border + $space) / ($cut + $space) + 1e-9)))}]
+    }
+    lassign $counts columns rows
+    set height [expr {[stack::bottom $stack TopMetal2] - [stack::top $stack TopMetal1]}]
+    set rho [expr {[dict get [stack::via $stack TopVia2] rpv] * $cut * $cut * 1e-12 / ($height * 1e-6)}]
+    set key [list TopVia2 [lmap frequency $frequencies {format %.6g $frequency}] [format %.6g $rho] \
+        $columns $rows $rule]
+    if {![info exists sections($key)]} {
+        set rects {}
+        for {set i 0} {$i < $columns} {incr i} {
+            for {set j 0} {$j < $rows} {incr j} {
+                set x [expr {$i * ($cut + $space)}]
+                set y [expr {$j * ($cut + $space)}]
+                lappend rects [list $x [expr {$x + $cut}] $y [expr {$y + $cut}]]
+            }
+        }
+        set conductors [list [dict create rho $rho current 1.0 rects $rects]]
+        set sections($key) [list $conductors [current::resistance $conductors $frequencies 4 4]]
+    }
+    set dc [expr {$rho / ($columns * $rows * $cut * $cut * 1e-12)}]
+    set result {}
+    foreach row [lindex $sections($key) 1] { lappend result [expr {[lindex $row 0] / $dc}] }
+    return $result
+}
+
+# resistance of the shield's ring from its strips to the GND pin
+#
+# The pin sits in the middle of the ring's right side and the ring is cut in
+# the middle of its left side, so the charge of each strip runs along one
+# arm. Each strip brings charge in proportion to its area, at the point of
+# the ring's middle line in the direction of its centre. The result is the
+# ring's loss over the square of the whole shield's current.
+proc greenhouse::ring_resistance {strips ring_box sheet} {
+    variable pi
+    lassign $ring_box ring_in ring_out
+    set apothem [expr {($ring_in + $ring_out) / 2.0}]
+    set width [expr {$ring_out - $ring_in}]
+    set side [expr {2 * $apothem * tan($pi / 8)}]
+    set arms [dict create upper {} lower {}]
+    set total 0.0
+    foreach strip $strips {
+        set sum_a 0.0
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach piece $strip {
+            lassign [centroid $piece] a x y
+            set sum_a [expr {$sum_a + $a}]
+            set sum_x [expr {$sum_x + $a * $x}]
+            set sum_y [expr {$sum_y + $a * $y}]
+        }
+        if {$sum_a <= 0} { continue }
+        set angle [expr {atan2($sum_y / $sum_a, $sum_x / $sum_a)}]
+
+        # arc from the pin along the ring's middle line
+        set turned [expr {abs($angle)}]
+        set sector [expr {int(floor(($turned + $pi / 8) / ($pi / 4)))}]
+        set arc [expr {$sector * $side + $apothem * tan($turned - $sector * $pi / 4)}]
+        dict lappend arms [expr {$angle >= 0 ? "upper" : "lower"}] [list $arc $sum_a]
+        set total [expr {$total + $sum_a}]
+    }
+    if {$total <= 0} { error "greenhouse: a shield without strips" }
+
+    # each interval of an arm carries the charge of the strips beyond it
+    set loss 0.0
+    foreach arm {upper lower} {
+        set beyond 0.0
+        set at [expr {4 * $side}]
+        foreach entry [lsort -real -decreasing -index 0 [dict get $arms $arm]] {
+            lassign $entry arc share
+            set loss [expr {$loss + $sheet / $width * ($at - $arc) * $beyond * $beyond}]
+            set beyond [expr {$beyond + $share}]
+            set at $arc
+        }
+        set loss [expr {$loss + $sheet / $width * $at * $beyond * $beyond}]
+    }
+    expr {$loss / ($total * $total)}
+}
+
+# area and centroid of a polygon in 5 nm units (um2, um)
+proc greenhouse::centroid {polygon} {
+    set sum 0.0
+    set cx 0.0
+    set cy 0.0
+    set count [llength $polygon]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $polygon $i] x1 y1
+        lassign [lindex $polygon [expr {($i + 1) % $count}]] x2 y2
+        set cross [expr {double($x1) * $y2 - double($x2) * $y1}]
+        set sum [expr {$sum + $cross}]
+        set cx [expr {$cx + ($x1 + $x2) * $cross}]
+        set cy [expr {$cy + ($y1 + $y2) * $cross}]
+    }
+    if {$sum == 0} { return {0.0 0.0 0.0} }
+    list [expr {abs($sum) / 2.0 * 25e-6}] [expr {$cx / (3 * $sum) * 0.005}] [expr {$cy / (3 * $sum) * 0.005}]
 }
 
 # polygons in 5 nm units, areas in um2
@@ -327,34 +570,42 @@ proc greenhouse::via_cuts {polygon rule} {
 # winding, and Cox from the winding's area over the shield, or over the
 # substrate in the shield's open centre and outside its ring. Each side's
 # Cox over the shield ends on the shield, which reaches sub through its
-# strips (Rsh) and couples to the substrate below (Csh). The substrate is a
-# disc of the shield's area on a half-space, with the spreading resistance
-# rho/4a and the capacitance 4 eps a of a disc of radius a, so Rsi Csi is
-# the substrate's own rho eps. The series resistance is the DC resistance
-# of lines and vias and a skin branch (Rskin parallel to Lskin) that gives
-# the skin effect's resistance at the design frequency and at twice it,
-# with Ls at the design frequency.
-proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
+# strips and its ring (Rsh) and couples to the substrate below (Csh). The
+# substrate is a disc of the shield's area on a half-space, with the
+# spreading resistance rho/4a and the capacitance 4 eps a of a disc of
+# radius a, so Rsi Csi is the substrate's own rho eps. The series
+# resistance is the DC resistance of lines and vias and a skin branch
+# (Rskin parallel to Lskin) that gives the resistance solved from the
+# current distribution at the design frequency and at twice it, with Ls at
+# the design frequency. The substrate's permittivity defaults to silicon's.
+proc greenhouse::model {geometry stack frequency resistivity {rule ""} {permittivity ""}} {
     variable eps0
     variable er_si
     variable pi
-    foreach key {segments winding la stub underpass vias strips ring edge hole outer} {
+    foreach key {segments winding la stub underpass vias strips ring ring_box edge hole outer} {
         if {![dict exists $geometry $key]} { error "greenhouse: the geometry has no $key" }
     }
     if {$frequency <= 0 || $resistivity <= 0} { error "greenhouse: frequency $frequency or resistivity $resistivity is not positive" }
     if {$rule eq ""} { set rule [via_rule] }
+    if {$permittivity eq ""} { set permittivity $er_si }
     set segments [prepare [dict get $geometry segments] $stack]
     set ls [inductance $segments]
 
     # series resistance at DC, at the design frequency and at twice it
+    set frequencies [list $frequency [expr {2 * $frequency}]]
     set vias 0.0
+    set vias_ac {0.0 0.0}
     set rpv [dict get [stack::via $stack TopVia2] rpv]
     foreach via [dict get $geometry vias] {
-        set vias [expr {$vias + $rpv / [via_cuts $via $rule]}]
+        set part [expr {$rpv / [via_cuts $via $rule]}]
+        set vias [expr {$vias + $part}]
+        set factors [via_factor $stack $via $rule $frequencies]
+        set vias_ac [lmap total $vias_ac factor $factors {expr {$total + $part * $factor}}]
     }
-    set rdc [expr {[resistance $segments $stack 0] + $vias}]
-    set rs [expr {[resistance $segments $stack $frequency] + $vias}]
-    set rs2 [expr {[resistance $segments $stack [expr {2 * $frequency}]] + $vias}]
+    set rdc [expr {[resistance $segments $stack] + $vias}]
+    lassign [ac_resistance $segments $stack $frequencies] lines lines2
+    set rs [expr {$lines + [lindex $vias_ac 0]}]
+    set rs2 [expr {$lines2 + [lindex $vias_ac 1]}]
     lassign [skin $rdc $rs $rs2 $frequency] rskin lskin
     set w [expr {2 * $pi * $frequency}]
     set x [expr {$w * $lskin / $rskin}]
@@ -372,12 +623,12 @@ proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
             set under_top [expr {$under_top + [overlap $piece $top]}]
         }
     }
-    set m1_top [stack::top $stack Metal1]
     set cs [expr {$crossing * 1e-12 * [stack::per_area $stack [stack::top $stack TopMetal1] [stack::bottom $stack TopMetal2]]}]
 
     # oxide: over the strips between the ring and the open centre, over the
     # substrate elsewhere; TopMetal2 over the underpass faces TopMetal1
     set shielded [expr {[llength [dict get $geometry strips]] > 0}]
+    if {$shielded} { set m1_top [stack::top $stack Metal1] }
     set edge [dict get $geometry edge]
     set hole [dict get $geometry hole]
     set cox_shield 0.0
@@ -387,7 +638,9 @@ proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
         set length [dict get $segment length]
         set covered [expr {$shielded ? max(0.0, [inside $segment $edge] - [inside $segment $hole]) : 0.0}]
         set width [expr {[dict get $segment width] * 1e-12}]
-        set cox_shield [expr {$cox_shield + $width * $covered * [stack::per_area $stack $m1_top $bottom]}]
+        if {$shielded} {
+            set cox_shield [expr {$cox_shield + $width * $covered * [stack::per_area $stack $m1_top $bottom]}]
+        }
         set cox_open [expr {$cox_open + $width * ($length - $covered) * [stack::per_area $stack 0.0 $bottom]}]
     }
     if {$shielded} {
@@ -403,14 +656,14 @@ proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
     }
     set radius [expr {sqrt($footprint / $pi)}]
     set rsi [expr {$resistivity / (4 * $radius)}]
-    set csi [expr {4 * $er_si * $eps0 * $radius}]
+    set csi [expr {4 * $permittivity * $eps0 * $radius}]
 
     set model [dict create ls $ls rs $rs rdc $rdc vias $vias l1 $l1 rskin $rskin lskin $lskin \
         frequency $frequency cs $cs cox [expr {$cox_shield + $cox_open}] cox_open $cox_open \
         rsi $rsi csi $csi shielded $shielded]
     if {$shielded} {
         set strip_width $spiral::rule(strip)
-        set sheet [sheet $stack Metal1 $frequency]
+        set sheet [sheet $stack Metal1 $strip_width $frequency]
         set conductance 0.0
         set shield 0.0
         foreach strip [dict get $geometry strips] {
@@ -422,7 +675,12 @@ proc greenhouse::model {geometry stack frequency resistivity {rule ""}} {
             set conductance [expr {$conductance + 3.0 * $strip_width * $strip_width / ($sheet * $strip_area)}]
         }
         foreach piece [dict get $geometry ring] { set shield [expr {$shield + abs([area $piece])}] }
-        dict set model rsh [expr {1.0 / $conductance}]
+
+        lassign [dict get $geometry ring_box] ring_in ring_out
+        set ring [ring_resistance [dict get $geometry strips] [dict get $geometry ring_box] \
+            [sheet $stack Metal1 [expr {$ring_out - $ring_in}] $frequency]]
+        dict set model rsh [expr {1.0 / $conductance + $ring}]
+        dict set model rsh_ring $ring
         dict set model csh [expr {$shield * 1e-12 * [stack::per_area $stack 0.0 [stack::bottom $stack Metal1]]}]
     }
     return $model
@@ -541,7 +799,7 @@ proc greenhouse::library {entries source} {
 
     set lines [list \
         "* single-pi models of the project's spirals, generated by $source" \
-        "* from lib/spiral.tcl, lib/greenhouse.tcl and the kit's sg13g2_typ.itf; do not edit" \
+        "* from lib/spiral.tcl, lib/current.tcl, lib/greenhouse.tcl and the kit's sg13g2_typ.itf; do not edit" \
         "*"]
     lappend lines [format "* %-14s %-28s %-38s %9s %7s %7s %9s %9s %8s %9s" cell parameters "w s d nr_r" \
         Ls Rs Rdc Cs Cox Rsi Csi]

@@ -6,6 +6,9 @@ namespace eval spiral {
     variable cells {
         spiral_oct    {turns 1.5 width 10.0 space 3.0 radius 80.0 feed 20.0}
         spiral_oct_2t {turns 2.5 width 10.0 space 3.0 radius 100.0 feed 20.0}
+        spiral_1t_350p {turns 1 width 20.0 space 3.0 radius 107.5 feed 20.0}
+        spiral_1t_450p {turns 1 width 20.0 space 3.0 radius 128.5 feed 20.0}
+        spiral_1t_550p {turns 1 width 20.0 space 3.0 radius 148.5 feed 20.0}
     }
 
     # shield, ring, marker and via rules (um)

@@ -47,7 +47,7 @@ proc with_d {factor} {
 
 test lvs-cells-1.1 "the project's tool rows" -body {
     standin::cells [file join $root signoff pending]
-} -result {spiral_oct spiral_oct_2t}
+} -result {spiral_1t_350p spiral_1t_450p spiral_1t_550p spiral_oct spiral_oct_2t}
 
 test lvs-cells-1.2 "lvs rows with a tool reason, once each" -body {
     standin::cells [file join $root tests cases lvs pending.txt]
@@ -146,6 +146,10 @@ test lvs-run-1.1 "spiral_oct matches" -body {
 
 test lvs-run-1.2 "spiral_oct_2t matches" -body {
     string is double -strict [run_deck spiral_oct_2t [file join $root netlist spiral_oct_2t.spice]]
+} -result 1
+
+test lvs-run-1.3 "the single turn, one piece of TopMetal2 with nr_r 1, matches" -body {
+    string is double -strict [run_deck spiral_1t_350p [file join $root netlist spiral_1t_350p.spice]]
 } -result 1
 
 test lvs-run-2.1 "a schematic with d 2 % over the drawn spiral" -body {

@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {leaf spiral stack greenhouse} { source [file join $root lib $part.tcl] }
+foreach part {leaf spiral stack current greenhouse} { source [file join $root lib $part.tcl] }
 set cases [file join $root tests cases]
 set spiral::dry 1
 set kit [stack::read]
@@ -156,6 +156,19 @@ test greenhouse-1.6 "Greenhouse's bar" -body {
     near [greenhouse::self $a] $hand 1e-9
 } -result 1
 
+test greenhouse-1.7 "filaments on one line against the parallel formula a hair apart, either way round" -body {
+    lassign [prepared [segment 0 0 50 0] [segment 63 0 100 0] [segment 100 0 63 0] [segment 63 0.001 100 0.001 TopMetal2 9.0]] \
+        a b reversed apart
+    set m [greenhouse::mutual $a $b]
+    list [near $m [greenhouse::mutual $a $apart] 1e-6] [near [greenhouse::mutual $a $reversed] [expr {-$m}] 1e-12] \
+        [near [greenhouse::mutual $b $a] $m 1e-12]
+} -result {1 1 1}
+
+test greenhouse-1.8 "filaments that overlap on one line fail" -body {
+    lassign [prepared [segment 0 0 50 0] [segment 40 0 100 0]] a b
+    greenhouse::mutual $a $b
+} -returnCodes error -result "greenhouse: two segments overlap on one line"
+
 # inputs
 
 test greenhouse-2.1 "a segment of zero length fails" -body {
@@ -231,11 +244,11 @@ test greenhouse-3.1 "every centre line lies on its drawn layer and the path runs
 
 # second opinions
 
-test greenhouse-4.1 "Rs and Cox of spiral_oct within 5 % of the hand calculation" -body {
+test greenhouse-4.1 "Rdc and Cox of spiral_oct within 5 % of the hand calculation" -body {
     lassign [cell_model spiral_oct] geometry model
 
     # The spiral and its shield, section References: hand calculation
-    list [near [dict get $model rs] 3.00 0.05] [near [dict get $model cox] 29.7e-15 0.05]
+    list [near [dict get $model rdc] 1.012 0.05] [near [dict get $model cox] 29.7e-15 0.05]
 } -result {1 1}
 
 test greenhouse-4.2 "the 5 % bar, just inside and just past, in both orders" -body {
@@ -336,8 +349,8 @@ test greenhouse-5.6 "each spiral cell picks its own values" -body {
         lassign [cell_model $cell] geometry model
         lappend result [ac_misses [ac_run $library [dict get $geometry sizes]] $model 1e-6]
     }
-    set result
-} -result {{} {}}
+    list [expr {[llength $result] == [dict size $spiral::cells]}] [lsort -unique $result]
+} -result {1 {{}}}
 
 test greenhouse-5.7 "without a shield ngspice gives the closed form, and misses it with Cox and Csi swapped or Rsi doubled" -body {
     set geometry [spiral_oct 1.5 10.0 3.0 80.0 20.0]
@@ -359,17 +372,22 @@ test greenhouse-5.7 "without a shield ngspice gives the closed form, and misses 
 
 # series branch and vias
 
-test greenhouse-7.1 "the skin branch gives Rs and Ls at the design frequency and the ITF's resistance at DC" -body {
+test greenhouse-7.1 "the skin branch gives Rs and Ls at the design frequency, Rs at twice it and the ITF's resistance at DC" -body {
     lassign [cell_model spiral_oct] geometry model
     set w [expr {2 * acos(-1) * 10e9}]
     lassign [greenhouse::series $model 10e9] re im
     lassign [greenhouse::series $model 1.0] dc
     set segments [greenhouse::prepare [dict get $geometry segments] $kit]
-    set twice [expr {[greenhouse::resistance $segments $kit 20e9] + [dict get $model vias]}]
+    lassign [greenhouse::ac_resistance $segments $kit {10e9 20e9}] lines lines2
+    set rule [greenhouse::via_rule]
+    set vias2 0.0
+    foreach via [dict get $geometry vias] {
+        set vias2 [expr {$vias2 + 1.1 / [greenhouse::via_cuts $via $rule] * [lindex [greenhouse::via_factor $kit $via $rule {10e9 20e9}] 1]}]
+    }
     lassign [greenhouse::series $model 20e9] re2
     list [near $re [dict get $model rs] 1e-9] [near [expr {$im / $w}] [dict get $model ls] 1e-9] \
-        [near $dc [dict get $model rdc] 1e-9] [near $re2 $twice 1e-9] \
-        [near [dict get $model rdc] [expr {[greenhouse::resistance $segments $kit 0] + [dict get $model vias]}] 1e-12]
+        [near $dc [dict get $model rdc] 1e-9] [near $re2 [expr {$lines2 + $vias2}] 1e-9] \
+        [near [dict get $model rdc] [expr {[greenhouse::resistance $segments $kit] + [dict get $model vias]}] 1e-12]
 } -result {1 1 1 1 1}
 
 test greenhouse-7.2 "a skin effect that falls or grows fourfold has no branch" -body {
@@ -394,6 +412,68 @@ test greenhouse-7.5 "a missing via rule file fails" -body {
 test greenhouse-7.6 "a via too small for a cut fails" -body {
     greenhouse::via_cuts {{0 0} {300 0} {300 300} {0 300}} {0.5 0.9 1.06}
 } -returnCodes error -result "greenhouse: a via area holds no cut"
+
+test greenhouse-7.7 "a segment is cut where a turn beside it starts and ends, and lines running the other way are left out" -body {
+    set segments [prepared [segment 0 0 100 0] [segment 20 13 70 13] [segment 100 -13 0 -13] [segment 0 26 100 26 TopMetal1]]
+    greenhouse::pieces $segments 0
+} -result {{20.0 {{0.0 10.0}}} {50.0 {{0.0 10.0} {13.0 10.0}}} {30.0 {{0.0 10.0}}}}
+
+test greenhouse-7.8 "a line's resistance follows the side of its neighbour in neither order" -body {
+    set left [greenhouse::line_resistance $kit TopMetal2 {{-13.0 10.0} {0.0 10.0}} 10e9]
+    set right [greenhouse::line_resistance $kit TopMetal2 {{0.0 10.0} {13.0 10.0}} 10e9]
+    set alone [greenhouse::line_resistance $kit TopMetal2 {{0.0 10.0}} 10e9]
+    list [near $left $right 1e-9] [expr {$left > $alone}] [near $alone [expr {1.80 * 0.011 / 10e-6}] 0.01]
+} -result {1 1 1}
+
+test greenhouse-7.9 "the TopVia2 array keeps its DC value at 1 MHz and rises by under 5 % at 10 GHz, its cuts held even by their resistance" -body {
+    set rule [greenhouse::via_rule]
+    lassign [greenhouse::via_factor $kit {{0 0} {2000 0} {2000 2000} {0 2000}} $rule {1e6 10e9}] low high
+    list [format %.4f $low] [expr {$high > 1.0 && $high < 1.05}]
+} -result {1.0000 1}
+
+# the shield's ring
+
+proc square {x y} {
+    set x [expr {round($x / 0.005)}]
+    set y [expr {round($y / 0.005)}]
+    list [list [list $x $y] [list [expr {$x + 200}] $y] [list [expr {$x + 200}] [expr {$y + 200}]] [list $x [expr {$y + 200}]]]
+}
+
+test greenhouse-9.1 "two equal strips at the top and bottom of the ring: each arm carries half the charge two sides from the pin" -body {
+    set side [expr {2 * 90.0 * tan(acos(-1) / 8)}]
+    set strips [list [square -0.5 80.0] [square -0.5 -81.0]]
+    set ring [greenhouse::ring_resistance $strips {88.5 91.5} 0.11]
+    set hand [expr {2 * (0.11 / 3.0 * 2 * $side * 0.25)}]
+    near $ring $hand 1e-6
+} -result 1
+
+test greenhouse-9.2 "a strip beside the pin adds no ring resistance, one beside the cut the whole arm" -body {
+    set side [expr {2 * 90.0 * tan(acos(-1) / 8)}]
+    list [format %.6f [greenhouse::ring_resistance [list [square 80.0 -0.5]] {88.5 91.5} 0.11]] \
+        [near [greenhouse::ring_resistance [list [square -81.0 0.001]] {88.5 91.5} 0.11] [expr {0.11 / 3.0 * 4 * $side}] 0.01]
+} -result {0.000000 1}
+
+test greenhouse-9.3 "unequal strips in both orders on one arm give one figure" -body {
+    set a [greenhouse::ring_resistance [list [square 60.0 60.0] [square 0.0 80.0] [square -60.0 60.0]] {88.5 91.5} 0.11]
+    set b [greenhouse::ring_resistance [list [square -60.0 60.0] [square 0.0 80.0] [square 60.0 60.0]] {88.5 91.5} 0.11]
+    near $a $b 1e-12
+} -result 1
+
+test greenhouse-9.4 "a shield without strips has no ring figure" -body {
+    greenhouse::ring_resistance {} {88.5 91.5} 0.11
+} -returnCodes error -result "greenhouse: a shield without strips"
+
+test greenhouse-9.5 "spiral_oct's shield resistance is mostly its ring" -body {
+    lassign [cell_model spiral_oct] geometry model
+    list [expr {[dict get $model rsh_ring] > 0.9 * [dict get $model rsh]}] [expr {[dict get $model rsh] > 1.0}]
+} -result {1 1}
+
+# the ITF against the process specification
+
+test stack-4.1 "TopMetal2 and TopMetal1 of the ITF: sheet resistance (section 2.13) and thickness (section 2.16)" -body {
+    list [dict get [stack::conductor $kit TopMetal2] rpsq] [dict get [stack::conductor $kit TopMetal2] thickness] \
+        [dict get [stack::conductor $kit TopMetal1] rpsq] [dict get [stack::conductor $kit TopMetal1] thickness]
+} -result {0.011 3.0 0.018 2.0}
 
 # oxide over the open centre
 

@@ -16,7 +16,7 @@ from conftest import pending_misses  # noqa: E402
 FILAMENT = greenhouse.MU0 / (2 * math.pi) * greenhouse.UM
 FEED = 20.0
 
-CELLS = [(1.5, 10, 3, 80), (2.5, 10, 3, 100)]
+CELLS = [(1.5, 10, 3, 80), (2.5, 10, 3, 100), (1, 20, 3, 107.5), (1, 20, 3, 128.5), (1, 20, 3, 148.5)]
 
 SWEEP = [
     (1.5, 5, 2, 60), (1.5, 15, 5, 100), (1.5, 10, 3, 150), (1.75, 6, 2.5, 65),

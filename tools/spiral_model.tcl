@@ -1,6 +1,6 @@
 # usage: tclsh tools/spiral_model.tcl OUTPUT
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spiral stack greenhouse} { source $root/lib/$part.tcl }
+foreach part {spiral stack current greenhouse} { source $root/lib/$part.tcl }
 set spiral::dry 1
 
 # design frequency of the skin depth, and the substrate's resistivity

@@ -1,6 +1,6 @@
 # usage: tclsh tools/spiral_segments.tcl TURNS WIDTH SPACE RADIUS FEED
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spiral stack greenhouse} { source $root/lib/$part.tcl }
+foreach part {spiral stack current greenhouse} { source $root/lib/$part.tcl }
 set spiral::dry 1
 
 if {[llength $argv] != 5} {

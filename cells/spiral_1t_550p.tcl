@@ -1,0 +1,1 @@
+spiral::cell $::cell [dict get $spiral::cells $::cell] $::build/gds/$::cell.spiral

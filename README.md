@@ -2,7 +2,7 @@
 
 A 10 GHz LC oscillator tuned by bias current instead of varactors. A cross-coupled npn13G2 pair with emitter-follower buffers drives a tank of two octagonal TopMetal2 spirals over patterned ground shields. Each follower drives a small capacitor on its emitter, and the pole that its emitter resistance forms there lags the loop's phase, so the tank runs below its own resonance by an amount that the follower current sets. A 4-bit current DAC steers fixed unit currents between the pair's tail and the two followers: a higher code moves units from the tail to the followers, which shortens the lag and raises the frequency, while the swing stays nearly level. Every layout is drawn by the project's own Magic Tcl library: hand-drawn leaves tiled into common-centroid mirrors, interdigitated pairs, matched HBT pairs and spirals. The block is handed over as the top cell `vco` with a symbol, a LEF abstract, a Verilog-A model and a datasheet.
 
-The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, the MIM and rppd leaves, the octagonal spiral with its patterned ground shield, and the spiral's single-pi model, which every simulation uses for the kit's `inductor2`. What is not built or not met yet is listed in `signoff/pending`.
+The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, the MIM and rppd leaves, the octagonal spiral with its patterned ground shield, three single-turn spirals that are the candidates for the tank, and the spiral's single-pi model, which every simulation uses for the kit's `inductor2`. The model takes the winding's resistance from a two-dimensional solve of the current in each line's cross-section. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Cells
 
@@ -18,8 +18,11 @@ The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS
 | `rppd_unit` | rppd of W 0.5 um, L 5 um, in a substrate ring | P M B |
 | `spiral_oct` | octagonal TopMetal2 spiral, 1.5 turns, 80 um outer radius, 10 um lines, 3 um spacing, 20 um feed lines, over a patterned ground shield | LA LB GND |
 | `spiral_oct_2t` | the same with 2.5 turns and 100 um outer radius | LA LB GND |
+| `spiral_1t_350p` | single-turn TopMetal2 loop without an underpass, 107.5 um outer radius, 20 um line, both ends 3 um apart on the bottom side, over a patterned ground shield; 0.35 nH, Q 29 at 10 GHz | LA LB GND |
+| `spiral_1t_450p` | the same at 128.5 um; 0.45 nH, Q 30 | LA LB GND |
+| `spiral_1t_550p` | the same at 148.5 um; 0.55 nH, Q 30 | LA LB GND |
 
-The tilers write their placement order beside the layout (`build/gds/CELL.place`). The spiral cells are extracted by the project (`build/extracted/`), and `make check` runs the shield check on them and the kit's KLayout LVS deck in place of signoff's lvs, which a tool fault holds (see below). Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`. The `spiral` bench holds the extracted `spiral_oct` to the model of its drawn sizes (`doc/spiral.rst`).
+The tilers write their placement order beside the layout (`build/gds/CELL.place`). The spiral cells are extracted by the project (`build/extracted/`), and `make check` runs the shield check on them and the kit's KLayout LVS deck in place of signoff's lvs, which a tool fault holds (see below). Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`. The `spiral` bench holds the extracted `spiral_oct` to the model of its drawn sizes (`doc/spiral.rst`). `make studies` prints the spiral reference's tables into `doc/spiral/`: the model against the thesis's measured octagons, the shield's worth, the spread over the sheet-resistance limits and the tank spiral candidates.
 
 ## Tools
 
@@ -44,14 +47,15 @@ signoff's lvs cannot judge the spiral cells (a 'tool:' row of `signoff/pending` 
 
 | folder | contents |
 |---|---|
-| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `spiral.tcl` (octagonal spiral and shield), `tile.tcl` (mirror, pair and HBT pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer), `extract.tcl` (the spiral cells' own netlist), `stack.tcl` (the kit's layer stack), `greenhouse.tcl` (the spiral's single-pi model) |
+| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `spiral.tcl` (octagonal spiral and shield), `tile.tcl` (mirror, pair and HBT pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer), `extract.tcl` (the spiral cells' own netlist), `stack.tcl` (the kit's layer stack), `current.tcl` (the current solve of parallel lines' cross-sections), `greenhouse.tcl` (the spiral's single-pi model) |
 | `cells/` | one script for each signed-off cell |
 | `xschem/` | schematics |
 | `netlist/` | netlists written by xschem from `xschem/` (`tools/netlist.sh`), committed |
 | `models/` | `spiral.lib`, the single-pi model of every spiral cell, written by `make models` (`tools/spiral_model.tcl`), committed |
 | `benches/` | leaf benches run by signoff |
-| `tools/` | netlist writer, dependency check, the KLayout layer step (`layers.py`), the spiral extraction (`spiral_extract.tcl`), the model's writer (`spiral_model.tcl`), the spiral's centre lines (`spiral_segments.tcl`) and the numpy Greenhouse twin (`greenhouse.py`) |
+| `tools/` | netlist writer, dependency check, the KLayout layer step (`layers.py`), the spiral extraction (`spiral_extract.tcl`), the model's writer (`spiral_model.tcl`), the spiral's centre lines (`spiral_segments.tcl`) and cross-sections (`spiral_sections.tcl`), and the numpy twins of the Greenhouse sum (`greenhouse.py`) and of the current solve (`current.py`) |
+| `studies/` | the spiral studies that write the tables of `doc/spiral/` (`spiral.tcl`), and the thesis's layer stack (`thesis.itf`) |
 | `checks/` | the shield check (`shield.py`) and the LVS stand-in for cells held by a signoff tool fault (`lvs_standin.tcl`) |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the pending list |
-| `doc/` | the layout library's reference, the leaf and spiral references and the design review table |
+| `doc/` | the layout library's reference, the leaf and spiral references with the spiral's generated tables (`doc/spiral/`), and the design review table |
 | `tests/` | tcltest runner, pytest tests, cases, fixtures and planted faults (`faults/`) |
