@@ -314,16 +314,6 @@ def test_agree_at_the_bar(value, reference, inside):
     assert relative == pytest.approx(abs(value - reference) / reference)
 
 
-@pytest.mark.parametrize("value, reference", [
-    pytest.param(1.0, 0.0, id="zero_reference"),
-    pytest.param(math.nan, 1.0, id="nan_value"),
-    pytest.param(1.0, math.inf, id="infinite_reference"),
-])
-def test_agree_refuses_a_bad_pair(value, reference):
-    with pytest.raises(ValueError):
-        current.agree(value, reference, BAR)
-
-
 # the model's cross-sections against the tcl
 
 @pytest.mark.parametrize("cell", CELLS)

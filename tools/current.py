@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from greenhouse import agree  # noqa: F401, shared with the Greenhouse twin
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "tools" / "spiral_sections.tcl"
 SOLVER = ROOT / "lib" / "current.tcl"
@@ -384,18 +386,6 @@ def resistance(conductors, frequencies, columns=None, rows=None):
 
 def solve(section, columns=None, rows=None):
     return resistance(section.conductors, section.frequencies, columns, rows)
-
-
-def agree(value, reference, tolerance):
-    """relative difference against the reference, and whether it is within tolerance"""
-    value = float(value)
-    reference = float(reference)
-    if not (math.isfinite(value) and math.isfinite(reference)):
-        raise ValueError(f"cannot compare {value} with {reference}")
-    if reference == 0:
-        raise ValueError("the reference is zero")
-    relative = abs(value - reference) / abs(reference)
-    return relative, relative <= tolerance
 
 
 def plate(rho, thickness, frequency):
