@@ -358,10 +358,10 @@ for those blocks.
        in signoff's drc, pex and the LVS stand-in
      - closed for the comparison; the choice is the tuning study's
    * - 23
-     - The plan held Rs to a DC hand calculation within 5 %. The repaired Rs
-       is about 1.8 times DC at 10 GHz, and a surface-resistance estimate
-       over the perimeter gives 34 % less than the solve, so neither can
-       hold 5 %.
+     - The architecture held Rs to a DC hand calculation within 5 %. The
+       repaired Rs is about 1.8 times DC at 10 GHz, and a
+       surface-resistance estimate over the perimeter gives 34 % less than
+       the solve, so neither can hold 5 %.
      - medium
      - Two exact hand points hold the solve: the DC limit of the sheet
        resistance, and the two-sided plate formula on a strip of w/t 100.
