@@ -349,18 +349,7 @@ proc greenhouse::ac_resistance {segments stack frequencies} {
 proc greenhouse::via_factor {stack polygon rule frequencies} {
     variable sections
     lassign $rule border cut space
-    set xs {}
-    set ys {}
-    foreach point $polygon {
-        lappend xs [expr {[lindex $point 0] * 0.005}]
-        lappend ys [expr {[lindex $point 1] * 0.005}]
-    }
-    set counts {}
-    foreach values [list $xs $ys] {
-        set size [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-        lappend counts [expr {max(0, int(floor(($size - 2 * $border + $space) / ($cut + $space) + 1e-9)))}]
-    }
-    lassign $counts columns rows
+    lassign [via_grid $polygon $rule] columns rows
     set height [expr {[stack::bottom $stack TopMetal2] - [stack::top $stack TopMetal1]}]
     set rho [expr {[dict get [stack::via $stack TopVia2] rpv] * $cut * $cut * 1e-12 / ($height * 1e-6)}]
     set key [list TopVia2 [lmap frequency $frequencies {format %.6g $frequency}] [format %.6g $rho] \
@@ -546,8 +535,8 @@ proc greenhouse::via_rule {{file ""}} {
     return $rule
 }
 
-# cuts in a via area (5 nm units), in rows and columns of its bounding box
-proc greenhouse::via_cuts {polygon rule} {
+# columns and rows of cuts in a via area (5 nm units), in its bounding box
+proc greenhouse::via_grid {polygon rule} {
     lassign $rule border cut space
     set xs {}
     set ys {}
@@ -555,11 +544,17 @@ proc greenhouse::via_cuts {polygon rule} {
         lappend xs [lindex $point 0]
         lappend ys [lindex $point 1]
     }
-    set count 1
+    set counts {}
     foreach values [list $xs $ys] {
         set size [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) * 0.005}]
-        set count [expr {$count * max(0, int(floor(($size - 2 * $border + $space) / ($cut + $space) + 1e-9)))}]
+        lappend counts [expr {max(0, int(floor(($size - 2 * $border + $space) / ($cut + $space) + 1e-9)))}]
     }
+    return $counts
+}
+
+proc greenhouse::via_cuts {polygon rule} {
+    lassign [via_grid $polygon $rule] columns rows
+    set count [expr {$columns * $rows}]
     if {$count == 0} { error "greenhouse: a via area holds no cut" }
     return $count
 }

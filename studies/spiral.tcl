@@ -105,7 +105,8 @@ proc study::shield {} {
             set model [greenhouse::model $geometry $stack 10e9 $resistivity]
             set line [list "``$cell``" [expr {$shielded ? "with" : "without"}]]
             foreach f {5e9 10e9 15e9} {
-                lappend line [format %.1f [dict get [figures $model $f] q]]
+                lassign [greenhouse::inductive $model $f] inductance q
+                lappend line [format %.1f $q]
             }
             lappend line [format %.1f [expr {[greenhouse::resonance $model] / 1e9}]]
             lappend lines $line

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import greenhouse
 from greenhouse import agree  # noqa: F401, shared with the Greenhouse twin
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,13 +84,7 @@ def conductor(rho, current, rects):
 # reader
 
 def number(word, where):
-    try:
-        value = float(word)
-    except ValueError:
-        raise SectionError(f"{where}: {word!r} is not a number") from None
-    if not math.isfinite(value):
-        raise SectionError(f"{where}: {word!r} is not finite")
-    return value
+    return greenhouse.number(word, where, SectionError)
 
 
 def overlap(rects):

@@ -80,13 +80,13 @@ def segments(rows):
     return result
 
 
-def number(word, where):
+def number(word, where, error=SegmentError):
     try:
         value = float(word)
     except ValueError:
-        raise SegmentError(f"{where}: {word!r} is not a number") from None
+        raise error(f"{where}: {word!r} is not a number") from None
     if not math.isfinite(value):
-        raise SegmentError(f"{where}: {word!r} is not finite")
+        raise error(f"{where}: {word!r} is not finite")
     return value
 
 
