@@ -46,7 +46,11 @@ held open by a tool fault, with the kit's deck standing in for it in
        bases, and the amplitude stays nearly constant over the codes.
      - The tuning study's table at every code and corner, and ``tune`` rows
        ``vce_peak``, ``vbe_reverse`` and ``lv_stress``
-     - open
+     - open: the tuning study's table covers every code and corner on the
+       schematic, and the pair's forward Vbc reaches 0.74 V at the middle
+       codes, which the bound allows only if every row is met; the
+       ``pnoise`` rows are not measured yet (``study:saturation``), and the
+       ``tune`` rows wait for ``vco``
    * - 2
      - A current-limited pair swings A = (2/pi) I Rp, so a 4:1 tail range
        gives a 4:1 swing. A tank that holds code 15 under 1.5 V leaves code 0
@@ -57,7 +61,10 @@ held open by a tool fault, with the kit's deck standing in for it in
        or a narrow tail range). Leeson at the weakest code must keep 10 dB of
        margin.
      - The tuning study's table, and ``pnoise`` rows at codes 0 and 15
-     - open
+     - open: the study holds the swing between 0.67 and 1.01 V differential
+       over the codes and puts Leeson at code 0 at -103.3 dBc/Hz or less
+       (The tuning study, section Span and phase noise); the ``pnoise``
+       rows are not measured yet
    * - 3
      - The rough 5.2 % span was taken from 0.6 to 4 mA at 12 GHz with a light
        tank. For 1.0 to 4.0 mA and with fixed capacitance added to reach
@@ -68,7 +75,9 @@ held open by a tool fault, with the kit's deck standing in for it in
        The study runs before the DAC is drawn, with 46 fF of wiring, 0.08 nH
        of feed lines and the shield.
      - The study's span at tt, ss and ff, and ``tune`` row ``span``
-     - open
+     - open: the study's span is 5.98 to 6.42 % at the five corners on the
+       schematic, and 5.97 % at tt with 46 fF of wiring on each tank node;
+       the ``tune`` row waits for ``vco``
    * - 4
      - The follower current sinks were bare sg13_lv NMOS whose drains sat on
        follower emitters at 1.5 to 2.2 V, and the tail rises to about 1.2 V at
@@ -80,7 +89,9 @@ held open by a tool fault, with the kit's deck standing in for it in
        row at 1.32 V is added and ``vbe_reverse`` is made binding.
      - ``tune`` rows ``lv_stress`` and ``vbe_reverse``, and the corner
        crossings
-     - open
+     - open: each follower sink is a DAC output behind an npn13G2 cascode,
+       and the study's lv stress is at most 1.291 V on the schematic; the
+       rows wait for ``vco`` and the crossings are not run
    * - 5
      - Magic by itself extracts each npn13G2 with an open emitter and with le
        and we swapped, and it joins a spiral's ``LA`` and ``LB`` into one net.
@@ -125,7 +136,9 @@ held open by a tool fault, with the kit's deck standing in for it in
        and their build remakes the own extraction.
      - A post-script test fed a dead waveform, and the ``[[fault]]`` run of
        the open emitter
-     - open
+     - open: the ``tune`` post script gives finite failing figures for a
+       dead, dying or late code (``tune-post-7.4`` to ``tune-post-7.8``,
+       ``tune-post-6.8``); the open-emitter fault waits for ``vco``
    * - 8
      - On a 2-core machine the architecture's own caps add up to about 98 CPU
        minutes of simulation, or about 49 minutes of wall time. With builds,
@@ -354,9 +367,12 @@ for those blocks.
        one turn needs no underpass and two turns a short one. The
        candidates are signed-off cells with their models, and the tuning
        study chooses among them by the worst code's Leeson figure.
-     - ``doc/spiral/tank.rst`` (``make studies``), and the candidate cells
-       in signoff's drc, pex and the LVS stand-in
-     - closed for the comparison; the choice is the tuning study's
+     - ``doc/spiral/tank.rst`` (``make studies``), the candidate cells in
+       signoff's drc, pex and the LVS stand-in, and the tuning study's
+       comparison in the oscillator (``doc/tuning/candidates.rst``)
+     - closed: the study keeps ``spiral_oct``, whose lower Q_L reaches the
+       span with the least emitter load (The tuning study, section Span and
+       phase noise)
    * - 23
      - The architecture held Rs to a DC hand calculation within 5 %. The
        repaired Rs is about 1.8 times DC at 10 GHz, and a
@@ -372,3 +388,142 @@ for those blocks.
      - ``current-1.1``, ``current-1.2`` and ``current-1.4``, and the twin's
        tests in ``tests/test_current.py``
      - closed
+
+Review of the tuning change
+---------------------------
+
+The tuning section of the architecture was rewritten after a probe showed
+that the transistors' own capacitance moves a 10 GHz tank by under 1 %, so
+the frequency is set by the phase lag of the followers' emitter pole and the
+DAC steers units between the tail and the followers. The changed plan was
+reviewed with the requirements by a reviewer who had not worked on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 20 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 11
+     - The DAC's NMOS outputs sink current, but an npn13G2 follower mirror
+       fed from one follower output needs current pushed into its diode.
+       Wired that way the followers get no current at any code, and a PMOS
+       turnaround from ``VCC`` would put 1.5 to 1.9 V on lv terminals.
+     - high
+     - Three sinking outputs (``TAIL``, ``FOLP``, ``FOLN``). Each follower
+       sink is the DAC's NMOS output behind an npn13G2 common-base cascode in
+       ``vco_core``, with no turnaround.
+     - ``tune`` row ``lv_stress`` at every code, and the study's lv column
+       (``doc/tuning/main.rst``, ``make tuning``)
+     - open: built in the ``vco_core`` schematic with the lv stress at most
+       1.291 V; the row waits for ``vco``
+   * - 12
+     - A follower mirror of gain 2 with 2.5 mA steered at code 15 takes the
+       supply to 11.8 mA with a free turnaround and 14.3 mA with a real one,
+       against the 12 mA row.
+     - high
+     - Direct sinking outputs and nearly pure steering hold the supply near
+       7.3 mA at every code.
+     - ``tune`` row ``icc`` at every corner, and the study's Icc column
+     - open: at most 8.13 mA on the schematic, without the DAC's reference
+       branch; the row waits for ``vco``
+   * - 13
+     - A grounded npn13G2 sink under a follower emitter that peaks near
+       1.7 V reaches 1.59 to 1.64 V Vce at code 0, and a lower follower
+       bias pushes the pair to 1.58 V at code 15 instead.
+     - high
+     - The sink is an lv NMOS output behind an npn13G2 cascode with its base
+       near 1.4 V, which takes the swing. Both devices are held to the rows
+       at codes 0 and 15.
+     - ``tune`` rows ``vce_peak`` and ``lv_stress``
+     - open: the cascode's base sits at 1.64 V, and every npn13G2 stays at or
+       under 1.353 V Vce on the schematic; the rows wait for ``vco``
+   * - 14
+     - Off resonance the effective Q falls to about Q_L cos(phi). Code 0 ran
+       at a 67 degree lag, about 8 to 9 dB worse than the plan's Leeson
+       figure, and with 80 fF of real emitter load at hbt_wcs its swing fell
+       to 0.11 V a side and the estimate to about -93 dBc/Hz.
+     - high
+     - Leeson with Q_eff at each code's own lag and swing, the code-0 swing
+       held level, the real emitter load counted in C_E.
+     - The study's Leeson column per code and corner, and ``pnoise`` rows
+       ``pn_code0`` and ``pn_code15``
+     - open: Leeson with Q_eff is at most -103.3 dBc/Hz on the schematic (The
+       tuning study, section Span and phase noise); the ``pnoise`` rows wait
+       for their bench and ``vco``
+   * - 15
+     - The bias-noise estimate used 270 MHz/mA, while the local sensitivity
+       at code 0 was about +790 MHz/mA for the summed followers and
+       -313 MHz/mA for the tail, and the units, follower path and mirror
+       outputs after the gate filter summed to about -99 dBc/Hz at code 0.
+     - high
+     - The budget uses local sensitivities at each reported code and every
+       device after the filter, with rppd degeneration of the units and a
+       smaller code-0 lag.
+     - The study's bias-noise table (``doc/tuning/noise.rst``), and the
+       impulse sensitivity method's bias term with its sideband validation
+     - open: the study's estimate is -111.4 dBc/Hz or less at codes 0, 8
+       and 15 with sensitivities of -143 to -182 and +64 to +436 MHz/mA; the
+       method's term and its validation are not written yet
+       (``case:bias_noise``)
+
+Review of the changes after the library review
+----------------------------------------------
+
+The changes made after the library review (the bound on Q_eff at code 0, the
+winding's resistance, the tank spiral, the current-density row and the
+tilers) went to one more reviewer with the requirements and the whole
+architecture. The rows below are the ones that the tuning study covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 20 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 20
+     - With the repaired Q the loaded Q nears 11, and a code-0 lag held to
+       55 degrees allows S0 of 6.7 % and a span of about 5.3 %, so the 7 %
+       target is out of reach. Choosing the tank spiral by Q pushes the same
+       way.
+     - medium
+     - S0 near 9 % at every corner with the lag following from Q_L, and the
+       tank spiral chosen by the worst code's Leeson figure at the
+       specification's span.
+     - The study's table of phase, lag and Leeson per code and corner, and
+       its comparison of tank spirals
+     - open: the study keeps S0 and the span at 6.0 to 6.4 % rather than
+       9 %, because the larger lag costs code 0 phase noise, and keeps
+       ``spiral_oct`` by the comparison; the deviation is written in The
+       tuning study, section Frequency and tuning
+   * - 21
+     - The process specification gives current densities for 105 degC over
+       11 years, not for 125 degC, and none for RF. The 4-emitter pair with a
+       3.0 mA code-0 tail carries 0.375 mA an emitter on average through a
+       0.16 um Metal1 strap (0.36 mA allowed) and one Via1 (0.4 mA).
+     - medium
+     - The row states its basis, holds average current for electromigration
+       and rms current for heating, and the pair's emitter connections are
+       sized for the largest code-0 tail.
+     - The core's current-density table
+     - open: the pair has 8 emitters and every other npn13G2 6, so no emitter
+       averages over 0.25 mA (The tuning study, section Current density);
+       the straps and vias are the layout's
+   * - 24
+     - A unit of whole 100 uA leaves cannot carry the study's Iu near
+       70 uA. At 100 uA the follower range is 1.5 mA, the tail range 3.0 mA,
+       and the code-0 tail about 4.2 mA, which moves every code-0 figure.
+     - medium
+     - The reference is built of smaller leaves (three of 33.3 uA), so that
+       a unit of two leaves carries 66.7 uA.
+     - The DAC's sizes in its reference and the ``dac`` bench
+     - open: the study takes Iu = 66.7 uA, N0 = 7 and NT = 41, and its noise
+       deck draws units of two 33.3 uA leaves; ``tune_dac`` is not drawn yet

@@ -1,0 +1,104 @@
+vco_core tank: loaded resonance and Q, and the frequency's sensitivity to each DAC output
+
+* the sinks follow tune.sp; dtail and dfol move the tail and the summed
+* follower current by whole units
+.param iu=66.7u n0=7 nt=41 code=0 dtail=0 dfol=0 cbreak=1e-18
+.param kick=1m kick_at=0.1n kick_width=100p
+
+Vcc vcc 0 {vdd}
+Xdut vcc 0 tail folp foln outp outn vco_core
+It tail 0 {(nt - 2 * code + dtail) * iu}
+Ip folp 0 {(n0 + code + dfol / 2) * iu}
+In foln 0 {(n0 + code + dfol / 2) * iu}
+Rlp vcc outp 50
+Rln vcc outn 50
+Ik xdut.tp xdut.tn pulse(0 {kick} {kick_at} 1p 1p {kick_width} 1)
+
+* for the AC runs the follower emitters are held at AC ground, which cuts
+* the loop there and leaves the tank loaded by the pair's collectors and
+* the followers' bases
+Cbp xdut.ep 0 {cbreak}
+Cbn xdut.en 0 {cbreak}
+Iz xdut.tn xdut.tp dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+
+foreach c 0 8 15
+  alterparam code = $c
+  alterparam cbreak = 1
+  alterparam dtail = 0
+  alterparam dfol = 0
+  reset
+  op
+  let dc_ct = v(xdut.ct)
+  let dc_tp = v(xdut.tp)
+  let dc_ep = v(xdut.ep)
+  let dc_bp = v(xdut.bp)
+  let dc_tail = v(tail)
+  let dc_fol = v(folp)
+  let dc_vb = v(xdut.vb)
+  let dc_vk = v(xdut.vk)
+  let dc_vo = v(xdut.vo)
+  let dc_bt = v(xdut.bt)
+  echo "tank_dc code $c ct $&dc_ct tp $&dc_tp ep $&dc_ep bp $&dc_bp tail $&dc_tail fol $&dc_fol vb $&dc_vb vk $&dc_vk vo $&dc_vo bt $&dc_bt"
+
+  * what loads a follower's emitter: the MIM and the junction and
+  * diffusion capacitances of the devices on that node
+  let cap_mim = @c.xdut.xcep.c1[capacitance]
+  let cap_pair = @q.xdut.xqp.qnpn13g2[cbe] + @q.xdut.xqp.qnpn13g2[cbc]
+  let cap_follower = @q.xdut.xfp.qnpn13g2[cbe]
+  let cap_cascode = @q.xdut.xkp.qnpn13g2[cbc] + @q.xdut.xkp.qnpn13g2[cbcp]
+  let cap_buffer = @q.xdut.xdp.qnpn13g2[cbe] + @q.xdut.xdp.qnpn13g2[cbc]
+  echo "tank_load code $c mim $&cap_mim pair $&cap_pair follower $&cap_follower cascode $&cap_cascode buffer $&cap_buffer"
+  ac lin 1601 6e9 14e9
+  let zr = real(v(xdut.tp) - v(xdut.tn))
+  let zi = imag(v(xdut.tp) - v(xdut.tn))
+  wrdata tank_ac_{$c}.txt zr zi
+
+  alterparam cbreak = 1e-18
+  alterparam dtail = 0
+  alterparam dfol = 0
+  reset
+  tran 0.5p 9n 6n
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  linearize vdiff
+  wrdata tank_{$c}_base.txt vdiff
+
+  alterparam dtail = 1
+  alterparam dfol = 0
+  reset
+  tran 0.5p 9n 6n
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  linearize vdiff
+  wrdata tank_{$c}_tail_up.txt vdiff
+
+  alterparam dtail = -1
+  alterparam dfol = 0
+  reset
+  tran 0.5p 9n 6n
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  linearize vdiff
+  wrdata tank_{$c}_tail_down.txt vdiff
+
+  alterparam dtail = 0
+  alterparam dfol = 1
+  reset
+  tran 0.5p 9n 6n
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  linearize vdiff
+  wrdata tank_{$c}_fol_up.txt vdiff
+
+  alterparam dtail = 0
+  alterparam dfol = -1
+  reset
+  tran 0.5p 9n 6n
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  linearize vdiff
+  wrdata tank_{$c}_fol_down.txt vdiff
+end
+.endc
+.end

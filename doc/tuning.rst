@@ -1,0 +1,334 @@
+The tuning study
+================
+
+``vco_core`` is the oscillator core at transistor level
+(``xschem/vco_core.sch``, typed out by ``tools/vco_core_sch.tcl``). Its
+frequency is set by the phase lag of each follower's emitter pole, I_F /
+(VT C_E): the tank makes up the lag by running below its own resonance, by
+tan(phi) / (2 Q_L). The DAC steers unit currents from the pair's tail to the
+two followers, so a higher code shortens the lag and raises the frequency,
+while the smaller tail holds the swing. This study fixes the core's sizes, its
+DC levels, the tank spiral and the DAC's law, and it estimates the phase noise
+and the DAC's share of it. It runs on the schematic, with the spirals' model
+and ideal sinks in place of the DAC's three outputs.
+
+The tables under ``doc/tuning/`` are written by ``make tuning``, which runs
+the ``tune`` and ``tank`` benches through ``signoff sim ... --schematic`` at the
+five corners of the specification, a grid of currents at tt, and the DAC's
+noise deck. CI writes them again on every landing and fails on a difference.
+The comparison of tank spirals is written by ``make candidates`` (about 50 CPU
+minutes at tt, not in CI).
+
+Circuit
+-------
+
+Each row below is one device of each half, P and N, unless it is shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - kind
+     - size
+     - role
+   * - ``LP``, ``LN``
+     - ``inductor2`` (``spiral_oct``)
+     - 1.5 turns, 80 um radius, 10 um line, 3 um space
+     - tank inductor, LA on the collector, LB on the common node ``CT``
+   * - ``CTP``, ``CTN``
+     - cap_cmim
+     - 15.7 um by 15.7 um, 370 fF
+     - tank capacitor to ground, trimmed after extraction
+   * - ``QP``, ``QN``
+     - npn13G2
+     - 8 emitters
+     - cross-coupled pair, emitters on ``TAIL``
+   * - ``CCP``, ``CCN``
+     - cap_cmim
+     - 14.1 um by 14.1 um, 300 fF
+     - couples the opposite collector to the follower's base
+   * - ``RBP``, ``RBN``
+     - rppd
+     - 0.5 um by 19 um, 10 kohm
+     - follower base bias from ``VB``
+   * - ``FP``, ``FN``
+     - npn13G2
+     - 6 emitters
+     - emitter follower, collector on ``VCC``, emitter on the pair's base
+   * - ``CEP``, ``CEN``
+     - cap_cmim
+     - 7 um by 7 um, 75 fF
+     - emitter load
+   * - ``KP``, ``KN``
+     - npn13G2
+     - 6 emitters
+     - common-base cascode of the follower's sink, emitter on ``FOLP``, ``FOLN``
+   * - ``DP``, ``DN``
+     - npn13G2
+     - 6 emitters
+     - buffer pair, bases on the follower emitters
+   * - ``OP``, ``ON``
+     - npn13G2
+     - 6 emitters
+     - buffer cascode, collectors on ``OUTP``, ``OUTN``
+   * - ``RBT``
+     - rppd
+     - 3 um by 3 um
+     - buffer tail, about 3 mA
+   * - ``MCT``
+     - sg13_lv_pmos
+     - 120 um (24 fingers) by 0.13 um, diode
+     - holds ``CT`` 0.5 to 0.7 V below ``VCC``
+   * - ``RV1``, ``RV2``; ``RK1``, ``RK2``; ``RO1``, ``RO2``
+     - rppd
+     - dividers of about 25, 30 and 25 kohm
+     - ``VB`` (2.43 V), ``VK`` (1.64 V) and ``VO`` (2.39 V)
+   * - ``CCT``, ``CV``, ``CK``, ``CO``
+     - cap_cmim
+     - 26 um by 26 um, 1 pF
+     - decoupling of ``CT``, ``VB``, ``VK`` and ``VO``
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - ``VCC``
+     - supply
+     - 2.5 V
+   * - ``GND``
+     - supply
+     - ground and substrate
+   * - ``TAIL``
+     - sink
+     - the pair's tail, sunk by the DAC
+   * - ``FOLP``, ``FOLN``
+     - sink
+     - the follower cascodes' emitters, sunk by the DAC
+   * - ``OUTP``, ``OUTN``
+     - output
+     - open collectors, each loaded by 50 ohm to ``VCC`` off chip
+
+The DAC sinks (N0 + code) Iu at each follower output and (NT - 2 code) Iu at
+``TAIL``, with Iu = 66.7 uA, N0 = 7 and NT = 41. Code 0 thus runs the tail at
+2.73 mA and each follower at 0.47 mA, code 15 the tail at 0.73 mA and each
+follower at 1.47 mA, and the DAC sinks 3.67 mA at every code. A unit is two
+leaves of 33.3 uA, and the reference is three of them at the 100 uA of
+``IREF`` (design review, finding 24). The ``tune`` and ``tank`` benches hold
+these three sinks as ideal current sources until ``tune_dac`` exists.
+
+Voltage window
+--------------
+
+The DC levels at the operating point are below. ``CT`` moves with the MOS
+corner, since ``MCT`` sets it, and by about 0.13 V over the codes, since the
+tail current that it carries falls by 2 mA. The follower bases sit at ``VB``
+less their base current's drop, and the pair's bases and the tail follow them
+down by one and two Vbe.
+
+.. include:: tuning/levels.rst
+
+The levels were set against three limits that meet at the middle codes. The
+peak Vce of the pair rises with ``CT``, the crest of the tail node (which the
+DAC's tail drain sees against the substrate) rises with ``VB``, and the pair's
+forward Vbc rises as ``CT`` falls. The swing is largest at the middle codes,
+where the tail is still large and the lag already short, because a
+current-limited pair swings about (4/pi) I_tail Rp cos(phi) differentially. At
+codes 4 to 12 the pair's base-collector junction therefore conducts at the
+crest, by up to 0.74 V (ss_bcs), which is past the architecture's
+0.4 V bound. The bound allows this where every row is still met. The ``tune``
+rows are (Results, below), but the ``pnoise`` rows are not measured yet, so
+the saturation stays on the pending list (``study:saturation``). Three other
+ways were tried on the schematic first. A capacitor on the tail node made the
+tuning non-monotonic and raised the swing, a higher ``CT`` raised the pair's
+peak Vce at ff_wcs toward the row, and a smaller Iu cost code 0 phase noise.
+Those runs were not kept.
+
+The peak Vce is at most 1.353 V (ff_wcs, code 15), under the 1.4 V design
+target. No base-emitter junction is ever reversed, because the tail
+follows the higher of the two bases. The tail node's crest reaches 1.291 V
+(ff_bcs), 29 mV under the 1.32 V row for the DAC's lv devices, and the
+bench counts it as an lv terminal voltage, together with the follower sinks'
+crests and the drop across ``MCT``.
+
+Frequency and tuning
+--------------------
+
+The grid below runs the core at tt with the tail and both followers held at
+fixed currents instead of the DAC's law. The frequency rises with the
+follower current and falls with the tail current. The swing (differential
+peak) rises with both.
+
+.. include:: tuning/grid.rst
+
+The thesis tuned its oscillator by the same two currents (High-Q spiral
+inductors and a current-tuned oscillator, section 5.2.4, table 5.2). At a tail
+of 1.5 mA, raising each follower from 0.45 to 1.5 mA moved it from 11.54 to
+12.23 GHz (6.0 %), and at 1.1 mA a follower, raising the tail from 1.5 to
+4.4 mA moved it from 12.22 to 11.16 GHz (8.7 %). The grid moves 2.9 % for
+followers from 0.47 to 1.47 mA at a 0.87 mA tail, and 2.9 % for a tail from
+0.87 to 2.73 mA at 0.8 mA a follower. Per milliampere the tail acts about
+half as strongly here as in the thesis. The thesis's pair saturated at the larger tails, where its frequency
+fell fastest, and its transistors had an fT of 37 GHz at 12 GHz, which made
+their charge a larger share of the tank. SG13G2's npn13G2 hides its charge
+from the tank (Architecture of the current-tuned 10 GHz oscillator, section
+Frequency and tuning), so the lag of the emitter pole does the tuning, and the
+tail's part is to hold the swing.
+
+The emitter load C_E is the MIM and the devices on the follower's emitter.
+Their capacitances at the operating point (``tank`` bench, tt) are below. The
+MIM is about half the load, and the follower's own base-emitter capacitance is
+bootstrapped and listed apart.
+
+.. include:: tuning/load.rst
+
+The wiring is not in the schematic. The thesis lost 46 fF to wiring on its
+resonator, and the ``spiral_oct_wired`` rows of the candidates (below) add
+46 fF on each tank node: code 8 falls from 10.14 to 9.65 GHz, and the span
+from 6.20 to 5.97 %. The tank MIM is trimmed after extraction so that code 8
+lands near 10 GHz, and the extracted wiring on the emitters counts against the
+emitter MIM.
+
+The architecture's target was a code-0 detuning S0 near 9 % below the tank's
+resonance, for a span near 7 %. With code 15 at the tank's resonance, S0 is
+the span, and this design holds both at 6.0 to 6.4 % over the corners. The
+larger emitter MIMs of the candidates' table buy span at the cost of code 0's
+swing, and on ``spiral_oct`` code 0's Leeson figure rises by 0.5 dB from a
+span of 6.2 % to 6.8 %. The span was therefore kept near 6 %, with 1 %
+above the specification's 5 % at every corner.
+
+Results
+-------
+
+The specification's ``tune`` rows on the schematic, at every corner:
+
+.. include:: tuning/rows.rst
+
+Every binding row passes at every corner. The second harmonic misses its
+stretch row (see Output). The rows stay on the pending list until ``vco`` is
+laid out, because their bench must hold ``vco`` and signoff judges the
+schematic of ``vco_core`` only as a study.
+
+The codes 0, 8 and 15 at every corner:
+
+.. include:: tuning/main.rst
+
+The tank's resonance, Q_L and Rp come from an AC run of the ``tank`` bench at
+each code's operating point, with the follower emitters held at AC ground,
+which cuts the loop and leaves the tank loaded by the pair's collectors and
+the followers' bases. The phase is that of the tank's impedance at the
+oscillation frequency. The cut drops the followers' bootstrap and puts the
+resonance 0.2 to 0.45 % low, so code 15 comes out 4 to 8.5 degrees above
+it.
+The lag column therefore counts each code's phase from code 15's, which takes
+code 15 for lag-free and overstates the lag of the lower codes. df/dI of the
+tail and of the summed follower current come from two runs each, one unit
+either side of the code.
+
+Span and phase noise
+--------------------
+
+The Leeson column is the lecture notes' form (Phase noise and on-chip
+inductors, section Leeson's formula), L = 10 log10(2 F k T / Psig x (f / (2
+Q_eff fm))^2) at fm = 1 MHz, with F = 2, T = 300 K, Q_eff = Q_L cos(lag) and
+Psig = (A / sqrt 2)^2 / Rp, where A is the differential peak and Rp the
+differential resistance at the tank's resonance. It reads 3 dB above the
+thesis's equation 4.37, which has 8 Q^2 where the lecture has 4 Q^2. The
+worst figure is -103.3 dBc/Hz (ss_bcs, code 0), 8.3 dB under the
+specification's -95 dBc/Hz, against the 6 dB that the architecture's budget
+asks before the bias noise. Codes 8 and 15 are near -111 dBc/Hz.
+
+The tank spiral was chosen by the worst code's Leeson figure at the
+specification's span (Architecture of the current-tuned 10 GHz oscillator,
+section Spiral and its model). Each candidate below runs in the same core at
+tt with a tank MIM that puts code 8 near 10 GHz and several emitter MIMs.
+
+.. include:: tuning/candidates.rst
+
+The single-turn spirals load the tank to a Q_L near 25, where ``spiral_oct``
+gives 16.6. For the same lag they detune the tank a third less, so they need
+a larger emitter load for the same span, and that load lowers code 0's swing.
+They reach a 6 % span only with emitter MIMs of 255 to 663 fF, where code 0's
+differential swing falls to 0.13 to 0.54 V and its Leeson figure to -88 to
+-100 dBc/Hz. ``spiral_oct`` reaches 6.2 % with 75 fF at -103.6 dBc/Hz, so it
+is the tank spiral. This follows the plan's relation at a fixed swing, where
+code 0's Leeson figure goes as 1/Q_L + 4 Q_L S0^2 and is least at Q_L = 1/(2
+S0), near 8.
+
+Bias noise
+----------
+
+The DAC's output current noise is frequency noise through df/dI. The noise
+deck (``studies/dac_noise.sp``) draws the DAC at transistor level: leaves of
+sg13_lv_nmos W 5.6 um, L 0.72 um over 7.2 kohm of rppd (0.24 V of drop),
+units of two leaves, a reference of three leaves under a cascode, a gate
+filter of 3 Mohm of rppd and 9.6 pF of MIM (corner near 5.5 kHz), steering
+pairs of 16 um a unit with their fixed gate at 0.95 V, and the follower
+cascodes. ``.noise`` gives the density at 1 MHz of K_T i_TAIL + K_F (i_FOLP +
+i_FOLN), with each corner's K from the ``tank`` bench, so the parts common to
+the outputs are summed with their signs. L_bias = S_f / (2 fm^2).
+
+.. include:: tuning/noise.rst
+
+The worst figure is -111.4 dBc/Hz (ss_bcs, code 0), 6.4 dB under the
+-105 dBc/Hz budget. The reference's noise nearly cancels at code 0, where K_T
+I_TAIL + K_F (I_FOLP + I_FOLN) is close to zero, so the units' own noise
+dominates there. The deck's leaf is held to a hand value of its channel and
+degeneration noise within a factor 1.5 (``dac-noise-5.1``). In oscillation the tail node's lowest point is 0.90 V or more
+and the follower outputs' 0.78 V or more (rows table), above each output's
+1 % compliance point at every corner. With ``TAIL`` held at 0.55 V the
+steering pairs whose code gate is high would let up to 19 % more current to
+the followers at ff (last column of the compliance tables), a level that the
+oscillator never reaches.
+
+Current density
+---------------
+
+The process specification gives, for 11 years at 105 degC, 0.36 mA on a
+Metal1 line of 0.16 to 0.36 um, 0.3 mA a contact and 0.4 mA a Via1
+(SG13G2 process specification, section 2.15). The emitter counts are set so
+that each emitter carries at most 0.25 mA on average. The pair carries its
+largest tail at code 0, 2.73 mA, which averages 0.17 mA an emitter over its
+eight emitters and peaks at 0.34 mA when one side takes it all. The
+followers and their cascodes carry 1.47 mA at code 15, 0.25 mA an emitter,
+and the buffer's 3 mA averages 0.25 mA an emitter. The connections of each
+emitter are held to these figures in the core's layout (design review,
+findings 18 and 21).
+
+Output
+------
+
+Each open collector delivers -7.8 to -8.6 dBm at code 8 into its 50 ohm load,
+above the -15 dBm stretch row. The second harmonic is -14.7 to -16.0 dBc at
+the worse output, against the stretch row's -30 dBc. The buffer is driven from
+the followers' emitters, whose rise is driven and whose fall is slewed by the
+sink current, so each half of the buffer's current is not symmetric in time.
+The row is a stretch row and stays on the pending list.
+
+Measurement
+-----------
+
+The ``tune`` bench runs every code from its operating point with a 100 fC
+kick and writes the differential tank voltage over 6 to 9 ns at 0.5 ps. Its
+post script takes the frequency from the rising zero crossings, each placed
+by linear interpolation, over the whole window (about 30 cycles). On a pure
+sine of 10.0000375 GHz sampled the same way it lands within 0.1 MHz
+(``tune-post-3.1``), and on a real waveform of code 8 it agrees with the FFT
+peak of the same samples within 0.1 % (``tune-post-5.5``). The start-up runs
+ramp ``VCC`` from 0 in 1 ns, kick the tank with 1 fC at 1 ns and run to 25 ns.
+A code counts as dead if it has fewer than 21 crossings, less than 20 mV of
+swing, or a last cycle under 0.9 of its first, and a start-up counts as dead
+unless its last five cycles hold their swing and match the five that end at
+80 % of the run within 2 %. A dead code gives finite failing figures: no
+frequency, no span, no step, a second harmonic of 0 dBc and -200 dBm.
+
+What the study leaves out
+-------------------------
+
+The DAC's outputs are ideal sinks, and the noise deck holds the DAC apart
+from the oscillator. The schematic has no wiring, and its extraction follows
+with the layout. Temperature and supply stay at 27 degC and 2.5 V, as in the
+specification's corners, and the corner crossings are pending
+(``study:crossings``). The Leeson figures are estimates; the ``pnoise`` bench
+by the impulse sensitivity method will judge the phase-noise rows.

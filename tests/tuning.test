@@ -1,0 +1,435 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root studies tuning.tcl]
+
+namespace eval tuning_case {
+    variable pi [expr {acos(-1.0)}]
+    variable cases [file join $::root tests cases tuning]
+    variable inductance 1.07e-9
+    variable folders {}
+}
+
+proc tuning_case::folder {} {
+    variable folders
+    close [file tempfile path]
+    file delete $path
+    file mkdir $path
+    lappend folders $path
+    return $path
+}
+
+proc tuning_case::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc tuning_case::within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance ? 1 : "$value is not within $tolerance of $expected"}
+}
+
+proc tuning_case::near {value expected fraction} {
+    expr {abs($value / $expected - 1.0) <= $fraction ? 1 : "$value is not within [expr {$fraction * 100}] % of $expected"}
+}
+
+# ideal tank
+
+# differential impedance of a parallel RLC on the bench's grid; the
+# capacitance sets f0 with the fixed inductance
+proc tuning_case::rlc {f0 r {start 6e9} {stop 14e9} {points 1601}} {
+    variable pi
+    variable inductance
+    set c [expr {1.0 / ((2.0 * $pi * $f0) ** 2 * $inductance)}]
+    set g [expr {1.0 / $r}]
+    set freqs {}
+    set re {}
+    set im {}
+    for {set k 0} {$k < $points} {incr k} {
+        set f [expr {$start + ($stop - $start) * $k / ($points - 1)}]
+        set w [expr {2.0 * $pi * $f}]
+        set b [expr {$w * $c - 1.0 / ($w * $inductance)}]
+        set magnitude [expr {$g * $g + $b * $b}]
+        lappend freqs $f
+        lappend re [expr {$g / $magnitude}]
+        lappend im [expr {-$b / $magnitude}]
+    }
+    list $freqs $re $im
+}
+
+proc tuning_case::resistance {f0 q} {
+    variable pi
+    variable inductance
+    expr {$q * 2.0 * $pi * $f0 * $inductance}
+}
+
+proc tuning_case::quality {f0 r} {
+    variable pi
+    variable inductance
+    expr {$r / (2.0 * $pi * $f0 * $inductance)}
+}
+
+# fr within 1 MHz, Q and Rp within 1 %
+proc tuning_case::checked {f0 r args} {
+    set tank [tuning::tank {*}[rlc $f0 $r {*}$args]]
+    list [within [dict get $tank fr] $f0 1e6] \
+        [near [dict get $tank q] [quality $f0 $r] 0.01] \
+        [near [dict get $tank rp] $r 0.01]
+}
+
+proc tuning_case::exact_phase {f0 r f} {
+    variable pi
+    set q [quality $f0 $r]
+    expr {atan($q * ($f0 / $f - $f / $f0)) * 180.0 / $pi}
+}
+
+# kT / (R C^2 V0^2 dw^2) of a parallel RLC with Q = w0 R C, times F
+proc tuning_case::ideal {f q amp r} {
+    variable pi
+    set c [expr {$q / (2.0 * $pi * $f * $r)}]
+    set dw [expr {2.0 * $pi * 1e6}]
+    set noise [expr {1.380649e-23 * 300.15 / ($r * $c * $c * $amp * $amp * $dw * $dw)}]
+    expr {10.0 * log10($noise) + 10.0 * log10(2.0)}
+}
+
+# sensitivity runs
+
+# a settled window as the tank bench writes it, 6 ns to 8.6 ns at 0.5 ps,
+# started off a sample so that its crossings fall between samples
+proc tuning_case::wave {f {amp 0.6}} {
+    variable pi
+    set text "time vdiff\n"
+    for {set k 0} {$k <= 5200} {incr k} {
+        set t [expr {6e-9 + $k * 0.5e-12}]
+        append text [format "%.15g %.10g\n" $t [expr {$amp * sin(2.0 * $pi * $f * ($t - 6e-9) + 0.3)}]]
+    }
+    return $text
+}
+
+# the four runs of one code around 10 GHz, with df/dI of the tail and of
+# the followers in Hz/A; texts replaces the wave of a run
+proc tuning_case::runs {code tail followers {texts {}}} {
+    set dir [folder]
+    set step [expr {$tuning::unit}]
+    foreach run {tail_up tail_down fol_up fol_down} f [list \
+            [expr {10e9 + $tail * $step}] [expr {10e9 - $tail * $step}] \
+            [expr {10e9 + $followers * $step}] [expr {10e9 - $followers * $step}]] {
+        set text [expr {[dict exists $texts $run] ? [dict get $texts $run] : [wave $f]}]
+        write [file join $dir tank_${code}_$run.txt] $text
+    }
+    return $dir
+}
+
+# tank bench log
+
+proc tuning_case::dc_line {code {ct 2.050000e+00}} {
+    return "tank_dc code $code ct $ct tp 1.612345e+00 ep 8.123456e-01 bp 1.650000e+00 tail 2.345678e-01 fol 6.543210e-01 vb 9.000000e-01 vk 1.200000e+00 vo 2.400000e+00 bt 1.000000e+00"
+}
+
+proc tuning_case::log {lines} {
+    join [list "Circuit: vco_core tank" "" {*}$lines "No. of Data Rows : 1601" ""] \n
+}
+
+# resonance
+
+test tuning-1.1 "an RLC of Q 14 at 10.5 GHz" -body {
+    tuning_case::checked 10.5e9 1000.0
+} -result {1 1 1}
+
+test tuning-1.2 "an RLC of Q 5" -body {
+    tuning_case::checked 10.5e9 [tuning_case::resistance 10.5e9 5.0]
+} -result {1 1 1}
+
+test tuning-1.3 "an RLC of Q 40" -body {
+    tuning_case::checked 10.5e9 [tuning_case::resistance 10.5e9 40.0]
+} -result {1 1 1}
+
+test tuning-1.4 "a resonance between two points, 2.1 MHz past the nearest" -body {
+    tuning_case::checked 10.5021e9 1000.0
+} -result {1 1 1}
+
+test tuning-1.5 "a resonance between two points of a coarse grid" -body {
+    tuning_case::checked 10.5021e9 1000.0 6e9 14e9 401
+} -result {1 1 1}
+
+test tuning-1.6 "an inductive tank over the whole sweep" -body {
+    tuning::tank {*}[tuning_case::rlc 20e9 1000.0]
+} -returnCodes error -result {tuning: the tank does not resonate inside the sweep}
+
+test tuning-1.7 "a capacitive tank over the whole sweep" -body {
+    tuning::tank {*}[tuning_case::rlc 4e9 1000.0]
+} -returnCodes error -result {tuning: the tank does not resonate inside the sweep}
+
+test tuning-1.8 "a resonance in the first interval" -body {
+    tuning::tank {*}[tuning_case::rlc 6.0025e9 1000.0]
+} -returnCodes error -result {tuning: the tank resonates at the edge of the sweep}
+
+test tuning-1.9 "a resonance in the last interval" -body {
+    tuning::tank {*}[tuning_case::rlc 13.9975e9 1000.0]
+} -returnCodes error -result {tuning: the tank resonates at the edge of the sweep}
+
+test tuning-1.10 "a resonance in the second interval" -body {
+    dict exists [tuning::tank {*}[tuning_case::rlc 6.0075e9 1000.0]] fr
+} -result 1
+
+test tuning-1.11 "an imaginary part a point short" -body {
+    lassign [tuning_case::rlc 10.5e9 1000.0] freqs re im
+    tuning::tank $freqs $re [lrange $im 0 end-1]
+} -returnCodes error -result {tuning: the tank sweep needs three or more points of frequency, real and imaginary part}
+
+test tuning-1.12 "a real part a point short" -body {
+    lassign [tuning_case::rlc 10.5e9 1000.0] freqs re im
+    tuning::tank $freqs [lrange $re 1 end] $im
+} -returnCodes error -result {tuning: the tank sweep needs three or more points of frequency, real and imaginary part}
+
+test tuning-1.13 "two points" -body {
+    tuning::tank {10.4e9 10.6e9} {900.0 900.0} {100.0 -100.0}
+} -returnCodes error -result {tuning: the tank sweep needs three or more points of frequency, real and imaginary part}
+
+test tuning-1.14 "a negative resistance" -body {
+    tuning::tank {*}[tuning_case::rlc 10.5e9 -1000.0]
+} -returnCodes error -result {tuning: the tank's resistance at resonance is not positive}
+
+# phase
+
+test tuning-2.1 "9.8 GHz, below resonance" -body {
+    set phase [tuning::phase_at {*}[tuning_case::rlc 10.5e9 1000.0] 9.8e9]
+    list [expr {$phase > 0}] [tuning_case::within $phase [tuning_case::exact_phase 10.5e9 1000.0 9.8e9] 0.05]
+} -result {1 1}
+
+test tuning-2.2 "between two points, Q 40" -body {
+    set r [tuning_case::resistance 10.5e9 40.0]
+    set phase [tuning::phase_at {*}[tuning_case::rlc 10.5e9 $r] 10.4512e9]
+    tuning_case::within $phase [tuning_case::exact_phase 10.5e9 $r 10.4512e9] 0.05
+} -result 1
+
+test tuning-2.3 "11.2 GHz, above resonance" -body {
+    set phase [tuning::phase_at {*}[tuning_case::rlc 10.5e9 1000.0] 11.2e9]
+    list [expr {$phase < 0}] [tuning_case::within $phase [tuning_case::exact_phase 10.5e9 1000.0 11.2e9] 0.05]
+} -result {1 1}
+
+test tuning-2.4 "the ends of the sweep" -body {
+    set sweep [tuning_case::rlc 10.5e9 1000.0]
+    lmap f {6e9 14e9} {
+        tuning_case::within [tuning::phase_at {*}$sweep $f] [tuning_case::exact_phase 10.5e9 1000.0 $f] 0.05
+    }
+} -result {1 1}
+
+test tuning-2.5 "below the sweep" -body {
+    tuning::phase_at {*}[tuning_case::rlc 10.5e9 1000.0] 5.9e9
+} -returnCodes error -result {tuning: 5.9e+09 Hz lies outside the tank sweep}
+
+test tuning-2.6 "above the sweep" -body {
+    tuning::phase_at {*}[tuning_case::rlc 10.5e9 1000.0] 14.1e9
+} -returnCodes error -result {tuning: 1.41e+10 Hz lies outside the tank sweep}
+
+# leeson
+
+test tuning-3.1 "a hand check at 10 GHz, Q 10, 0.6 V, 690 ohm" -body {
+    set kt [expr {1.380649e-23 * 300.15}]
+    set power [expr {(0.6 / sqrt(2.0)) ** 2 / 690.0}]
+    set ratio [expr {10e9 / (2.0 * 10.0 * 1e6)}]
+    set expected [expr {10.0 * log10(2.0 * 2.0 * $kt / $power * $ratio ** 2)}]
+    list [format %.1f $expected] [tuning_case::within [tuning::leeson 10e9 10.0 0.0 0.6 690.0] $expected 0.01]
+} -result {-108.0 1}
+
+# this tells the lecture's form from the one 3 dB lower
+test tuning-3.2 "the ideal tank's closed form" -body {
+    lmap {f q amp r} {10e9 10.0 0.6 690.0 9e9 25.0 0.8 1200.0 11e9 6.0 0.3 400.0} {
+        tuning_case::within [tuning::leeson $f $q 0.0 $amp $r] [tuning_case::ideal $f $q $amp $r] 0.01
+    }
+} -result {1 1 1}
+
+test tuning-3.3 "a phase of 60 degrees adds 6.02 dB" -body {
+    set difference [expr {[tuning::leeson 10e9 10.0 60.0 0.6 690.0] - [tuning::leeson 10e9 10.0 0.0 0.6 690.0]}]
+    list [format %.2f $difference] [tuning_case::within $difference [expr {20.0 * log10(2.0)}] 1e-9]
+} -result {6.02 1}
+
+test tuning-3.4 "a phase of -60 degrees adds the same" -body {
+    expr {[tuning::leeson 10e9 10.0 -60.0 0.6 690.0] == [tuning::leeson 10e9 10.0 60.0 0.6 690.0]}
+} -result 1
+
+test tuning-3.5 "a zero Q" -body {
+    tuning::leeson 10e9 0.0 0.0 0.6 690.0
+} -returnCodes error -result {tuning: Leeson needs a positive Q, amplitude, resistance and frequency}
+
+test tuning-3.6 "a negative Q" -body {
+    tuning::leeson 10e9 -10.0 0.0 0.6 690.0
+} -returnCodes error -result {tuning: Leeson needs a positive Q, amplitude, resistance and frequency}
+
+test tuning-3.7 "a phase of 90 degrees leaves no Q" -body {
+    tuning::leeson 10e9 10.0 90.0 0.6 690.0
+} -returnCodes error -result {tuning: Leeson needs a positive Q, amplitude, resistance and frequency}
+
+test tuning-3.8 "a phase of 120 degrees turns Q negative" -body {
+    tuning::leeson 10e9 10.0 120.0 0.6 690.0
+} -returnCodes error -result {tuning: Leeson needs a positive Q, amplitude, resistance and frequency}
+
+test tuning-3.9 "a zero or negative amplitude" -body {
+    lmap amp {0.0 -0.6} { catch {tuning::leeson 10e9 10.0 0.0 $amp 690.0} }
+} -result {1 1}
+
+test tuning-3.10 "a zero or negative resistance" -body {
+    lmap r {0.0 -690.0} { catch {tuning::leeson 10e9 10.0 0.0 0.6 $r} }
+} -result {1 1}
+
+test tuning-3.11 "a zero or negative frequency" -body {
+    lmap f {0.0 -10e9} { catch {tuning::leeson $f 10.0 0.0 0.6 690.0} }
+} -result {1 1}
+
+# sensitivity
+
+test tuning-4.1 "a tail that lowers and followers that raise the frequency" -body {
+    set k [tuning::sensitivity [tuning_case::runs 8 -1.5e11 3e11] 8]
+    list [tuning_case::near [dict get $k tail] -1.5e11 0.001] [tuning_case::near [dict get $k followers] 3e11 0.001]
+} -result {1 1}
+
+test tuning-4.2 "a tail that raises and followers that lower the frequency" -body {
+    set k [tuning::sensitivity [tuning_case::runs 15 2e11 -0.5e11] 15]
+    list [tuning_case::near [dict get $k tail] 2e11 0.001] [tuning_case::near [dict get $k followers] -0.5e11 0.001]
+} -result {1 1}
+
+test tuning-4.3 "a flat run" -body {
+    set flat "time vdiff\n"
+    for {set k 0} {$k <= 5200} {incr k} { append flat [format "%.15g 0\n" [expr {6e-9 + $k * 0.5e-12}]] }
+    tuning::sensitivity [tuning_case::runs 8 -1.5e11 3e11 [list tail_down $flat]] 8
+} -returnCodes error -result {tuning: the tail_down run of code 8 does not oscillate}
+
+test tuning-4.4 "a run of 10 mV" -body {
+    tuning::sensitivity [tuning_case::runs 0 -1.5e11 3e11 [list fol_down [tuning_case::wave 10e9 0.01]]] 0
+} -returnCodes error -result {tuning: the fol_down run of code 0 does not oscillate}
+
+test tuning-4.5 "a missing run" -body {
+    set dir [tuning_case::runs 8 -1.5e11 3e11]
+    file delete [file join $dir tank_8_fol_up.txt]
+    tuning::sensitivity $dir 8
+} -returnCodes error -result {tune_post: cannot read tank_8_fol_up.txt: no such file or directory}
+
+test tuning-4.6 "runs of another code" -body {
+    tuning::sensitivity [tuning_case::runs 8 -1.5e11 3e11] 0
+} -returnCodes error -result {tune_post: cannot read tank_0_tail_up.txt: no such file or directory}
+
+# dc levels
+
+test tuning-5.1 "the line of code 8 among codes 0, 8 and 15" -body {
+    set text [tuning_case::log [list [tuning_case::dc_line 0 1.0] [tuning_case::dc_line 8] [tuning_case::dc_line 15 3.0]]]
+    tuning::levels $text 8
+} -result {ct 2.050000e+00 tp 1.612345e+00 ep 8.123456e-01 bp 1.650000e+00 tail 2.345678e-01 fol 6.543210e-01 vb 9.000000e-01 vk 1.200000e+00 vo 2.400000e+00 bt 1.000000e+00}
+
+test tuning-5.2 "code 1 is not the line of code 15" -body {
+    tuning::levels [tuning_case::log [list [tuning_case::dc_line 15]]] 1
+} -returnCodes error -result {tuning: no tank_dc line of code 1}
+
+test tuning-5.3 "a missing code" -body {
+    tuning::levels [tuning_case::log [list [tuning_case::dc_line 0] [tuning_case::dc_line 15]]] 8
+} -returnCodes error -result {tuning: no tank_dc line of code 8}
+
+test tuning-5.4 "a word for a number" -body {
+    tuning::levels [tuning_case::log [list [tuning_case::dc_line 8 2.05x]]] 8
+} -returnCodes error -match glob -result {tuning: bad line 'tank_dc code 8 ct 2.05x tp *'}
+
+test tuning-5.5 "a line cut short of its last value" -body {
+    set line [string range [tuning_case::dc_line 8] 0 end-13]
+    tuning::levels [tuning_case::log [list $line]] 8
+} -returnCodes error -match glob -result {tuning: bad line 'tank_dc code 8 ct * bt'}
+
+# limits
+
+test tuning-6.1 "the project's rows of f_code8, vce_peak and startup" -body {
+    set limits [tuning::limits [file join $root signoff vco.limits.toml]]
+    list [dict get $limits f_code8] [dict get $limits vce_peak] [dict get $limits startup]
+} -result {{min 9.0 max 11.0} {max 1.5} {max 20.0}}
+
+test tuning-6.2 "every row that the rows table names" -body {
+    set limits [tuning::limits [file join $root signoff vco.limits.toml]]
+    lmap name {f_code8 span monotonic icc vce_peak vbe_reverse lv_stress startup h2 pout} {
+        expr {[dict exists $limits $name] ? [llength [dict get $limits $name]] : "$name missing"}
+    }
+} -result {4 2 2 2 2 2 2 2 4 2}
+
+test tuning-6.3 "one block after a corner" -body {
+    tuning::limits [file join $tuning_case::cases one_spec.toml]
+} -result {f_code8 {min 9.5 max 10.5}}
+
+# tables
+
+test tuning-7.1 "a list-table of two columns and two rows" -body {
+    tuning::table {corner "f (GHz)"} {{tt 10.1} {ss_wcs 9.8}}
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f (GHz)
+   * - tt
+     - 10.1
+   * - ss_wcs
+     - 9.8}
+
+# the DAC outputs' low points
+
+proc tuning_case::node_lines {{count 16} {low_code 5} {low_tail 0.91}} {
+    set lines {}
+    for {set code 0} {$code < $count} {incr code} {
+        set tail [expr {$code == $low_code ? $low_tail : 0.95}]
+        set fol [expr {$code == 15 - $low_code ? 0.77 : 0.80}]
+        lappend lines "tune_node code $code tail_min_v $tail fol_min_v $fol"
+    }
+    join $lines \n
+}
+
+test tuning-8.1 "the lowest points, early tail and late follower" -body {
+    tuning::lows [tuning_case::node_lines]
+} -result {tail 0.91 follower 0.77}
+
+test tuning-8.2 "the lowest points, late tail and early follower" -body {
+    tuning::lows [tuning_case::node_lines 16 12]
+} -result {tail 0.91 follower 0.77}
+
+test tuning-8.3 "a code's line missing" -body {
+    tuning::lows [tuning_case::node_lines 15]
+} -returnCodes error -result {tuning: 15 tune_node lines, 16 needed}
+
+test tuning-8.4 "a garbled low point" -body {
+    tuning::lows "[tuning_case::node_lines]\ntune_node code 3 tail_min_v low fol_min_v 0.8"
+} -returnCodes error -result {tuning: bad line 'tune_node code 3 tail_min_v low fol_min_v 0.8'}
+
+# variants of the core
+
+test tuning-9.1 "a variant changes the sizes of the named instances only" -body {
+    set netlist ".subckt vco_core VCC GND\nXCEP EP GND cap_cmim w=7.0e-6 l=7.0e-6 m=1\nXCEN EN GND cap_cmim w=7.0e-6 l=7.0e-6 m=1\n.ends"
+    tuning::variant $netlist {XCEP {w=5.0e-6 l=5.0e-6 m=1}}
+} -result ".subckt vco_core VCC GND\nXCEP EP GND cap_cmim w=5.0e-6 l=5.0e-6 m=1\nXCEN EN GND cap_cmim w=7.0e-6 l=7.0e-6 m=1\n.ends"
+
+test tuning-9.2 "a variant of an instance the netlist lacks" -body {
+    tuning::variant ".subckt vco_core VCC GND\n.ends" {XCEP {w=5.0e-6 l=5.0e-6 m=1}}
+} -returnCodes error -result {tuning: the netlist has no XCEP}
+
+test tuning-9.3 "a variant of a transistor" -body {
+    tuning::variant ".subckt vco_core\nXQP TP EP TAIL GND npn13G2 Nx=8\n.ends" {XQP {Nx=4}}
+} -returnCodes error -result {tuning: XQP is neither an inductor2 nor a cap_cmim}
+
+test tuning-9.4 "the candidates' netlists keep the core's own sizes elsewhere" -body {
+    set netlist [tuning::candidate_netlist spiral_1t_450p 9.0]
+    list [regexp -line {^XLP TP CT GND inductor2 w=19.997u s=3.0u d=197.446u nr_r=1$} $netlist] \
+        [regexp -line {^XCEN EN GND cap_cmim w=9.0e-6 l=9.0e-6 m=1$} $netlist] \
+        [regexp -line {^XQP TP EP TAIL GND npn13G2 Nx=8$} $netlist] \
+        [regexp {Cwire} $netlist]
+} -result {1 1 1 0}
+
+test tuning-9.5 "the wired candidate adds its allowance on both tank nodes" -body {
+    regexp -all -line {^Cwire_[pn] T[PN] GND 46e-15$} [tuning::candidate_netlist spiral_oct_wired 7.0]
+} -result 2
+
+test tuning-9.6 "every candidate run is listed once" -body {
+    set runs [tuning::candidate_runs]
+    list [llength $runs] [llength [lsort -unique $runs]] [lindex $runs 0]
+} -result {48 48 spiral_oct_5.0/tune}
+
+test tuning-9.7 "the emitter load line" -body {
+    tuning::levels "tank_load code 8 mim 7.462E-14 pair 2.99522E-14 follower 2.31862E-14 cascode 6.78894E-15 buffer 2.8349E-14" 8 tank_load
+} -result {mim 7.462E-14 pair 2.99522E-14 follower 2.31862E-14 cascode 6.78894E-15 buffer 2.8349E-14}
+
+foreach path $tuning_case::folders { file delete -force $path }
+
+cleanupTests
