@@ -395,8 +395,9 @@ Review of the tuning change
 The tuning section of the architecture was rewritten after a probe showed
 that the transistors' own capacitance moves a 10 GHz tank by under 1 %, so
 the frequency is set by the phase lag of the followers' emitter pole and the
-DAC steers units between the tail and the followers. The changed plan was
-reviewed with the requirements by a reviewer who had not worked on it.
+DAC steers units between the tail and the followers. The changed
+architecture went, with the requirements, to a reviewer who had not worked
+on it.
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +445,7 @@ reviewed with the requirements by a reviewer who had not worked on it.
        under 1.353 V Vce on the schematic; the rows wait for ``vco``
    * - 14
      - Off resonance the effective Q falls to about Q_L cos(phi). Code 0 ran
-       at a 67 degree lag, about 8 to 9 dB worse than the plan's Leeson
+       at a 67 degree lag, about 8 to 9 dB worse than the architecture's Leeson
        figure, and with 80 fF of real emitter load at hbt_wcs its swing fell
        to 0.11 V a side and the estimate to about -93 dBc/Hz.
      - high

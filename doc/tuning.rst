@@ -13,11 +13,12 @@ and the DAC's share of it. It runs on the schematic, with the spirals' model
 and ideal sinks in place of the DAC's three outputs.
 
 The tables under ``doc/tuning/`` are written by ``make tuning``, which runs
-the ``tune`` and ``tank`` benches through ``signoff sim ... --schematic`` at the
-five corners of the specification, a grid of currents at tt, and the DAC's
+the ``tune`` and ``tank`` benches through ``signoff sim ... --schematic`` at
+the five corners of the specification, a grid of currents at tt, and the DAC's
 noise deck. CI writes them again on every landing and fails on a difference.
 The comparison of tank spirals is written by ``make candidates`` (about 50 CPU
-minutes at tt, not in CI).
+minutes at tt, not in CI). The tables as committed were made by both commands
+at commit 879812f, and ``make tuning`` gave the same tables again there.
 
 Circuit
 -------
@@ -118,6 +119,12 @@ leaves of 33.3 uA, and the reference is three of them at the 100 uA of
 ``IREF`` (design review, finding 24). The ``tune`` and ``tank`` benches hold
 these three sinks as ideal current sources until ``tune_dac`` exists.
 
+N0 sets the ratio of the follower currents from code 0 to code 15, and with
+it the span, and NT sets the code-0 tail, and with it code 0's swing. NT - 30
+= 11 units keep the tail alive at code 15. A larger N0 flattens the swing over
+the codes but narrows the span, and a larger NT or Iu raises every swing
+toward the voltage window.
+
 Voltage window
 --------------
 
@@ -163,18 +170,55 @@ peak) rises with both.
 .. include:: tuning/grid.rst
 
 The thesis tuned its oscillator by the same two currents (High-Q spiral
-inductors and a current-tuned oscillator, section 5.2.4, table 5.2). At a tail
+inductors and a current-tuned oscillator, section 5.2.4, table 5.2). Part of
+its measured table is below, in GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - each follower (mA)
+     - tail 1.5 mA
+     - tail 2.4 mA
+     - tail 3.4 mA
+     - tail 4.4 mA
+   * - 0.45
+     - 11.537
+     - 11.014
+     - 10.469
+     - 10.048
+   * - 0.78
+     - 12.111
+     - 11.822
+     - 11.374
+     - 10.818
+   * - 1.1
+     - 12.218
+     - 12.025
+     - 11.668
+     - 11.159
+   * - 1.5
+     - 12.227
+     - 12.068
+     - 11.775
+     - 11.306
+   * - 1.8
+     - 12.193
+     - 12.055
+     - 11.804
+     - 11.379
+
+At a tail
 of 1.5 mA, raising each follower from 0.45 to 1.5 mA moved it from 11.54 to
 12.23 GHz (6.0 %), and at 1.1 mA a follower, raising the tail from 1.5 to
 4.4 mA moved it from 12.22 to 11.16 GHz (8.7 %). The grid moves 2.9 % for
 followers from 0.47 to 1.47 mA at a 0.87 mA tail, and 2.9 % for a tail from
 0.87 to 2.73 mA at 0.8 mA a follower. Per milliampere the tail acts about
-half as strongly here as in the thesis. The thesis's pair saturated at the larger tails, where its frequency
-fell fastest, and its transistors had an fT of 37 GHz at 12 GHz, which made
-their charge a larger share of the tank. SG13G2's npn13G2 hides its charge
-from the tank (Architecture of the current-tuned 10 GHz oscillator, section
-Frequency and tuning), so the lag of the emitter pole does the tuning, and the
-tail's part is to hold the swing.
+half as strongly here as in the thesis. The thesis's pair saturated at the
+larger tails, where its frequency fell fastest, and its transistors had an
+fT of 37 GHz at 12 GHz, which made their charge a larger share of the tank.
+SG13G2's npn13G2 hides its charge from the tank (Architecture of the
+current-tuned 10 GHz oscillator, section Frequency and tuning), so the lag of
+the emitter pole does the tuning, and the tail's part is to hold the swing.
 
 The emitter load C_E is the MIM and the devices on the follower's emitter.
 Their capacitances at the operating point (``tank`` bench, tt) are below. The
@@ -252,9 +296,9 @@ a larger emitter load for the same span, and that load lowers code 0's swing.
 They reach a 6 % span only with emitter MIMs of 255 to 663 fF, where code 0's
 differential swing falls to 0.13 to 0.54 V and its Leeson figure to -88 to
 -100 dBc/Hz. ``spiral_oct`` reaches 6.2 % with 75 fF at -103.6 dBc/Hz, so it
-is the tank spiral. This follows the plan's relation at a fixed swing, where
-code 0's Leeson figure goes as 1/Q_L + 4 Q_L S0^2 and is least at Q_L = 1/(2
-S0), near 8.
+is the tank spiral. This follows the architecture's relation at a fixed
+swing, where code 0's Leeson figure goes as 1/Q_L + 4 Q_L S0^2 and is least
+at Q_L = 1/(2 S0), near 8.
 
 Bias noise
 ----------
@@ -275,9 +319,10 @@ The worst figure is -111.4 dBc/Hz (ss_bcs, code 0), 6.4 dB under the
 -105 dBc/Hz budget. The reference's noise nearly cancels at code 0, where K_T
 I_TAIL + K_F (I_FOLP + I_FOLN) is close to zero, so the units' own noise
 dominates there. The deck's leaf is held to a hand value of its channel and
-degeneration noise within a factor 1.5 (``dac-noise-5.1``). In oscillation the tail node's lowest point is 0.90 V or more
-and the follower outputs' 0.78 V or more (rows table), above each output's
-1 % compliance point at every corner. With ``TAIL`` held at 0.55 V the
+degeneration noise within a factor 1.5 (``dac-noise-5.1``). In oscillation
+the tail node's lowest point is 0.90 V or more and the follower outputs'
+0.78 V or more (rows table), above each output's 1 % compliance point at
+every corner. With ``TAIL`` held at 0.55 V the
 steering pairs whose code gate is high would let up to 19 % more current to
 the followers at ff (last column of the compliance tables), a level that the
 oscillator never reaches.

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] rst.tcl]
+
 namespace eval dac_noise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
@@ -304,15 +306,7 @@ proc dac_noise::signed {form value} {
 }
 
 proc dac_noise::table {title header lines} {
-    set text [list ".. list-table:: $title" "   :header-rows: 1" ""]
-    foreach line [list $header {*}$lines] {
-        set first 1
-        foreach cell $line {
-            lappend text [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    join $text \n
+    rst::list_table $header $lines $title
 }
 
 proc dac_noise::tables {name results} {

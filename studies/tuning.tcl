@@ -196,15 +196,7 @@ proc tuning::corner {tune tank} {
 }
 
 proc tuning::table {header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    join $lines \n
+    rst::list_table $header $rows
 }
 
 proc tuning::generated {what} {
