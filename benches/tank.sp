@@ -2,7 +2,7 @@ vco_core tank: loaded resonance and Q, and the frequency's sensitivity to each D
 
 * the sinks follow tune.sp; dtail and dfol move the tail and the summed
 * follower current by whole units
-.param iu=66.7u n0=7 nt=41 code=0 dtail=0 dfol=0 cbreak=1e-18
+.param iu=66.7u n0=7 nt=41 code=0 dtail=0 dfol=0 cbreak=1e-18 bbreak=1e-18 zac=1 yac=0
 .param kick=1m kick_at=0.1n kick_width=100p
 
 Vcc vcc 0 {vdd}
@@ -19,7 +19,13 @@ Ik xdut.tp xdut.tn pulse(0 {kick} {kick_at} 1p 1p {kick_width} 1)
 * the followers' bases
 Cbp xdut.ep 0 {cbreak}
 Cbn xdut.en 0 {cbreak}
-Iz xdut.tn xdut.tp dc 0 ac 1
+Iz xdut.tn xdut.tp dc 0 ac {zac}
+
+* for the emitter load the follower bases are held at AC ground instead,
+* and the current goes into one follower's emitter
+Cfp xdut.bp 0 {bbreak}
+Cfn xdut.bn 0 {bbreak}
+Iy 0 xdut.ep dc 0 ac {yac}
 
 .control
 set num_threads=1
@@ -49,15 +55,28 @@ foreach c 0 8 15
   * what loads a follower's emitter: the MIM and the junction and
   * diffusion capacitances of the devices on that node
   let cap_mim = @c.xdut.xcep.c1[capacitance]
-  let cap_pair = @q.xdut.xqp.qnpn13g2[cbe] + @q.xdut.xqp.qnpn13g2[cbc]
+  let cap_pair = @q.xdut.xqp.qnpn13g2[cbe] + @q.xdut.xqp.qnpn13g2[cbc] + @q.xdut.xqp.qnpn13g2[cbep]
   let cap_follower = @q.xdut.xfp.qnpn13g2[cbe]
-  let cap_cascode = @q.xdut.xkp.qnpn13g2[cbc] + @q.xdut.xkp.qnpn13g2[cbcp]
-  let cap_buffer = @q.xdut.xdp.qnpn13g2[cbe] + @q.xdut.xdp.qnpn13g2[cbc]
+  let cap_cascode = @q.xdut.xkp.qnpn13g2[cbc] + @q.xdut.xkp.qnpn13g2[cbep] + @q.xdut.xkp.qnpn13g2[cbcp]
+  let cap_buffer = @q.xdut.xdp.qnpn13g2[cbe] + @q.xdut.xdp.qnpn13g2[cbc] + @q.xdut.xdp.qnpn13g2[cbep]
   echo "tank_load code $c mim $&cap_mim pair $&cap_pair follower $&cap_follower cascode $&cap_cascode buffer $&cap_buffer"
   ac lin 1601 6e9 14e9
   let zr = real(v(xdut.tp) - v(xdut.tn))
   let zi = imag(v(xdut.tp) - v(xdut.tn))
   wrdata tank_ac_{$c}.txt zr zi
+
+  * the whole load on the follower's emitter at 10 GHz, from its admittance
+  alterparam cbreak = 1e-18
+  alterparam bbreak = 1
+  alterparam zac = 0
+  alterparam yac = 1
+  reset
+  ac lin 1 10e9 10e9
+  let cap_node = imag(1 / v(xdut.ep)) / (2 * pi * 10e9)
+  echo "tank_node code $c ep_cap $&cap_node"
+  alterparam bbreak = 1e-18
+  alterparam zac = 1
+  alterparam yac = 0
 
   alterparam cbreak = 1e-18
   alterparam dtail = 0

@@ -221,9 +221,14 @@ current-tuned 10 GHz oscillator, section Frequency and tuning), so the lag of
 the emitter pole does the tuning, and the tail's part is to hold the swing.
 
 The emitter load C_E is the MIM and the devices on the follower's emitter.
-Their capacitances at the operating point (``tank`` bench, tt) are below. The
-MIM is about half the load, and the follower's own base-emitter capacitance is
-bootstrapped and listed apart.
+Their capacitances at the operating point (``tank`` bench, tt) are below: the
+pair's and the buffer's base-emitter and base-collector junctions with their
+extrinsic part, and the cascode's base-collector and collector-substrate
+junctions. The MIM is about half the load. The last column is the node's own
+capacitance at 10 GHz, from the admittance of one follower's emitter with the
+follower bases held at AC ground. It holds the follower's own base-emitter as
+well, and it comes out 2 to 3 % under the sum of the four parts, because the
+pair's base-emitter is partly bootstrapped by the tail.
 
 .. include:: tuning/load.rst
 

@@ -118,7 +118,8 @@ proc tuning::sensitivity {dir code} {
 }
 
 # the DC levels that the tank bench prints after its operating point, or
-# with kind tank_load the capacitances on a follower's emitter
+# with kind tank_load the capacitances on a follower's emitter, or with
+# tank_node the node's own capacitance from an AC run
 proc tuning::levels {text code {kind tank_dc}} {
     foreach line [split $text \n] {
         if {[regexp "^$kind code (\\d+) (.*)\$" $line -> found rest] && $found == $code} {
@@ -176,6 +177,7 @@ proc tuning::corner {tune tank} {
         dict set row k [sensitivity $tank $code]
         dict set row dc [levels $log $code]
         dict set row load [levels $log $code tank_load]
+        dict set row node [levels $log $code tank_node]
         dict set result codes $code $row
     }
 
@@ -300,10 +302,12 @@ proc tuning::load_table {runs} {
             set sum [expr {$sum + $value}]
             lappend row [format %.1f $value]
         }
-        lappend row [format %.1f $sum] [format %.1f [expr {[dict get $load follower] * 1e15}]]
+        lappend row [format %.1f $sum] [format %.1f [expr {[dict get $load follower] * 1e15}]] \
+            [format %.1f [expr {[dict get $run codes $code node ep_cap] * 1e15}]]
         lappend rows $row
     }
-    table {code "MIM (fF)" "pair base (fF)" "cascode collector (fF)" "buffer base (fF)" "sum (fF)" "follower's own base-emitter (fF)"} $rows
+    table {code "MIM (fF)" "pair base (fF)" "cascode collector (fF)" "buffer base (fF)" "sum (fF)"
+        "follower's own base-emitter (fF)" "node at 10 GHz (fF)"} $rows
 }
 
 # the tune rows of the limits file, by name

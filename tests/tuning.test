@@ -426,6 +426,10 @@ test tuning-9.6 "every candidate run is listed once" -body {
     list [llength $runs] [llength [lsort -unique $runs]] [lindex $runs 0]
 } -result {48 48 spiral_oct_5.0/tune}
 
+test tuning-9.8 "the node's own capacitance" -body {
+    tuning::levels "tank_load code 0 mim 1\ntank_node code 0 ep_cap 1.58614E-13" 0 tank_node
+} -result {ep_cap 1.58614E-13}
+
 test tuning-9.7 "the emitter load line" -body {
     tuning::levels "tank_load code 8 mim 7.462E-14 pair 2.99522E-14 follower 2.31862E-14 cascode 6.78894E-15 buffer 2.8349E-14" 8 tank_load
 } -result {mim 7.462E-14 pair 2.99522E-14 follower 2.31862E-14 cascode 6.78894E-15 buffer 2.8349E-14}
