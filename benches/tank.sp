@@ -79,13 +79,16 @@ foreach c 0 8 15
   alterparam yac = 0
 
   alterparam cbreak = 1e-18
+  * the base run keeps the pair's base voltage, whose lag behind the tank
+  * is the phase that the tank makes up
   alterparam dtail = 0
   alterparam dfol = 0
   reset
   tran 0.5p 9n 6n
   let vdiff = v(xdut.tp) - v(xdut.tn)
-  linearize vdiff
-  wrdata tank_{$c}_base.txt vdiff
+  let vbase = v(xdut.en) - v(xdut.ep)
+  linearize vdiff vbase
+  wrdata tank_{$c}_base.txt vdiff vbase
 
   alterparam dtail = 1
   alterparam dfol = 0

@@ -141,7 +141,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * every sg13_lv device: the common-node PMOS, and the DAC's drains at
   * its three outputs, whose sources sit near ground
-  let w_mct = v(vcc) - v(xdut.ct)
+  let w_mct = abs(v(vcc) - v(xdut.ct))
   meas tran lv_mct max w_mct
   meas tran lv_tail max v(tail)
   meas tran lv_folp max v(folp)
@@ -171,6 +171,42 @@ foreach c 0 15
   alterparam code = $c
   reset
   tran 1p 25n uic
+
+  * the peak Vce of every npn13G2 while the supply comes up, which the
+  * rows do not judge
+  let vce_v = -10
+  let w_qp = v(xdut.tp) - v(tail)
+  meas tran up_qp max w_qp
+  let vce_v = (vce_v + up_qp + abs(vce_v - up_qp)) / 2
+  let w_qn = v(xdut.tn) - v(tail)
+  meas tran up_qn max w_qn
+  let vce_v = (vce_v + up_qn + abs(vce_v - up_qn)) / 2
+  let w_fp = v(vcc) - v(xdut.ep)
+  meas tran up_fp max w_fp
+  let vce_v = (vce_v + up_fp + abs(vce_v - up_fp)) / 2
+  let w_fn = v(vcc) - v(xdut.en)
+  meas tran up_fn max w_fn
+  let vce_v = (vce_v + up_fn + abs(vce_v - up_fn)) / 2
+  let w_kp = v(xdut.ep) - v(folp)
+  meas tran up_kp max w_kp
+  let vce_v = (vce_v + up_kp + abs(vce_v - up_kp)) / 2
+  let w_kn = v(xdut.en) - v(foln)
+  meas tran up_kn max w_kn
+  let vce_v = (vce_v + up_kn + abs(vce_v - up_kn)) / 2
+  let w_dp = v(xdut.xp) - v(xdut.bt)
+  meas tran up_dp max w_dp
+  let vce_v = (vce_v + up_dp + abs(vce_v - up_dp)) / 2
+  let w_dn = v(xdut.xn) - v(xdut.bt)
+  meas tran up_dn max w_dn
+  let vce_v = (vce_v + up_dn + abs(vce_v - up_dn)) / 2
+  let w_op = v(outp) - v(xdut.xp)
+  meas tran up_op max w_op
+  let vce_v = (vce_v + up_op + abs(vce_v - up_op)) / 2
+  let w_on = v(outn) - v(xdut.xn)
+  meas tran up_on max w_on
+  let vce_v = (vce_v + up_on + abs(vce_v - up_on)) / 2
+  meas tran low_tail min v(tail)
+  echo "tune_startup code $c vce_v $&vce_v tail_min_v $&low_tail"
   let vdiff = v(xdut.tp) - v(xdut.tn)
   linearize vdiff
   wrdata tune_start_{$c}.txt vdiff

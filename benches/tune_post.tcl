@@ -201,6 +201,9 @@ proc tune_post::frequency {times values} {
     if {$n < 21 || $amp < 0.02} { return $dead }
     set peaks [cycle_peaks $times $values $crossings]
     if {[lindex $peaks end] < 0.9 * [lindex $peaks 0]} { return $dead }
+
+    # still growing: not settled, so its frequency is not the code's
+    if {[lindex $peaks end] > [lindex $peaks 0] / 0.9} { return $dead }
     set f [expr {($n - 1) / ([lindex $crossings end] - $first)}]
     dict create f $f amp $amp first $first
 }

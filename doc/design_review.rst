@@ -47,8 +47,8 @@ held open by a tool fault, with the kit's deck standing in for it in
      - The tuning study's table at every code and corner, and ``tune`` rows
        ``vce_peak``, ``vbe_reverse`` and ``lv_stress``
      - open: the tuning study's table covers every code and corner on the
-       schematic, and the pair's forward Vbc reaches 0.74 V at the middle
-       codes, which the bound allows only if every row is met; the
+       schematic, and the pair's forward Vbc reaches 0.76 V, which the
+       bound allows only if every row is met; the
        ``pnoise`` rows are not measured yet (``study:saturation``), and the
        ``tune`` rows wait for ``vco``
    * - 2
@@ -61,10 +61,11 @@ held open by a tool fault, with the kit's deck standing in for it in
        or a narrow tail range). Leeson at the weakest code must keep 10 dB of
        margin.
      - The tuning study's table, and ``pnoise`` rows at codes 0 and 15
-     - open: the study holds the swing between 0.67 and 1.01 V differential
-       over the codes and puts Leeson at code 0 at -103.3 dBc/Hz or less
-       (The tuning study, section Span and phase noise); the ``pnoise``
-       rows are not measured yet
+     - open: the study holds the swing between 0.67 and 1.0 V differential
+       at codes 0, 8 and 15 and puts Leeson at code 0 at -104.5 dBc/Hz or less
+       with the architecture's Q_L cos(lag), or -96.7 dBc/Hz with the
+       tank's phase-slope Q_L cos^2(lag) (The tuning study, section Span
+       and phase noise); the ``pnoise`` rows are not measured yet
    * - 3
      - The rough 5.2 % span was taken from 0.6 to 4 mA at 12 GHz with a light
        tank. For 1.0 to 4.0 mA and with fixed capacitance added to reach
@@ -453,9 +454,11 @@ on it.
        held level, the real emitter load counted in C_E.
      - The study's Leeson column per code and corner, and ``pnoise`` rows
        ``pn_code0`` and ``pn_code15``
-     - open: Leeson with Q_eff is at most -103.3 dBc/Hz on the schematic (The
-       tuning study, section Span and phase noise); the ``pnoise`` rows wait
-       for their bench and ``vco``
+     - open: with the lag measured in the oscillation, Leeson with Q_eff =
+       Q_L cos(lag) is at most -104.5 dBc/Hz on the schematic, but reading
+       Q_eff from the tank's phase slope, Q_L cos^2(lag), puts code 0 at
+       -96.7 dBc/Hz (The tuning study, section Span and phase noise); the
+       ``pnoise`` rows by the impulse sensitivity method will decide
    * - 15
      - The bias-noise estimate used 270 MHz/mA, while the local sensitivity
        at code 0 was about +790 MHz/mA for the summed followers and
@@ -468,7 +471,7 @@ on it.
      - The study's bias-noise table (``doc/tuning/noise.rst``), and the
        impulse sensitivity method's bias term with its sideband validation
      - open: the study's estimate is -111.4 dBc/Hz or less at codes 0, 8
-       and 15 with sensitivities of -143 to -182 and +64 to +436 MHz/mA; the
+       and 15 with sensitivities of -137 to -182 and +64 to +436 MHz/mA; the
        method's term and its validation are not written yet
        (``case:bias_noise``)
 
@@ -501,10 +504,11 @@ architecture. The rows below are the ones that the tuning study covers.
        specification's span.
      - The study's table of phase, lag and Leeson per code and corner, and
        its comparison of tank spirals
-     - open: the study keeps S0 and the span at 6.0 to 6.4 % rather than
-       9 %, because the larger lag costs code 0 phase noise, and keeps
-       ``spiral_oct`` by the comparison; the deviation is written in The
-       tuning study, section Frequency and tuning
+     - open: the study keeps the span at 6.0 to 6.4 %, with a lag of 64 to
+       67 degrees at code 0 and 29 to 34 at code 15, rather than S0 near 9 %
+       with code 15 near resonance, because a larger lag costs code 0 phase
+       noise, and keeps ``spiral_oct`` by the comparison; the deviation is
+       written in The tuning study, section Frequency and tuning
    * - 21
      - The process specification gives current densities for 105 degC over
        11 years, not for 125 degC, and none for RF. The 4-emitter pair with a

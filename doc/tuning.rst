@@ -141,12 +141,14 @@ peak Vce of the pair rises with ``CT``, the crest of the tail node (which the
 DAC's tail drain sees against the substrate) rises with ``VB``, and the pair's
 forward Vbc rises as ``CT`` falls. The swing is largest at the middle codes,
 where the tail is still large and the lag already short, because a
-current-limited pair swings about (4/pi) I_tail Rp cos(phi) differentially. At
-codes 4 to 12 the pair's base-collector junction therefore conducts at the
-crest, by up to 0.74 V (ss_bcs), which is past the architecture's
-0.4 V bound. The bound allows this where every row is still met. The ``tune``
-rows are (Results, below), but the ``pnoise`` rows are not measured yet, so
-the saturation stays on the pending list (``study:saturation``). Three other
+current-limited pair swings about (2/pi) I_tail Rp cos(phi) differentially,
+with Rp the tank's differential resistance.
+The pair's base-collector junction is forward biased at the crest past the
+architecture's 0.4 V bound at codes 0 and 8 (main table, below), and by up
+to 0.76 V over all the codes (ss_bcs, rows table). The bound allows this
+where every row is still met. The ``tune`` rows are (Results, below), but
+the ``pnoise`` rows are not measured yet, so the saturation stays on the
+pending list (``study:saturation``). Three other
 ways were tried on the schematic first. A capacitor on the tail node made the
 tuning non-monotonic and raised the swing, a higher ``CT`` raised the pair's
 peak Vce at ff_wcs toward the row, and a smaller Iu cost code 0 phase noise.
@@ -158,6 +160,13 @@ follows the higher of the two bases. The tail node's crest reaches 1.291 V
 (ff_bcs), 29 mV under the 1.32 V row for the DAC's lv devices, and the
 bench counts it as an lv terminal voltage, together with the follower sinks'
 crests and the drop across ``MCT``.
+
+The rows judge the settled swing. While the supply comes up in the bench's
+1 ns ramp, the buffer cascodes reach 2.2 to 2.3 V Vce (rows table), because
+``VO`` follows ``VCC`` only through its 1 pF decoupling, and the ideal sinks
+pull ``TAIL`` to -1.6 V, which a real DAC output cannot. The decoupling of the
+bias network and the ramp are to be set with the real DAC outputs before
+``vco`` is laid out (``study:power_up``).
 
 Frequency and tuning
 --------------------
@@ -227,8 +236,10 @@ extrinsic part, and the cascode's base-collector and collector-substrate
 junctions. The MIM is about half the load. The last column is the node's own
 capacitance at 10 GHz, from the admittance of one follower's emitter with the
 follower bases held at AC ground. It holds the follower's own base-emitter as
-well, and it comes out 2 to 3 % under the sum of the four parts, because the
-pair's base-emitter is partly bootstrapped by the tail.
+well, and it comes out 12 to 17 % under the sum of all five parts. Driving
+one emitter alone moves the tail node, which bootstraps part of the pair's
+base-emitter junction, while in the oscillation the tail carries no
+fundamental, so the sum is the nearer figure for the oscillation.
 
 .. include:: tuning/load.rst
 
@@ -240,12 +251,14 @@ lands near 10 GHz, and the extracted wiring on the emitters counts against the
 emitter MIM.
 
 The architecture's target was a code-0 detuning S0 near 9 % below the tank's
-resonance, for a span near 7 %. With code 15 at the tank's resonance, S0 is
-the span, and this design holds both at 6.0 to 6.4 % over the corners. The
-larger emitter MIMs of the candidates' table buy span at the cost of code 0's
-swing, and on ``spiral_oct`` code 0's Leeson figure rises by 0.5 dB from a
-span of 6.2 % to 6.8 %. The span was therefore kept near 6 %, with 1 %
-above the specification's 5 % at every corner.
+resonance, for a span near 7 %, with code 15 close to resonance. Here code 0
+runs with a lag of 64 to 67 degrees and code 15 with 29 to 34 (main table,
+below), so code 15 still sits below the tank's resonance, and the span is
+6.0 to 6.4 %. The emitter MIM trades span against code 0's swing: on
+``spiral_oct`` at tt, 38, 74 and 122 fF give spans of 5.75, 6.20 and 6.81 %
+and code-0 Leeson figures of -106.7, -104.8 and -102.6 dBc/Hz (candidates'
+table). The span was kept near 6 %, 1 % above the specification's 5 % at
+every corner and 0.97 % with 46 fF of wiring on each tank node.
 
 Results
 -------
@@ -263,30 +276,46 @@ The codes 0, 8 and 15 at every corner:
 
 .. include:: tuning/main.rst
 
-The tank's resonance, Q_L and Rp come from an AC run of the ``tank`` bench at
-each code's operating point, with the follower emitters held at AC ground,
-which cuts the loop and leaves the tank loaded by the pair's collectors and
-the followers' bases. The phase is that of the tank's impedance at the
-oscillation frequency. The cut drops the followers' bootstrap and puts the
-resonance 0.2 to 0.45 % low, so code 15 comes out 4 to 8.5 degrees above
-it.
-The lag column therefore counts each code's phase from code 15's, which takes
-code 15 for lag-free and overstates the lag of the lower codes. df/dI of the
-tail and of the summed follower current come from two runs each, one unit
-either side of the code.
+The lag is measured in the oscillation: it is the phase of the fundamental of
+the pair's differential base voltage behind that of the tank, from the
+``tank`` bench's transient of each code. The tank makes up this lag, and the
+pair's own phase, which is small at 10 GHz. The tank's resonance, Q_L and Rp
+come from an AC run of the ``tank`` bench at each code's operating point with
+the follower emitters held at AC ground, which cuts the loop. The cut takes
+away the followers' bootstrap, so the tank carries their whole base-emitter
+junction and input resistance: its resonance is lower than the running
+tank's, and its Q_L is lower. A cut between the follower emitters and the
+pair bases keeps that bootstrap but leaves the tank the negative input
+resistance of a follower with a capacitive load, and its Q then depends on
+where the loop is cut. The lower Q_L of the first cut makes the Leeson
+figures below conservative. df/dI of the tail and of the summed follower
+current come from two runs each, one unit either side of the code.
 
 Span and phase noise
 --------------------
 
 The Leeson column is the lecture notes' form (Phase noise and on-chip
 inductors, section Leeson's formula), L = 10 log10(2 F k T / Psig x (f / (2
-Q_eff fm))^2) at fm = 1 MHz, with F = 2, T = 300 K, Q_eff = Q_L cos(lag) and
-Psig = (A / sqrt 2)^2 / Rp, where A is the differential peak and Rp the
-differential resistance at the tank's resonance. It reads 3 dB above the
-thesis's equation 4.37, which has 8 Q^2 where the lecture has 4 Q^2. The
-worst figure is -103.3 dBc/Hz (ss_bcs, code 0), 8.3 dB under the
-specification's -95 dBc/Hz, against the 6 dB that the architecture's budget
-asks before the bias noise. Codes 8 and 15 are near -111 dBc/Hz.
+Q_eff fm))^2) at fm = 1 MHz, with F = 2, T = 300 K and Psig = (A / sqrt 2)^2 /
+Rp, where A is the differential peak and Rp the differential resistance at
+the tank's resonance. It reads 3 dB above the thesis's equation 4.37, which
+has 8 Q^2 where the lecture has 4 Q^2. Q_eff = Q_L cos(lag) is the
+architecture's reading of a tank run off its resonance (Architecture of the
+current-tuned 10 GHz oscillator, sections Frequency and tuning and Budgets),
+and the lecture notes do not treat that case. With it the worst figure is
+-104.5 dBc/Hz (ss_wcs, code 0), 9.5 dB under the specification's
+-95 dBc/Hz, against the 6 dB that the architecture's budget asks before the
+bias noise.
+
+The next column reads Q_eff from the tank's phase slope instead, which off
+resonance falls as Q_L cos^2(lag). It puts code 0 at -96.7 to -97.5 dBc/Hz,
+only 1.7 dB under the row, and codes 8 and 15 near -106 and -108 dBc/Hz.
+The two readings differ by 20 log10(1 / cos(lag)), 7.3 to 8.1 dB at code 0,
+and the phase noise rows are left to the impulse sensitivity method of the
+``pnoise`` bench, which needs no Q at all. Should that method find code 0
+near the phase-slope figure, the levers are the ones the architecture names:
+a smaller code-0 detuning with a smaller span, or a larger code-0 swing from
+a larger tail at code 0.
 
 The tank spiral was chosen by the worst code's Leeson figure at the
 specification's span (Architecture of the current-tuned 10 GHz oscillator,
@@ -299,11 +328,11 @@ The single-turn spirals load the tank to a Q_L near 25, where ``spiral_oct``
 gives 16.6. For the same lag they detune the tank a third less, so they need
 a larger emitter load for the same span, and that load lowers code 0's swing.
 They reach a 6 % span only with emitter MIMs of 255 to 663 fF, where code 0's
-differential swing falls to 0.13 to 0.54 V and its Leeson figure to -88 to
--100 dBc/Hz. ``spiral_oct`` reaches 6.2 % with 75 fF at -103.6 dBc/Hz, so it
-is the tank spiral. This follows the architecture's relation at a fixed
-swing, where code 0's Leeson figure goes as 1/Q_L + 4 Q_L S0^2 and is least
-at Q_L = 1/(2 S0), near 8.
+differential swing falls to 0.13 to 0.54 V and its Leeson figure to -89 to
+-100 dBc/Hz (-77 to -89 with the phase slope). ``spiral_oct`` reaches 6.2 %
+with 74 fF at -104.8 dBc/Hz (-97.1), so it is the tank spiral. This follows
+the architecture's relation at a fixed swing, where code 0's Leeson figure
+goes as 1/Q_L + 4 Q_L S0^2 and is least at Q_L = 1/(2 S0), near 8.
 
 Bias noise
 ----------
@@ -368,7 +397,8 @@ sine of 10.0000375 GHz sampled the same way it lands within 0.1 MHz
 peak of the same samples within 0.1 % (``tune-post-5.5``). The start-up runs
 ramp ``VCC`` from 0 in 1 ns, kick the tank with 1 fC at 1 ns and run to 25 ns.
 A code counts as dead if it has fewer than 21 crossings, less than 20 mV of
-swing, or a last cycle under 0.9 of its first, and a start-up counts as dead
+swing, or a last cycle under 0.9 of its first or over 1/0.9 of it (still
+growing), and a start-up counts as dead
 unless its last five cycles hold their swing and match the five that end at
 80 % of the run within 2 %. A dead code gives finite failing figures: no
 frequency, no span, no step, a second harmonic of 0 dBc and -200 dBm.

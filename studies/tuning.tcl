@@ -69,29 +69,47 @@ proc tuning::phase_of {re im} {
     expr {atan2($im, $re)}
 }
 
-# phase of the tank at f in degrees, positive below resonance
-proc tuning::phase_at {freqs re im f} {
+# the lag of one waveform behind another at f, in degrees, from their
+# fundamentals over the whole periods from start
+proc tuning::lag {times reference delayed f start} {
     variable pi
-    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
-        error [format "tuning: %.6g Hz lies outside the tank sweep" $f]
+    if {$f <= 0} { error "tuning: a lag needs a frequency" }
+    set cycles [expr {int(floor(([lindex $times end] - $start) * $f))}]
+    if {$cycles < 5} { error "tuning: $cycles whole periods, 5 or more needed for a lag" }
+    set stop [expr {$start + $cycles / $f}]
+    set w [expr {2.0 * $pi * $f}]
+    foreach name {a b} { set re($name) 0.0; set im($name) 0.0 }
+    foreach t $times a $reference b $delayed {
+        if {$t < $start || $t >= $stop} continue
+        set angle [expr {$w * ($t - $start)}]
+        foreach name {a b} {
+            set re($name) [expr {$re($name) + [set $name] * cos($angle)}]
+            set im($name) [expr {$im($name) - [set $name] * sin($angle)}]
+        }
     }
-    set k 1
-    while {[lindex $freqs $k] < $f} { incr k }
-    set f0 [lindex $freqs [expr {$k - 1}]]
-    set p0 [phase_of [lindex $re [expr {$k - 1}]] [lindex $im [expr {$k - 1}]]]
-    set p1 [phase_of [lindex $re $k] [lindex $im $k]]
-    expr {($p0 + ($p1 - $p0) * ($f - $f0) / ([lindex $freqs $k] - $f0)) * 180.0 / $pi}
+    if {hypot($re(a), $im(a)) == 0 || hypot($re(b), $im(b)) == 0} { error "tuning: a waveform without a fundamental" }
+    set degrees [expr {(atan2($im(a), $re(a)) - atan2($im(b), $re(b))) * 180.0 / $pi}]
+    expr {$degrees - 360.0 * round($degrees / 360.0)}
 }
 
-# Leeson's figure at the offset, with the tank's Q lowered to Q cos(phi);
-# amp is the differential peak and rp the differential resistance
-proc tuning::leeson {f q phase amp rp} {
+# the pair's base behind the tank, at one code of the tank bench
+proc tuning::follower_lag {dir code} {
+    lassign [tune_post::read_wave $dir tank_${code}_base.txt 3] times tank base
+    set wave [tune_post::frequency $times $tank]
+    if {[dict get $wave f] <= 0} { error "tuning: the base run of code $code does not oscillate" }
+    lag $times $tank $base [dict get $wave f] [dict get $wave first]
+}
+
+# Leeson's figure at the offset, with the tank's Q lowered to Q cos(phi),
+# or with power 2 to Q cos(phi)^2, which the tank's phase slope gives off
+# resonance; amp is the differential peak and rp the differential resistance
+proc tuning::leeson {f q phase amp rp {power 1}} {
     variable boltzmann
     variable kelvin
     variable noise_factor
     variable offset
     variable pi
-    set qeff [expr {$q * cos($phase * $pi / 180.0)}]
+    set qeff [expr {$q * cos($phase * $pi / 180.0) ** $power}]
 
     # cos(90 degrees) comes out at 6e-17, not 0
     if {$q <= 0 || abs($phase) >= 90.0 || $amp <= 0 || $rp <= 0 || $f <= 0} {
@@ -156,13 +174,36 @@ proc tuning::lows {text} {
     dict create tail [tcl::mathfunc::min {*}$tails] follower [tcl::mathfunc::min {*}$followers]
 }
 
+# the peak Vce over both start-ups, and the tail's lowest point there
+proc tuning::power_up {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![string match "tune_startup *" $line]} continue
+        if {![regexp {^tune_startup code (0|15) vce_v (\S+) tail_min_v (\S+)$} [string trim $line] -> code vce tail]
+                || ![tune_post::is_number $vce] || ![tune_post::is_number $tail]} {
+            error "tuning: bad line '$line'"
+        }
+        if {[dict exists $found $code]} { error "tuning: two tune_startup lines for code $code" }
+        dict set found $code [list $vce $tail]
+    }
+    foreach code {0 15} {
+        if {![dict exists $found $code]} { error "tuning: no tune_startup line for code $code" }
+    }
+    lassign [dict get $found 0] vce0 tail0
+    lassign [dict get $found 15] vce15 tail15
+    dict create vce [expr {max($vce0, $vce15)}] tail [expr {min($tail0, $tail15)}]
+}
+
 # everything the tables need of one corner: the tune bench's figures and
 # rows, and the tank bench's resonance, Q and sensitivities
 proc tuning::corner {tune tank} {
     variable codes
     set measures [tune_post::measure $tune]
+    set vbc {}
+    dict for {code row} [dict get $measures codes] { lappend vbc [dict get $row vbc_v] }
     set result [dict create figures [tune_post::figures $measures] codes [dict create] \
-        lows [lows [tune_post::read_text $tune run.log]]]
+        lows [lows [tune_post::read_text $tune run.log]] vbc [tcl::mathfunc::max {*}$vbc] \
+        power_up [power_up [tune_post::read_text $tune run.log]]]
     set log [tune_post::read_text $tank run.log]
     foreach code $codes {
         set row [dict get $measures codes $code]
@@ -173,7 +214,7 @@ proc tuning::corner {tune tank} {
         dict set row fr [dict get $loaded fr]
         dict set row q [dict get $loaded q]
         dict set row rp [dict get $loaded rp]
-        dict set row phase [phase_at $freqs $re $im $f]
+        dict set row lag [follower_lag $tank $code]
         dict set row k [sensitivity $tank $code]
         dict set row dc [levels $log $code]
         dict set row load [levels $log $code tank_load]
@@ -181,17 +222,15 @@ proc tuning::corner {tune tank} {
         dict set result codes $code $row
     }
 
-    # the cut at the follower emitters puts the tank's resonance a little
-    # low, so the highest code can come out above it; the lags are then
-    # counted from that code's, which takes it for lag-free
-    set offset [expr {min(0.0, [dict get $result codes [lindex $codes end] phase])}]
-    dict set result offset $offset
+    # Leeson with Q lowered by the lag, as the budget takes it, and as the
+    # tank's phase slope takes it
     foreach code $codes {
         set row [dict get $result codes $code]
-        set lag [expr {[dict get $row phase] - $offset}]
-        dict set row lag $lag
+        set lag [dict get $row lag]
         dict set row qeff [expr {[dict get $row q] * cos($lag * acos(-1.0) / 180.0)}]
-        dict set row leeson [leeson [dict get $row f] [dict get $row q] $lag [dict get $row amp] [dict get $row rp]]
+        foreach {key power} {leeson 1 leeson_slope 2} {
+            dict set row $key [leeson [dict get $row f] [dict get $row q] $lag [dict get $row amp] [dict get $row rp] $power]
+        }
         dict set result codes $code $row
     }
     return $result
@@ -204,6 +243,27 @@ proc tuning::table {header rows} {
 proc tuning::generated {what} {
     set target [expr {$what eq "candidates" ? "candidates" : "tuning"}]
     return ".. generated by make $target (tclsh studies/tuning.tcl $what); do not edit\n"
+}
+
+# signoff sim ends with status 1 here, because the tune rows are about
+# vco; the log must hold nothing else that failed
+proc tuning::check_sim_log {text corners} {
+    set seen [dict create]
+    foreach line [split [string trimright $text] \n] {
+        if {[regexp {^row \w+, not measured: the row is about vco, and bench tune holds only vco_core$} $line]} continue
+        if {[regexp {^Not a sign-off\. Schematic of vco_core; runs in } $line]} { dict set seen end 1; continue }
+        if {[regexp {^tune (\w+): icc=} $line -> corner] && $corner in $corners} { dict set seen tune_$corner 1; continue }
+        if {[regexp {^tank (\w+): no line 'name = number' was printed$} $line -> corner] && $corner in $corners} {
+            dict set seen tank_$corner 1
+            continue
+        }
+        error "tuning: signoff sim printed '$line'"
+    }
+    foreach key [concat end [lmap corner $corners { list tune_$corner tank_$corner }]] {
+        foreach item $key {
+            if {![dict exists $seen $item]} { error "tuning: signoff sim's log has no line for $item" }
+        }
+    }
 }
 
 # the study's runs, as the table heads name them
@@ -225,7 +285,6 @@ proc tuning::main_table {runs} {
             lappend rows [list $corner $code \
                 [format %.3f [expr {[dict get $row f] / 1e9}]] \
                 [format %.3f [expr {[dict get $row fr] / 1e9}]] \
-                [format %.1f [dict get $row phase]] \
                 [format %.1f [dict get $row lag]] \
                 [format %.3f [dict get $row amp]] \
                 [format %.2f [dict get $row icc_ma]] \
@@ -236,11 +295,12 @@ proc tuning::main_table {runs} {
                 [format %.1f [dict get $row q]] \
                 [format %.1f [dict get $row qeff]] \
                 [format %.1f [dict get $row leeson]] \
+                [format %.1f [dict get $row leeson_slope]] \
                 [format %.0f [expr {[dict get $row k tail] / 1e9}]] \
                 [format %.0f [expr {[dict get $row k followers] / 1e9}]]]
         }
     }
-    table {corner code "f (GHz)" "tank (GHz)" "phase (deg)" "lag (deg)" "swing (V)" "Icc (mA)" "Vce (V)" "Vbc (V)" "Vbe rev (V)" "lv (V)" "Q_L" "Q_eff" "Leeson (dBc/Hz)" "df/dI tail (MHz/mA)" "df/dI followers (MHz/mA)"} $rows
+    table {corner code "f (GHz)" "tank (GHz)" "lag (deg)" "swing (V)" "Icc (mA)" "Vce (V)" "Vbc (V)" "Vbe rev (V)" "lv (V)" "Q_L" "Q_eff" "Leeson (dBc/Hz)" "Leeson, Q cos^2 (dBc/Hz)" "df/dI tail (MHz/mA)" "df/dI followers (MHz/mA)"} $rows
 }
 
 proc tuning::rows_table {runs limits} {
@@ -259,6 +319,19 @@ proc tuning::rows_table {runs limits} {
         if {[dict exists $limit min]} { lappend bounds "min [dict get $limit min]" }
         if {[dict exists $limit max]} { lappend bounds "max [dict get $limit max]" }
         lappend row [join $bounds ", "]
+        lappend rows $row
+    }
+
+    # the architecture's bound on forward Vbc, over every code
+    set row [list "forward Vbc (V)"]
+    dict for {corner run} $runs { lappend row [format %.3f [dict get $run vbc]] }
+    lappend rows [concat $row [list "max 0.4 (architecture)"]]
+
+    # while the supply ramps up in 1 ns, with ideal sinks
+    foreach {key name} {vce "Vce during power-up (V)" tail "TAIL during power-up, lowest (V)"} {
+        set row [list $name]
+        dict for {corner run} $runs { lappend row [format %.3f [dict get $run power_up $key]] }
+        lappend row "no row"
         lappend rows $row
     }
 
@@ -413,23 +486,25 @@ proc tuning::candidates_table {dir} {
             set folder [file join $dir ${name}_$side]
             set run [corner [file join $folder tune] [file join $folder tank]]
             set worst -1000.0
+            set slope -1000.0
             set code_worst ""
             dict for {code row} [dict get $run codes] {
                 if {[dict get $row leeson] > $worst} {
                     set worst [dict get $row leeson]
                     set code_worst $code
                 }
+                set slope [expr {max($slope, [dict get $row leeson_slope])}]
             }
             set figures [dict get $run figures]
             lappend rows [list $name [format %.0f [expr {1.5 * $side * $side + 0.08 * $side}]] \
                 [format %.3f [dict get $figures f_code8_ghz]] [format %.2f [dict get $figures span_pct]] \
                 [format %.1f [dict get $run codes 0 q]] [format %.3f [dict get $run codes 0 amp]] \
-                [format %.1f $worst] $code_worst \
+                [format %.1f $worst] $code_worst [format %.1f $slope] \
                 [format %.3f [dict get $figures vce_peak_v]] [format %.3f [dict get $figures lv_stress_v]] \
                 [format %.2f [dict get $figures icc_max_ma]]]
         }
     }
-    table {spiral "C_E MIM (fF)" "f code 8 (GHz)" "span (%)" "Q_L code 0" "swing code 0 (V)" "worst Leeson (dBc/Hz)" "at code" "Vce (V)" "lv (V)" "Icc (mA)"} $rows
+    table {spiral "C_E MIM (fF)" "f code 8 (GHz)" "span (%)" "Q_L code 0" "swing code 0 (V)" "worst Leeson (dBc/Hz)" "at code" "worst Leeson, Q cos^2 (dBc/Hz)" "Vce (V)" "lv (V)" "Icc (mA)"} $rows
 }
 
 # the thesis's table 5.2 rows at the tail currents nearest the grid's
@@ -449,7 +524,7 @@ proc tuning::grid_table {dir} {
         }
         lappend rows $row
     }
-    table [concat "each follower (mA)" [lmap tail $grid_tails { format "tail %s mA" $tail }]] $rows
+    table [list "each follower (mA)" {*}[lmap tail $grid_tails { format "tail %s mA" $tail }]] $rows
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "tuning.tcl"} {
@@ -470,6 +545,10 @@ if {[info exists argv0] && [file tail $argv0] eq "tuning.tcl"} {
                 exit 0
             }
             candidate_runs { puts [tuning::candidate_runs]; exit 0 }
+            sim_log {
+                tuning::check_sim_log [tune_post::read_text [file dirname $dir] [file tail $dir]] $tuning::corners
+                exit 0
+            }
             candidates - grid_table {
                 puts [tuning::generated $what]
                 puts [expr {$what eq "candidates" ? [tuning::candidates_table $dir] : [tuning::grid_table $dir]}]

@@ -425,6 +425,20 @@ test tune-post-3.8 "a sine that falls to 0.92 still oscillates" -body {
     tune_case::within [dict get [tune_post::frequency $times $values] f] 10e9 1e4
 } -result 1
 
+test tune-post-3.10 "a sine that grows to 1.13 over the window is not settled" -body {
+    lassign [tune_case::sine 10e9 2.5e-9 1e-12] times values
+    set rate [expr {log(1.13) / 2.3e-9}]
+    set values [lmap t $times v $values {expr {$v * exp($rate * $t)}}]
+    dict get [tune_post::frequency $times $values] f
+} -result 0.0
+
+test tune-post-3.11 "a sine that grows to 1.09 still oscillates" -body {
+    lassign [tune_case::sine 10e9 2.5e-9 1e-12] times values
+    set rate [expr {log(1.09) / 2.3e-9}]
+    set values [lmap t $times v $values {expr {$v * exp($rate * $t)}}]
+    tune_case::within [dict get [tune_post::frequency $times $values] f] 10e9 1e4
+} -result 1
+
 test tune-post-3.9 "a flat line" -body {
     lassign [tune_case::sine 10e9 2.5e-9 1e-12] times
     tune_post::frequency $times [lrepeat [llength $times] 0.0]

@@ -191,38 +191,127 @@ test tuning-1.14 "a negative resistance" -body {
     tuning::tank {*}[tuning_case::rlc 10.5e9 -1000.0]
 } -returnCodes error -result {tuning: the tank's resistance at resonance is not positive}
 
-# phase
+# lag of one waveform behind another
 
-test tuning-2.1 "9.8 GHz, below resonance" -body {
-    set phase [tuning::phase_at {*}[tuning_case::rlc 10.5e9 1000.0] 9.8e9]
-    list [expr {$phase > 0}] [tuning_case::within $phase [tuning_case::exact_phase 10.5e9 1000.0 9.8e9] 0.05]
-} -result {1 1}
+proc tuning_case::pair {lag_degrees {f 10.1e9}} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set tank {}
+    set base {}
+    for {set k 0} {$k <= 5200} {incr k} {
+        set t [expr {6e-9 + $k * 0.5e-12}]
+        set angle [expr {2.0 * $pi * $f * $t + 0.3}]
+        lappend times $t
+        lappend tank [expr {0.4 * sin($angle) + 0.05 * sin(3.0 * $angle)}]
+        lappend base [expr {0.1 * sin($angle - $lag_degrees * $pi / 180.0) + 0.02 * sin(2.0 * $angle)}]
+    }
+    list $times $tank $base
+}
 
-test tuning-2.2 "between two points, Q 40" -body {
-    set r [tuning_case::resistance 10.5e9 40.0]
-    set phase [tuning::phase_at {*}[tuning_case::rlc 10.5e9 $r] 10.4512e9]
-    tuning_case::within $phase [tuning_case::exact_phase 10.5e9 $r 10.4512e9] 0.05
+test tuning-2.1 "a base 65.7 degrees behind the tank" -body {
+    lassign [tuning_case::pair 65.7] times tank base
+    set wave [tune_post::frequency $times $tank]
+    tuning_case::within [tuning::lag $times $tank $base [dict get $wave f] [dict get $wave first]] 65.7 0.05
 } -result 1
 
-test tuning-2.3 "11.2 GHz, above resonance" -body {
-    set phase [tuning::phase_at {*}[tuning_case::rlc 10.5e9 1000.0] 11.2e9]
-    list [expr {$phase < 0}] [tuning_case::within $phase [tuning_case::exact_phase 10.5e9 1000.0 11.2e9] 0.05]
-} -result {1 1}
+test tuning-2.2 "a base 20 degrees ahead of the tank" -body {
+    lassign [tuning_case::pair -20.0] times tank base
+    set wave [tune_post::frequency $times $tank]
+    tuning_case::within [tuning::lag $times $tank $base [dict get $wave f] [dict get $wave first]] -20.0 0.05
+} -result 1
 
-test tuning-2.4 "the ends of the sweep" -body {
-    set sweep [tuning_case::rlc 10.5e9 1000.0]
-    lmap f {6e9 14e9} {
-        tuning_case::within [tuning::phase_at {*}$sweep $f] [tuning_case::exact_phase 10.5e9 1000.0 $f] 0.05
+test tuning-2.3 "the same pair the other way round" -body {
+    lassign [tuning_case::pair 65.7] times tank base
+    set wave [tune_post::frequency $times $tank]
+    tuning_case::within [tuning::lag $times $base $tank [dict get $wave f] [dict get $wave first]] -65.7 0.05
+} -result 1
+
+test tuning-2.4 "a lag past 180 degrees wraps" -body {
+    lassign [tuning_case::pair 200.0] times tank base
+    set wave [tune_post::frequency $times $tank]
+    tuning_case::within [tuning::lag $times $tank $base [dict get $wave f] [dict get $wave first]] -160.0 0.05
+} -result 1
+
+test tuning-2.5 "a flat base has no fundamental" -body {
+    lassign [tuning_case::pair 10.0] times tank
+    set wave [tune_post::frequency $times $tank]
+    tuning::lag $times $tank [lrepeat [llength $times] 0.0] [dict get $wave f] [dict get $wave first]
+} -returnCodes error -result {tuning: a waveform without a fundamental}
+
+test tuning-2.6 "too few periods" -body {
+    lassign [tuning_case::pair 10.0] times tank base
+    tuning::lag [lrange $times 0 300] [lrange $tank 0 300] [lrange $base 0 300] 10.1e9 6e-9
+} -returnCodes error -result {tuning: 1 whole periods, 5 or more needed for a lag}
+
+test tuning-2.7 "the base run of a code, read from its file" -body {
+    set folder [tuning_case::folder]
+    lassign [tuning_case::pair 50.9] times tank base
+    set text "time vdiff vbase\n"
+    foreach t $times a $tank b $base { append text [format "%.10e %.10e %.10e\n" $t $a $b] }
+    tuning_case::write [file join $folder tank_8_base.txt] $text
+    tuning_case::within [tuning::follower_lag $folder 8] 50.9 0.05
+} -result 1
+
+test tuning-2.8 "a dead base run" -body {
+    set folder [tuning_case::folder]
+    set text "time vdiff vbase\n"
+    for {set k 0} {$k < 100} {incr k} { append text [format "%.10e 0 0\n" [expr {6e-9 + $k * 0.5e-12}]] }
+    tuning_case::write [file join $folder tank_0_base.txt] $text
+    tuning::follower_lag $folder 0
+} -returnCodes error -result {tuning: the base run of code 0 does not oscillate}
+
+# power-up
+
+test tuning-11.1 "the greater Vce and the lower tail, from different codes" -body {
+    tuning::power_up "tune_startup code 0 vce_v 1.76 tail_min_v -0.2\ntune_startup code 15 vce_v 1.65 tail_min_v -1.64"
+} -result {vce 1.76 tail -1.64}
+
+test tuning-11.2 "the same the other way round" -body {
+    tuning::power_up "tune_startup code 0 vce_v 1.65 tail_min_v -1.64\ntune_startup code 15 vce_v 1.76 tail_min_v -0.2"
+} -result {vce 1.76 tail -1.64}
+
+test tuning-11.3 "a start-up line missing" -body {
+    tuning::power_up "tune_startup code 0 vce_v 1.65 tail_min_v -1.64"
+} -returnCodes error -result {tuning: no tune_startup line for code 15}
+
+test tuning-11.4 "a garbled start-up line" -body {
+    tuning::power_up "tune_startup code 0 vce_v high tail_min_v -1.64"
+} -returnCodes error -result {tuning: bad line 'tune_startup code 0 vce_v high tail_min_v -1.64'}
+
+# signoff sim's log
+
+proc tuning_case::sim_log {{extra {}}} {
+    set lines {}
+    foreach corner {tt ss_wcs} {
+        lappend lines "tune $corner: icc=-0.0079..-0.0074, vce_qp=1.09..1.24 and 17 more"
     }
-} -result {1 1}
+    lappend lines "row f_code8, not measured: the row is about vco, and bench tune holds only vco_core"
+    foreach corner {tt ss_wcs} {
+        lappend lines "tank $corner: no line 'name = number' was printed"
+    }
+    lappend lines {*}$extra "Not a sign-off. Schematic of vco_core; runs in build/study/tuning/spec"
+    join $lines \n
+}
 
-test tuning-2.5 "below the sweep" -body {
-    tuning::phase_at {*}[tuning_case::rlc 10.5e9 1000.0] 5.9e9
-} -returnCodes error -result {tuning: 5.9e+09 Hz lies outside the tank sweep}
+test tuning-10.1 "a log of runs that all ran" -body {
+    tuning::check_sim_log [tuning_case::sim_log] {tt ss_wcs}
+} -result {}
 
-test tuning-2.6 "above the sweep" -body {
-    tuning::phase_at {*}[tuning_case::rlc 10.5e9 1000.0] 14.1e9
-} -returnCodes error -result {tuning: 1.41e+10 Hz lies outside the tank sweep}
+test tuning-10.2 "a run that failed" -body {
+    tuning::check_sim_log [tuning_case::sim_log {"tune ff_bcs: ngspice failed: see run.log"}] {tt ss_wcs}
+} -returnCodes error -result {tuning: signoff sim printed 'tune ff_bcs: ngspice failed: see run.log'}
+
+test tuning-10.3 "a row that failed for another reason" -body {
+    tuning::check_sim_log [tuning_case::sim_log {"row span, failed: 4.2 (at least 5.0) at tt"}] {tt ss_wcs}
+} -returnCodes error -result {tuning: signoff sim printed 'row span, failed: 4.2 (at least 5.0) at tt'}
+
+test tuning-10.4 "a corner that did not run" -body {
+    tuning::check_sim_log [tuning_case::sim_log] {tt ss_wcs ff_bcs}
+} -returnCodes error -result {tuning: signoff sim's log has no line for tune_ff_bcs}
+
+test tuning-10.5 "an empty log" -body {
+    tuning::check_sim_log "" {tt}
+} -returnCodes error -result {tuning: signoff sim's log has no line for end}
 
 # leeson
 
@@ -245,6 +334,11 @@ test tuning-3.3 "a phase of 60 degrees adds 6.02 dB" -body {
     set difference [expr {[tuning::leeson 10e9 10.0 60.0 0.6 690.0] - [tuning::leeson 10e9 10.0 0.0 0.6 690.0]}]
     list [format %.2f $difference] [tuning_case::within $difference [expr {20.0 * log10(2.0)}] 1e-9]
 } -result {6.02 1}
+
+test tuning-3.12 "the phase slope's Q cos^2 at 60 degrees adds 12.04 dB" -body {
+    set base [tuning::leeson 10e9 10.0 0.0 0.6 690.0]
+    tuning_case::within [expr {[tuning::leeson 10e9 10.0 60.0 0.6 690.0 2] - $base}] [expr {40.0 * log10(2.0)}] 1e-9
+} -result 1
 
 test tuning-3.4 "a phase of -60 degrees adds the same" -body {
     expr {[tuning::leeson 10e9 10.0 -60.0 0.6 690.0] == [tuning::leeson 10e9 10.0 60.0 0.6 690.0]}
