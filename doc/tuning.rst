@@ -18,7 +18,7 @@ the five corners of the specification, a grid of currents at tt, and the DAC's
 noise deck. CI writes them again on every landing and fails on a difference.
 The comparison of tank spirals is written by ``make candidates`` (about 50 CPU
 minutes at tt, not in CI). The tables as committed were made by both commands
-at commit acbe06b, and ``make tuning`` gave the same tables again there.
+at commit 6ea41b9, and ``make tuning`` gave the same tables again there.
 
 Circuit
 -------
