@@ -4,6 +4,7 @@ vco_core tank: loaded resonance and Q, and the frequency's sensitivity to each D
 * follower current by whole units
 .param iu=66.7u n0=7 nt=41 code=0 dtail=0 dfol=0 cbreak=1e-18 bbreak=1e-18 zac=1 yac=0
 .param kick=1m kick_at=0.1n kick_width=100p
+.param ivb=0 ivk=0 ict=0
 
 Vcc vcc 0 {vdd}
 Xdut vcc 0 tail folp foln outp outn vco_core
@@ -26,6 +27,12 @@ Iz xdut.tn xdut.tp dc 0 ac {zac}
 Cfp xdut.bp 0 {bbreak}
 Cfn xdut.bn 0 {bbreak}
 Iy 0 xdut.ep dc 0 ac {yac}
+
+* a step of current into each bias node gives its voltage and frequency
+* shift, and so the node's df/dV
+Ivb 0 xdut.vb {ivb}
+Ivk 0 xdut.vk {ivk}
+Ict 0 xdut.ct {ict}
 
 .control
 set num_threads=1
@@ -51,6 +58,22 @@ foreach c 0 8 15
   let dc_vo = v(xdut.vo)
   let dc_bt = v(xdut.bt)
   echo "tank_dc code $c ct $&dc_ct tp $&dc_tp ep $&dc_ep bp $&dc_bp tail $&dc_tail fol $&dc_fol vb $&dc_vb vk $&dc_vk vo $&dc_vo bt $&dc_bt"
+
+  * noise of the bias nodes at 1 MHz, with the loop closed
+  alterparam cbreak = 1e-18
+  reset
+  noise v(xdut.vb) iz lin 1 1meg 1meg
+  let noise_vb = onoise_spectrum
+  echo "tank_noise code $c node vb v $&noise_vb"
+  noise v(xdut.vk) iz lin 1 1meg 1meg
+  let noise_vk = onoise_spectrum
+  echo "tank_noise code $c node vk v $&noise_vk"
+  noise v(xdut.ct) iz lin 1 1meg 1meg
+  let noise_ct = onoise_spectrum
+  echo "tank_noise code $c node ct v $&noise_ct"
+  alterparam cbreak = 1
+  reset
+  op
 
   * what loads a follower's emitter: the MIM and the junction and
   * diffusion capacitances of the devices on that node
@@ -121,6 +144,40 @@ foreach c 0 8 15
   let vdiff = v(xdut.tp) - v(xdut.tn)
   linearize vdiff
   wrdata tank_{$c}_fol_down.txt vdiff
+  alterparam dfol = 0
+
+  alterparam ivb = 20u
+  reset
+  op
+  let step_vb = v(xdut.vb)
+  echo "tank_step code $c node vb v $&step_vb"
+  tran 0.5p 9n 6n
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  linearize vdiff
+  wrdata tank_{$c}_vb_up.txt vdiff
+  alterparam ivb = 0
+
+  alterparam ivk = 5u
+  reset
+  op
+  let step_vk = v(xdut.vk)
+  echo "tank_step code $c node vk v $&step_vk"
+  tran 0.5p 9n 6n
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  linearize vdiff
+  wrdata tank_{$c}_vk_up.txt vdiff
+  alterparam ivk = 0
+
+  alterparam ict = 1m
+  reset
+  op
+  let step_ct = v(xdut.ct)
+  echo "tank_step code $c node ct v $&step_ct"
+  tran 0.5p 9n 6n
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  linearize vdiff
+  wrdata tank_{$c}_ct_up.txt vdiff
+  alterparam ict = 0
 end
 .endc
 .end

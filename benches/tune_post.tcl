@@ -542,9 +542,286 @@ proc tune_post::figures {measures} {
     return $figures
 }
 
-# the lines for stdout: one a code, one a start-up, then the figures
-proc tune_post::report {dir} {
+# the npn13G2 and sg13_lv instances of .subckt vco_core, as a dict of
+# name in lower case without its X to npn or lv
+proc tune_post::instances {text} {
+    set cards {}
+    foreach line [split [string map {\r {}} $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    set inside 0
+    set found 0
+    set devices [dict create]
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} [string tolower $card] =]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt" && [lindex $words 1] eq "vco_core"} {
+            if {$found} { error "tune_post: the netlist defines vco_core twice" }
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $first 0] eq "."} continue
+        set plain [lsearch -all -inline -not -regexp [lrange $words 1 end] {=|^params:$}]
+        set model [lindex $plain end]
+        if {$model eq "npn13g2"} {
+            set kind npn
+        } elseif {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            set kind lv
+        } else {
+            continue
+        }
+        if {[llength $plain] != 5} { error "tune_post: $first of vco_core has [expr {[llength $plain] - 1}] terminals, 4 expected" }
+        set name [regsub {^x} $first {}]
+        if {[dict exists $devices $name]} { error "tune_post: vco_core holds $name twice" }
+        dict set devices $name $kind
+    }
+    if {!$found} { error "tune_post: the netlist has no .subckt vco_core" }
+    if {$inside} { error "tune_post: .subckt vco_core has no .ends" }
+    return $devices
+}
+
+# one line of run.log against its form of keys and kinds, as a dict
+proc tune_post::fields {line form} {
+    variable codes
+    set words [regexp -all -inline {\S+} $line]
+    set line [string trim $line]
+    if {[llength $words] != [llength $form] + 1} { error "tune_post: bad line '$line'" }
+    set row [dict create]
+    foreach {key kind} $form {key_found value} [lrange $words 1 end] {
+        if {$key ne $key_found} { error "tune_post: bad line '$line'" }
+        switch -- $kind {
+            code {
+                if {![regexp {^[-+]?[0-9]+$} $value]} { error "tune_post: bad line '$line'" }
+                scan $value %d value
+                if {$value < 0 || $value >= $codes} {
+                    error "tune_post: code $value is outside 0..[expr {$codes - 1}] in '$line'"
+                }
+            }
+            name {
+                if {![regexp {^[a-z0-9_]+$} $value]} { error "tune_post: bad line '$line'" }
+            }
+            number {
+                if {![is_number $value]} { error "tune_post: bad line '$line'" }
+                set value [scan $value %g]
+            }
+        }
+        dict set row $key $value
+    }
+    return $row
+}
+
+# the tune_device and tune_lv lines: a dict of npn and lv, each a dict of
+# code to device to its columns
+proc tune_post::parse_devices {text} {
+    set forms {
+        tune_device {npn {code code dev name vce_v number vbc_v number vbe_rev_v number}}
+        tune_lv {lv {code code dev name lv_v number}}
+    }
+    set found [dict create npn {} lv {}]
+    foreach line [split $text \n] {
+        set head [lindex [regexp -inline {\S+} $line] 0]
+        if {![string match tune_device* $head] && ![string match tune_lv* $head]} continue
+        if {![dict exists $forms $head]} { error "tune_post: bad line '[string trim $line]'" }
+        lassign [dict get $forms $head] kind form
+        set row [fields $line $form]
+        set code [dict get $row code]
+        set device [dict get $row dev]
+        if {[dict exists $found $kind $code $device]} { error "tune_post: code $code lists $device twice" }
+        dict set found $kind $code $device [dict remove $row code dev]
+    }
+    return $found
+}
+
+# the tune_trough lines: a dict of code to tail, folp and foln
+proc tune_post::parse_troughs {text} {
+    variable codes
+    set troughs [dict create]
+    foreach line [split $text \n] {
+        set head [lindex [regexp -inline {\S+} $line] 0]
+        if {![string match tune_trough* $head]} continue
+        if {$head ne "tune_trough"} { error "tune_post: bad line '[string trim $line]'" }
+        set row [fields $line {code code tail_min_v number folp_min_v number foln_min_v number}]
+        set code [dict get $row code]
+        if {[dict exists $troughs $code]} { error "tune_post: code $code has two tune_trough lines" }
+        dict set troughs $code [dict create tail [dict get $row tail_min_v] \
+            folp [dict get $row folp_min_v] foln [dict get $row foln_min_v]]
+    }
+    set missing {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $troughs $code]} { lappend missing $code }
+    }
+    if {[llength $missing]} {
+        error "tune_post: no tune_trough line for code[expr {[llength $missing] > 1 ? "s" : ""}] [join $missing {, }]"
+    }
+    return $troughs
+}
+
+# the worst of the device lines at each code, checked against the netlist
+# and against the tune_code lines in rows
+proc tune_post::worst_devices {rows devices instances} {
+    variable codes
+    set expected [dict create npn {} lv {dac_tail dac_folp dac_foln}]
+    dict for {name kind} $instances { dict lappend expected $kind $name }
+    if {![llength [dict get $expected npn]]} { error "tune_post: vco_core holds no npn13G2" }
+    set heads {npn tune_device lv tune_lv}
+
+    # the netlist against the devices, then the devices against the netlist
+    foreach kind {npn lv} {
+        foreach name [dict get $expected $kind] {
+            set missing {}
+            for {set code 0} {$code < $codes} {incr code} {
+                if {![dict exists $devices $kind $code $name]} { lappend missing $code }
+            }
+            if {[llength $missing] == $codes} {
+                error "tune_post: the deck does not measure $name: no [dict get $heads $kind] line at any code"
+            }
+            if {[llength $missing]} {
+                error "tune_post: no [dict get $heads $kind] line for $name at code[expr {[llength $missing] > 1 ? "s" : ""}] [join $missing {, }]"
+            }
+        }
+    }
+    foreach kind {npn lv} {
+        dict for {code found} [dict get $devices $kind] {
+            foreach name [dict keys $found] {
+                if {$name in [dict get $expected $kind]} continue
+                if {[dict exists $instances $name]} {
+                    error "tune_post: a [dict get $heads $kind] line names $name, which is no [expr {$kind eq "npn" ? "npn13G2" : "sg13_lv device"}]"
+                }
+                error "tune_post: a [dict get $heads $kind] line names $name, which vco_core does not hold"
+            }
+        }
+    }
+
+    # the worst against the tune_code line
+    set worst [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        foreach {kind key} {npn vce_v npn vbc_v npn vbe_rev_v lv lv_v} {
+            set value {}
+            dict for {name row} [dict get $devices $kind $code] {
+                if {$value eq "" || [dict get $row $key] > $value} {
+                    set value [dict get $row $key]
+                    set holder $name
+                }
+            }
+            set stated [dict get $rows $code $key]
+            if {abs($stated - $value) > 1e-6 * max(abs($stated), abs($value))} {
+                error [format "tune_post: the tune_code line of code %d has %s %.9g, its worst device %.9g (%s)" \
+                    $code $key $stated $value $holder]
+            }
+            dict set worst $code $key $value
+        }
+    }
+    return $worst
+}
+
+# the DAC's 1 % compliance points: a dict of case {corner temp vdd} to
+# code to tail, folp and foln
+proc tune_post::parse_compliance {text} {
+    variable codes
+    set cases [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} continue
+        set bad "tune_post: compliance.txt line $number does not parse: '[string trim $line]'"
+        if {[llength $words] != 14} { error $bad }
+        lassign $words case corner temp_key temp vdd_key vdd code_key code
+        if {$case ne "case" || $temp_key ne "temp" || $vdd_key ne "vdd" || $code_key ne "code"
+                || ![is_number $temp] || ![is_number $vdd] || ![regexp {^[0-9]+$} $code]} {
+            error $bad
+        }
+        scan $code %d code
+        if {$code >= $codes} { error $bad }
+        set points [dict create]
+        foreach {key value} [lrange $words 8 end] output {tail folp foln} {
+            if {$key ne "${output}_1pct_v" || ![is_number $value]} { error $bad }
+            dict set points $output [scan $value %g]
+        }
+        set key [list $corner [scan $temp %g] [scan $vdd %g]]
+        if {[dict exists $cases $key $code]} {
+            error "tune_post: compliance.txt lists code $code of [case_name $key] twice"
+        }
+        dict set cases $key $code $points
+    }
+    if {![dict size $cases]} { error "tune_post: compliance.txt holds no case" }
+    dict for {key points} $cases {
+        set missing {}
+        for {set code 0} {$code < $codes} {incr code} {
+            if {![dict exists $points $code]} { lappend missing $code }
+        }
+        if {[llength $missing]} {
+            error "tune_post: compliance.txt has no code[expr {[llength $missing] > 1 ? "s" : ""}] [join $missing {, }] for [case_name $key]"
+        }
+    }
+    return $cases
+}
+
+proc tune_post::case_name {key} {
+    lassign $key corner temp vdd
+    format "%s at %g degC and %g V" $corner $temp $vdd
+}
+
+# the points of the corner, temperature and supply of the run, or an
+# empty dict
+proc tune_post::compliance_points {cases corner temp vdd} {
+    foreach what {temp vdd} {
+        if {![is_number [set $what]]} { error "tune_post: the run's $what '[set $what]' is not a number" }
+    }
+    dict for {key points} $cases {
+        lassign $key case_corner case_temp case_vdd
+        if {$case_corner eq $corner && abs($case_temp - [scan $temp %g]) <= 1e-9
+                && abs($case_vdd - [scan $vdd %g]) <= 1e-9} {
+            return $points
+        }
+    }
+    return {}
+}
+
+# a line for each code and output, and the least margin in mV
+proc tune_post::margins {troughs points} {
+    variable codes
+    set lines {}
+    set least {}
+    for {set code 0} {$code < $codes} {incr code} {
+        foreach output {tail folp foln} {
+            set trough [dict get $troughs $code $output]
+            set point [dict get $points $code $output]
+            set margin [expr {($trough - $point) * 1e3}]
+            lappend lines [format "trough code %d output %s trough_v %.6g point_v %.6g margin_mv %.6g" \
+                $code $output $trough $point $margin]
+            if {$least eq "" || $margin < $least} { set least $margin }
+        }
+    }
+    list $lines $least
+}
+
+# the lines for stdout: one a code, one a start-up, the troughs, then the
+# figures; case is the run's corner, temp and vdd
+proc tune_post::report {dir netlist compliance case} {
+    set instances [instances $netlist]
+    set log [read_text $dir run.log]
+    set worst [worst_devices [parse_log $log] [parse_devices $log] $instances]
+    set troughs [parse_troughs $log]
+    set points [compliance_points [parse_compliance $compliance] \
+        [dict get $case corner] [dict get $case temp] [dict get $case vdd]]
+
     set measures [measure $dir]
+    dict for {code columns} $worst {
+        dict for {key value} $columns { dict set measures codes $code $key $value }
+    }
     set lines {}
     dict for {code row} [dict get $measures codes] {
         set line [format "code %d f_ghz %.9g amp_v %.6g" $code [expr {[dict get $row f] / 1e9}] [dict get $row amp]]
@@ -556,16 +833,44 @@ proc tune_post::report {dir} {
     dict for {code startup} [dict get $measures startups] {
         lappend lines [format "startup code %d ns %.6g amp_v %.6g" $code [dict get $startup ns] [dict get $startup amp]]
     }
-    dict for {name value} [figures $measures] {
+
+    # troughs beside the 1 % points
+    set figures [figures $measures]
+    if {[dict size $points]} {
+        lassign [margins $troughs $points] margin_lines least
+        lappend lines {*}$margin_lines
+        dict set figures trough_margin_mv $least
+    } else {
+        lappend lines "trough none: no 1 % points for [dict get $case corner] at [dict get $case temp] degC and [dict get $case vdd] V"
+    }
+
+    dict for {name value} $figures {
         set digits [expr {$name eq "f_code8_ghz" ? 9 : 6}]
         lappend lines [format "%s = %.*g" $name $digits $value]
     }
     return $lines
 }
 
+# options -netlist and -compliance stand in for the run folder's
+# cells.spice and the project's doc/tuning/compliance.txt
 if {[info exists argv0] && [file tail $argv0] eq "tune_post.tcl"} {
     set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
-    if {[catch {puts [join [tune_post::report $dir] \n]} message]} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set paths [dict create -netlist [file join $dir cells.spice] -compliance [file join $root doc tuning compliance.txt]]
+    if {[catch {
+        if {[llength $argv] % 2} { error "tune_post: options come in pairs: '$argv'" }
+        foreach {option path} $argv {
+            if {![dict exists $paths $option]} { error "tune_post: unknown option '$option'" }
+            dict set paths $option $path
+        }
+        set case [dict create]
+        foreach {key name} {corner SIGNOFF_CORNER temp SIGNOFF_TEMP vdd SIGNOFF_VDD} {
+            if {![info exists env($name)]} { error "tune_post: $name is not set" }
+            dict set case $key $env($name)
+        }
+        set texts [lmap path [dict values $paths] { tune_post::read_text [file dirname $path] [file tail $path] }]
+        puts [join [tune_post::report $dir {*}$texts $case] \n]
+    } message]} {
         puts stderr $message
         exit 1
     }

@@ -532,3 +532,172 @@ architecture. The rows below are the ones that the tuning study covers.
      - The DAC's sizes in its reference and the ``dac`` bench
      - open: the study takes Iu = 66.7 uA, N0 = 7 and NT = 41, and its noise
        deck draws units of two 33.3 uA leaves; ``tune_dac`` is not drawn yet
+
+Review of the core's bias window
+--------------------------------
+
+The corner crossings found the tail and the follower cascode emitters
+outside the DAC's window at both ends, and the architecture's Bias window
+section was added. Findings 25 to 28 come from those crossings. The chosen
+bias (The tuning study, section Bias window) then went, with the
+requirements and the architecture, to one reviewer who had not worked on it,
+before the core is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 20 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 25
+     - With every bias a divider from ``VCC``, the tail's crest, which the
+       DAC's lv drain sees, reached 1.544 V at ff_bcs and 1.420 V at
+       ss_wcs, 125 degC and 2.625 V, against the 1.32 V row.
+     - high
+     - The follower bases are clamped by three diodes that conduct only
+       hot, and the common node by a second stack, so the tail comes down
+       hot without raising the pair's Vce.
+     - ``lv_stress_hot`` on ``vco``; the bias table and the crossings table
+       of the tuning study
+     - open: on the schematic the crest is at most 1.203 V (ff_bcs) and
+       1.133 V (ss_wcs) there, so the row holds with 0.1 V of margin; the
+       row waits for ``vco``
+   * - 26
+     - A cascode under the tail costs its Vbe less the allowed 0.4 V of
+       forward Vbc, more than the room between the tail's trough and the
+       ``TAIL`` output's 1 % point.
+     - high
+     - No series device on the tail; the bias holds the window instead.
+     - The window table of the tuning study
+     - open: the trough clears the 1 % point by 111 mV or more at -40 degC
+       and 2.375 V on the schematic; the real DAC is not under the core yet
+   * - 27
+     - The tune deck listed its ten npn13G2 by hand and probed the ``TAIL``
+       pin, so a device added to the core went unmeasured.
+     - medium
+     - ``tools/tune_deck.tcl`` writes the deck from the core's netlist, and
+       the post script fails when a device of the netlist has no line or a
+       line names no device; each trough is printed beside its 1 % point.
+     - ``tests/tune_deck.test`` and ``tests/tune_post.test``
+     - closed on the schematic; the extracted top cell renames devices, and
+       its check is the top cell's
+   * - 28
+     - Cold with the supply low, the divider left the tail 50 mV and the
+       cascode emitters 30 mV above their 1 % points at ff_wcs, and the
+       pair at 1.411 V.
+     - medium
+     - The follower bases follow ``VCC`` cold, and the cascode bases take a
+       Vbe plus a share of the supply, so both troughs rise cold.
+     - The cold rows on ``vco``; the window table
+     - open: 111 mV and 146 mV of margin and a pair Vce of 1.295 V on the
+       schematic; the rows wait for ``vco``
+   * - 29
+     - The ``tune`` bench holds the DAC as ideal sinks, but the DAC noise
+       deck puts 0.53 to 0.61 pF of steering-switch drain on ``TAIL``. With
+       0.53 pF on ``TAIL`` the span falls to 4.32 % at tt and 4.13 % at
+       ff_bcs (27 degC), against the 5 % row, the smallest step to 3.9 MHz,
+       and the lv stress at ff_bcs, 125 degC and 2.625 V rises to 1.339 V,
+       over the 1.32 V row (``signoff sim signoff/vco.toml tune --schematic
+       --corner tt,ff_bcs --at ctail=0.53e-12``).
+     - high
+     - The bench gains ``ctail``, a capacitance on ``TAIL`` that is 0 unless
+       a run sets it. The DAC's drains on ``TAIL`` are to be kept small or
+       isolated, and the core centred again with the DAC's own capacitance,
+       before ``vco`` is drawn.
+     - The ``tune`` rows on ``vco`` with the real DAC
+     - open (``study:tail_capacitance``)
+   * - 30
+     - Cold with the supply high the clamp on ``VB`` is off, so the tail's
+       crest follows ``VCC``. At ff_bcs with bcs passives, -40 degC and
+       2.625 V it comes within a few millivolts of the 1.32 V bound that the
+       window sets at every crossing (crossings table, case
+       ``fast_bcs_cold_high``).
+     - high
+     - A clamp whose knee falls less steeply than three Vbe would hold
+       ``VB`` under about 2.45 V cold. A Vbe multiplier with an rhigh lower
+       leg was tried on the schematic, in runs that were not kept, and held
+       ``VB`` far too low cold, so the diode stack stays. Not fixed.
+     - The crossings table of the tuning study (case ``fast_bcs_cold_high``)
+     - open (``study:window_crest_cold``)
+   * - 31
+     - The pair's peak Vce reaches 1.427 V at ff_wcs, 125 degC and 2.625 V
+       (table of the rows kept from the crossings), over the 1.4 V target of
+       the window. The
+       common node hangs from the PMOS diode, whose drop follows the MOS
+       corner, while the tail follows the HBT corner; the stack on ``CT``
+       conducts little at hbt wcs.
+     - medium
+     - ``CT`` taken from a drop that follows the same devices as ``VB``.
+       Two other ways were tried on the schematic in runs that were not
+       kept: diodes of two emitters in ``QV``, which lowered the tail and
+       raised this Vce further, and an npn follower from ``VB`` in place of
+       ``MCT``, which drove the pair's forward Vbc far past 0.4 V. Neither
+       held both bounds. Not fixed.
+     - The rows kept from the crossings and the crossings table
+     - open (``study:window_pair_vce``)
+   * - 32
+     - The follower bases now follow ``VCC`` with a gain of about 0.42 at
+       27 degC while ``CT`` follows it fully, so the two frequency
+       sensitivities no longer cancel as they did with the dividers: 141,
+       82 and 35 MHz/V of supply pushing at codes 0, 8 and 15 at tt
+       (``signoff sim signoff/vco.toml tune --schematic --corner tt --at
+       temp=27 --at vdd=2.45,2.55``). 100 nV/rtHz on ``VCC`` at 1 MHz would
+       give about -100 dBc/Hz at code 0.
+     - medium
+     - The same fix as finding 31, one reference for ``VB`` and ``CT``; the
+       specification has no pushing row, and the supply's noise is the
+       user's. Not fixed.
+     - none yet
+     - open (``study:supply_pushing``)
+   * - 33
+     - Each diode of ``QV1`` to ``QV3`` is one emitter. By hand, three Vbe
+       of about 0.73 V at 125 degC hold ``VB`` near 2.19 V, so with the
+       supply at 2.625 V the 1.31 kohm of ``RV1`` carries about
+       (2.625 - 2.19) / 1310 = 0.33 mA, over the 0.25 mA an emitter that the
+       core's current-density budget allows.
+     - medium
+     - Two emitters a diode lower the clamp's knee by about 50 mV, which
+       raises the pair's Vce at ff_wcs hot (finding 31); the knee and the
+       density are to be set together. Not fixed.
+     - The core's current-density table
+     - open (``study:clamp_current_density``)
+   * - 34
+     - Hot with the supply low the cascode bases fall with the supply while
+       the DAC's 1 % points rise with temperature, so at ff_wcs, 125 degC
+       and 2.375 V the follower cascode emitters come close to their 1 %
+       point.
+     - medium
+     - The window table asks for the margin only cold; the case is in the
+       crossings table with its own 1 % points.
+     - The crossings table (case ``fast_wcs_hot_low``)
+     - open: see the table
+   * - 35
+     - The CT node's noise, about 11 nV/rtHz at 1 MHz with the halved PMOS
+       (``tank`` bench), is frequency noise through df/dV of ``CT``.
+     - low
+     - The bias nodes ``VB``, ``VK`` and ``CT`` enter the bias-noise figure
+       with their own df/dV and noise from the ``tank`` bench.
+     - The noise tables of the tuning study
+     - closed: the worst figure is -109.4 dBc/Hz (ss_wcs, code 0), 4.4 dB
+       under the budget, with ``CT`` at -114.0 dBc/Hz
+   * - 36
+     - The clamps draw about 0.9 mA (``QT``) and 0.34 mA (``QV``) at
+       125 degC and 2.625 V, so the bias takes over 1 mA there against the
+       0.5 mA of the budget's reference and bias line.
+     - low
+     - The supply current still falls hot (8.47 mA against 8.92 mA at
+       ff_bcs, 125 degC and 2.625 V), because the buffer follows the lower
+       follower emitters.
+     - The bias table of the tuning study
+     - open: the budget line is a design target at 27 degC
+
+The reviewer also checked, and found fine on the schematic, the tune rows at
+the five corners, the cold troughs with bcs and wcs passives, a single
+operating point over a supply sweep up and down with the DAC noise deck in
+place of the sinks, and start-up with that deck. The extracted layout, the
+real DAC, the phase noise by the impulse sensitivity method, supply ramps
+slower than 1 ns and MOS and rppd mismatch were not checked.

@@ -14,11 +14,16 @@ and ideal sinks in place of the DAC's three outputs.
 
 The tables under ``doc/tuning/`` are written by ``make tuning``, which runs
 the ``tune`` and ``tank`` benches through ``signoff sim ... --schematic`` at
-the five corners of the specification, a grid of currents at tt, and the DAC's
-noise deck. CI writes them again on every landing and fails on a difference.
-The comparison of tank spirals is written by ``make candidates`` (about 50 CPU
-minutes at tt, not in CI). The tables as committed were made by both commands
-at commit 6ea41b9, and ``make tuning`` gave the same tables again there.
+the five corners of the specification and at the points of the rows kept
+from the corner crossings, a grid of currents at tt, and the DAC's noise deck.
+CI writes them again on every landing and fails on a difference. Three
+tables are written outside CI: the comparison of tank spirals by ``make
+candidates`` (about 50 CPU minutes at tt), the comparison of biases by
+``make bias`` and the crossings by ``make crossings`` (about 20 CPU minutes
+each). The candidates table was made at commit 6ea41b9; the spiral and the
+tank have not changed since, and the bias has, so that table stands for the
+choice of spiral only. The other tables were made on the sources of the
+commit that brought the bias window.
 
 Circuit
 -------
@@ -78,12 +83,24 @@ Each row below is one device of each half, P and N, unless it is shared.
      - buffer tail, about 3 mA
    * - ``MCT``
      - sg13_lv_pmos
-     - 120 um (24 fingers) by 0.13 um, diode
+     - 60 um (12 fingers) by 0.13 um, diode
      - holds ``CT`` 0.5 to 0.7 V below ``VCC``
-   * - ``RV1``, ``RV2``; ``RK1``, ``RK2``; ``RO1``, ``RO2``
+   * - ``QT1`` to ``QT3``
+     - npn13G2
+     - 8 emitters each, diodes in series
+     - from ``CT`` to ground; conduct only hot, and pull ``CT`` down there
+   * - ``RV1``; ``QV1`` to ``QV3``
+     - rppd; npn13G2
+     - 1 um by 4.8 um; one emitter each, diodes in series
+     - ``VB`` a few mV under ``VCC`` when cold, held near three Vbe above ground when hot
+   * - ``RK1``, ``RK2``, ``QK1``
+     - rppd, npn13G2
+     - 0.5 um by 26 um and by 32 um, then a diode of one emitter
+     - ``VK``, one Vbe plus 0.55 of the rest of ``VCC``
+   * - ``RO1``, ``RO2``
      - rppd
-     - dividers of about 25, 30 and 25 kohm
-     - ``VB`` (2.43 V), ``VK`` (1.64 V) and ``VO`` (2.39 V)
+     - divider of about 25 kohm
+     - ``VO`` (2.39 V), which follows ``VCC`` as the output loads do
    * - ``CCT``, ``CV``, ``CK``, ``CO``
      - cap_cmim
      - 26 um by 26 um, 1 pF
@@ -129,10 +146,11 @@ Voltage window
 --------------
 
 The DC levels at the operating point are below. ``CT`` moves with the MOS
-corner, since ``MCT`` sets it, and by about 0.13 V over the codes, since the
-tail current that it carries falls by 2 mA. The follower bases sit at ``VB``
-less their base current's drop, and the pair's bases and the tail follow them
-down by one and two Vbe.
+corner, since ``MCT`` sets it, and by about 0.18 V over the codes, since the
+tail current that it carries falls by 2 mA. ``VB`` sits 0.12 to 0.14 V under
+``VCC`` at 27 degC, where the clamp on it already carries about 0.1 mA. The
+follower bases sit at ``VB`` less their base current's drop, and the pair's
+bases and the tail follow them down by one and two Vbe.
 
 .. include:: tuning/levels.rst
 
@@ -145,7 +163,7 @@ current-limited pair swings about (2/pi) I_tail Rp cos(phi) differentially,
 with Rp the tank's differential resistance.
 The pair's base-collector junction is forward biased at the crest past the
 architecture's 0.4 V bound at codes 0 and 8 (main table, below), and by up
-to 0.76 V over all the codes (ss_bcs, rows table). The bound allows this
+to 0.77 V over all the codes (ss_bcs, rows table). The bound allows this
 where every row is still met. The ``tune`` rows are (Results, below), but
 the ``pnoise`` rows are not measured yet, so the saturation stays on the
 pending list (``study:saturation``). Three other
@@ -154,12 +172,15 @@ tuning non-monotonic and raised the swing, a higher ``CT`` raised the pair's
 peak Vce at ff_wcs toward the row, and a smaller Iu cost code 0 phase noise.
 Those runs were not kept.
 
-The peak Vce is at most 1.353 V (ff_wcs, code 15), under the 1.4 V design
+The peak Vce is at most 1.335 V (ff_wcs, code 15), under the 1.4 V design
 target. No base-emitter junction is ever reversed, because the tail
-follows the higher of the two bases. The tail node's crest reaches 1.291 V
-(ff_bcs), 29 mV under the 1.32 V row for the DAC's lv devices, and the
+follows the higher of the two bases. The tail node's crest reaches 1.219 V
+(ff_bcs), 101 mV under the 1.32 V row for the DAC's lv devices, and the
 bench counts it as an lv terminal voltage, together with the follower sinks'
-crests and the drop across ``MCT``.
+crests and the drops across ``MCT``. The bench measures every npn13G2 and
+sg13_lv device of the netlist, because ``tools/tune_deck.tcl`` writes its
+deck from the core's netlist and the post script fails when a device has no
+line.
 
 The rows judge the settled swing. While the supply comes up in the bench's
 1 ns ramp, the buffer cascodes reach 2.2 to 2.3 V Vce (rows table), because
@@ -167,6 +188,107 @@ The rows judge the settled swing. While the supply comes up in the bench's
 pull ``TAIL`` to -1.6 V, which a real DAC output cannot. The decoupling of the
 bias network and the ramp are to be set with the real DAC outputs before
 ``vco`` is laid out (``study:power_up``).
+
+Bias window
+-----------
+
+With every bias node a divider from ``VCC``, the tail sat two Vbe under a
+follower base that moved with the supply, so it rose about 0.2 V from 27 to
+125 degC and followed the supply nearly one to one. At 125 degC and 2.625 V
+its crest reached 1.55 V (ff_bcs) against the 1.32 V row for the DAC's lv
+drain, and at -40 degC and 2.375 V its trough and the follower cascode
+emitters fell to within a few millivolts of the DAC's 1 % points. The bias
+now has to hold the window of the architecture (Bias window): the tail's
+crest at most 1.27 V hot with the supply high (1.22 V for the margin of the
+``lv_stress_hot`` row), the troughs at least 50 mV above the 1 % points cold
+with the supply low, and the pair's and the cascodes' peak Vce under 1.4 V.
+
+The cold end leaves no room below ``VCC``. There the follower bases must sit
+within about 20 mV of the supply for the tail's trough to clear its point,
+so no current source can feed them. The follower bases are therefore taken
+from ``VCC`` through ``RV1`` as before, and a stack of three diodes
+(``QV1`` to ``QV3``) holds them from above ground. Cold, three Vbe exceed
+the supply and the stack is off, so ``VB`` follows ``VCC``. Hot, the stack
+conducts and holds ``VB`` near 2.2 V, so the tail comes down by about
+0.35 V. Lowering the follower bases alone would raise the pair's Vce by as
+much, because ``CT`` hangs from ``VCC`` by the drop of ``MCT``, which shrinks
+hot. A second stack (``QT1`` to ``QT3``, 8 emitters each) on ``CT`` conducts
+only hot and pulls the common node down with the bases, and ``MCT`` is
+halved so that its drop grows at code 15, where it carries least. The
+cascode bases take one Vbe plus a fixed share of the supply (``RK1``,
+``RK2``, ``QK1``), so that the cascode emitters keep nearly their level over
+temperature. The buffer's cascode bases stay on a divider, since its output
+loads return to ``VCC``.
+
+Three biases were compared at the window's cases (``make bias``, which runs
+the ``tune`` deck of each on plain ngspice and the DAC noise deck's 1 % points
+at the same case). The divider is the bias before this change. The reference
+candidate takes ``VB`` and ``VK`` from Vbe stacks fed by PMOS mirrors of a
+50 uA current, which stands for a DAC output that the study does not draw.
+The clamp is the chosen bias.
+
+.. include:: tuning/bias.rst
+
+The divider fails both ends. Hot with the supply high its tail crest reaches
+1.544 V (ff_bcs) and 1.420 V (ss_wcs) against the 1.32 V row, and cold with
+the supply low its cascode emitters clear their 1 % points by only 30 mV at
+ff_wcs, while the pair reaches 1.411 V to 1.418 V. The reference candidate
+holds the crest down to 1.08 V, but its follower bases then sit a fixed
+stack above ground, so the tail falls under its 1 % point hot (-57 mV at
+ss_wcs) and cold (-44 mV at ff_wcs), and the pair's Vce rises to 1.605 V,
+over the 1.5 V row. The clamp holds every bound at every case of the table:
+a crest of at most 1.203 V hot, 111 mV and more above the 1 % points cold,
+and a peak Vce of at most 1.367 V for the pair and 1.182 V for the cascodes.
+The clamps draw current only hot, and even there the supply current falls
+(8.47 mA against 8.92 mA at ff_bcs, 125 degC and 2.625 V), because the
+buffer's current follows the lower follower emitters.
+
+``make tuning`` also runs the ``tune`` bench at the points of the rows kept
+from the crossings, at each of its five corners, and CI writes this table
+again with the others. The 1 % points are those of the DAC noise deck at the
+same case (``doc/tuning/compliance.txt``), which holds the corners that the
+rows name.
+
+.. include:: tuning/kept.rst
+
+Every kept row holds at every corner: the crest is at most 1.203 V at
+125 degC and 2.625 V (ff_bcs), and at -40 degC and 2.375 V the tail clears
+its 1 % point by 111 mV and the cascode emitters theirs by 146 mV (ff_wcs),
+with spans of 5.81 % or more and start-up within 2.75 ns. The pair's peak
+Vce reaches 1.427 V at ff_wcs hot with the supply high, over the window's
+1.4 V target and under the 1.5 V row (``study:window_pair_vce``).
+
+The crossings of the specification's ranges run the ``tune`` bench through
+``signoff sim`` (``make crossings``, about 15 CPU minutes, not in CI). The
+passives corners are extra corners of ``signoff/crossings.toml``, which no
+row reads. The last four cases are the rows kept from the crossings
+(``lv_stress_hot`` and the four cold rows), which stand in ``signoff/pending``
+until the top cell exists, because only the real DAC under the core can lose
+its compliance. The 1 % points are those of the DAC noise deck at the case's
+own process, temperature and supply.
+
+.. include:: tuning/crossings.rst
+
+Every row of the specification holds at every crossing on the schematic:
+f8 9.77 to 10.71 GHz, a span of 5.62 % or more, start-up within 2.90 ns and
+an lv stress of at most 1.319 V. Three bounds of the window are close or
+missed. Cold with the supply high the ``VB`` clamp is off and the crest
+follows the supply to 1.319 V with bcs passives (``fast_bcs_cold_high``),
+1 mV under the lv bound (``study:window_crest_cold``). The pair reaches
+1.427 V at ff_wcs hot with the supply high (``study:window_pair_vce``). Hot
+with the supply low the cascode emitters clear their 1 % points by only
+19 mV at ff_wcs (``fast_wcs_hot_low``), where the DAC's points rise with
+temperature and the cascode bases fall with the supply; the window asks for
+50 mV only cold, and the case is kept in the table for the real DAC.
+
+With the DAC's own capacitance on ``TAIL`` the oscillation changes more than
+any crossing moves it. The bench has a parameter ``ctail`` for it, 0 unless a
+run sets it, and with 0.53 pF, the switch drains of the DAC noise deck, the
+span falls to 4.32 % at tt and 4.13 % at ff_bcs, under the 5 % row
+(``signoff sim signoff/vco.toml tune --schematic --corner tt,ff_bcs --at
+ctail=0.53e-12``). The DAC's drains on ``TAIL`` have to be kept small or
+isolated, and the core centred again with them, before ``vco`` is drawn
+(``study:tail_capacitance``).
 
 Frequency and tuning
 --------------------
@@ -303,13 +425,13 @@ has 8 Q^2 where the lecture has 4 Q^2. Q_eff = Q_L cos(lag) is the
 architecture's reading of a tank run off its resonance (Architecture of the
 current-tuned 10 GHz oscillator, sections Frequency and tuning and Budgets),
 and the lecture notes do not treat that case. With it the worst figure is
--104.5 dBc/Hz (ss_wcs, code 0), 9.5 dB under the specification's
+-104.2 dBc/Hz (ss_wcs, code 0), 9.2 dB under the specification's
 -95 dBc/Hz, against the 6 dB that the architecture's budget asks before the
 bias noise.
 
 The next column reads Q_eff from the tank's phase slope instead, which off
-resonance falls as Q_L cos^2(lag). It puts code 0 at -96.7 to -97.5 dBc/Hz,
-only 1.7 dB under the row, and codes 8 and 15 near -106 and -108 dBc/Hz.
+resonance falls as Q_L cos^2(lag). It puts code 0 at -96.5 to -97.3 dBc/Hz,
+only 1.5 dB under the row, and codes 8 and 15 near -106 and -108 dBc/Hz.
 The two readings differ by 20 log10(1 / cos(lag)), 7.3 to 8.1 dB at code 0,
 and the phase noise rows are left to the impulse sensitivity method of the
 ``pnoise`` bench, which needs no Q at all. Should that method find code 0
@@ -349,14 +471,23 @@ the outputs are summed with their signs. L_bias = S_f / (2 fm^2).
 
 .. include:: tuning/noise.rst
 
-The worst figure is -111.4 dBc/Hz (ss_bcs, code 0), 6.4 dB under the
--105 dBc/Hz budget. The reference's noise nearly cancels at code 0, where K_T
+The core's own bias nodes add their noise in power: ``VB``, ``VK`` and
+``CT``, each with its df/dV from the ``tank`` bench (a step of current into
+the node against the base run) and its density at 1 MHz from ``.noise`` at
+the operating point. ``CT`` matters most, at -114.0 dBc/Hz (ss_wcs, code
+0), because the halved ``MCT`` has a larger 1/gm. The worst figure is
+-109.4 dBc/Hz (ss_wcs, code 0), 4.4 dB under the -105 dBc/Hz budget; the
+DAC's own term there is -111.5 dBc/Hz. The reference's noise nearly cancels
+at code 0, where K_T
 I_TAIL + K_F (I_FOLP + I_FOLN) is close to zero, so the units' own noise
 dominates there. The deck's leaf is held to a hand value of its channel and
 degeneration noise within a factor 1.5 (``dac-noise-5.1``). In oscillation
-the tail node's lowest point is 0.90 V or more and the follower outputs'
-0.78 V or more (rows table), above each output's 1 % compliance point at
-every corner. With ``TAIL`` held at 0.55 V the
+the tail node's lowest point is 0.86 V or more and the follower outputs'
+0.85 V or more (rows table), above each output's 1 % compliance point at
+every corner. The compliance tables hold codes 0, 8 and 15; the 1 % points
+of every code at the corners and at the rows kept from the crossings are in
+``doc/tuning/compliance.txt``, and the ``tune`` bench's post script prints
+each output's trough beside them. With ``TAIL`` held at 0.55 V the
 steering pairs whose code gate is high would let up to 19 % more current to
 the followers at ff (last column of the compliance tables), a level that the
 oscillator never reaches.
@@ -378,8 +509,8 @@ findings 18 and 21).
 Output
 ------
 
-Each open collector delivers -7.8 to -8.6 dBm at code 8 into its 50 ohm load,
-above the -15 dBm stretch row. The second harmonic is -14.7 to -16.0 dBc at
+Each open collector delivers -8.3 to -8.9 dBm at code 8 into its 50 ohm load,
+above the -15 dBm stretch row. The second harmonic is -14.4 to -15.4 dBc at
 the worse output, against the stretch row's -30 dBc. The buffer is driven from
 the followers' emitters, whose rise is driven and whose fall is slewed by the
 sink current, so each half of the buffer's current is not symmetric in time.
@@ -408,7 +539,10 @@ What the study leaves out
 
 The DAC's outputs are ideal sinks, and the noise deck holds the DAC apart
 from the oscillator. The schematic has no wiring, and its extraction follows
-with the layout. Temperature and supply stay at 27 degC and 2.5 V, as in the
-specification's corners, and the corner crossings are pending
-(``study:crossings``). The Leeson figures are estimates; the ``pnoise`` bench
-by the impulse sensitivity method will judge the phase-noise rows.
+with the layout. The tables of ``make tuning`` stay at 27 degC and 2.5 V, as
+in the specification's corners, and the crossings (Bias window) run the
+``tune`` bench alone. A capacitance on ``TAIL`` changes the oscillation
+(Voltage window), and the real DAC's drains and wiring will put some there,
+so the window has to be measured again on the top cell. The Leeson figures
+are estimates; the ``pnoise`` bench by the impulse sensitivity method will
+judge the phase-noise rows.

@@ -1,4 +1,4 @@
-tune_dac noise: output current noise, frequency noise of the bias and compliance at codes 0, 8 and 15
+tune_dac noise: output current noise and frequency noise of the bias at codes 0, 8 and 15, compliance at every code
 
 .param code=0 n0=7 nt=41 kt=-313e9 kf=790e9
 .param iref=100u iu={2 * iref / 3}
@@ -164,8 +164,12 @@ Bkf kf_value 0 v = kf
 .control
 set num_threads=1
 
+* the study's figures at codes 0, 8 and 15, which the compliance of every
+* code alone runs without
+set study = yes
+
 * every code's currents against their units, so that a bit drawn with
-* the wrong pin or unit count shows
+* the wrong pin or unit count shows, and every code's compliance
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $k
   reset
@@ -174,78 +178,126 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let units_folp = i(vprobe_p) / v(expect_fol)
   let units_foln = i(vprobe_n) / v(expect_fol)
   echo "dac_units code $k tail_ratio $&units_tail folp_ratio $&units_folp foln_ratio $&units_foln"
-end
-
-foreach c 0 8 15
-  alterparam code = $c
-  reset
-
-  * output currents against their unit counts
-  op
-  let tail_ua = i(vprobe_t) * 1e6
-  let folp_ua = i(vprobe_p) * 1e6
-  let foln_ua = i(vprobe_n) * 1e6
-  let tail_ratio = i(vprobe_t) / v(expect_tail)
-  let folp_ratio = i(vprobe_p) / v(expect_fol)
-  let foln_ratio = i(vprobe_n) / v(expect_fol)
-  let follower_nominal = i(vprobe_p) + i(vprobe_n)
-  set follower_nominal = "$&follower_nominal"
-  let kt_hz_per_a = v(kt_value)
-  let kf_hz_per_a = v(kf_value)
-  set kt_hz_per_a = "$&kt_hz_per_a"
-  set kf_hz_per_a = "$&kf_hz_per_a"
-  echo "dac_dc code $c tail_ua $&tail_ua folp_ua $&folp_ua foln_ua $&foln_ua tail_ratio $&tail_ratio folp_ratio $&folp_ratio foln_ratio $&foln_ratio"
+  set study_code = no
+  if $study eq yes
+    if $k eq 0 or $k eq 8 or $k eq 15
+      set study_code = yes
+    end
+  end
 
   * followers with the tail at the low point of the swing
-  alter vtail dc = 0.55
-  op
-  let follower_shift_pct = ((i(vprobe_p) + i(vprobe_n)) / $follower_nominal - 1) * 100
-  set follower_shift_pct = "$&follower_shift_pct"
-  alter vtail dc = 0.7
+  if $study_code eq yes
+    let follower_nominal = i(vprobe_p) + i(vprobe_n)
+    set follower_nominal = "$&follower_nominal"
+    alter vtail dc = 0.55
+    op
+    let follower_shift_pct = ((i(vprobe_p) + i(vprobe_n)) / $follower_nominal - 1) * 100
+    set follower_shift_pct = "$&follower_shift_pct"
+    alter vtail dc = 0.7
+  end
 
-  * compliance: the tail swept down, then the follower drains by the base
-  dc vtail 0.7 0.3 -0.005
-  let tail_error = (i(vprobe_t) / i(vprobe_t)[0] - 1) * 100
-  meas dc tail_1pct_v when tail_error=-1
-  meas dc tail_error_0v5_pct find tail_error at=0.5
-  set tail_1pct_v = "$&tail_1pct_v"
-  set tail_error_0v5_pct = "$&tail_error_0v5_pct"
-  dc vbase 1.65 1.1 -0.005
-  let folp_error = (i(vprobe_p) / i(vprobe_p)[0] - 1) * 100
-  let foln_error = (i(vprobe_n) / i(vprobe_n)[0] - 1) * 100
-  meas dc folp_1pct_v find v(folp) when folp_error=-1
-  meas dc foln_1pct_v find v(foln) when foln_error=-1
-  meas dc folp_error_0v7_pct find folp_error when v(folp)=0.7
-  meas dc foln_error_0v7_pct find foln_error when v(foln)=0.7
-  echo "dac_compliance code $c tail_1pct_v $tail_1pct_v tail_error_0v5_pct $tail_error_0v5_pct folp_1pct_v $&folp_1pct_v folp_error_0v7_pct $&folp_error_0v7_pct foln_1pct_v $&foln_1pct_v foln_error_0v7_pct $&foln_error_0v7_pct follower_shift_pct $follower_shift_pct"
+  * compliance: the tail swept down, then the follower drains by the base;
+  * an output's point is where it first strays 1 % from its current at the
+  * top of the sweep. meas when does not see a crossing in the sweep's
+  * first step, where the tail's lies at ff and 125 degC, so the loop
+  * below finds it
+  foreach out tail folp foln
+    if $out eq tail
+      dc vtail 0.7 0.3 -0.005
+      let current = i(vprobe_t)
+    end
+    if $out eq folp
+      dc vbase 1.65 1.1 -0.005
+      let current = i(vprobe_p)
+    end
+    if $out eq foln
+      let current = i(vprobe_n)
+    end
+    let drain = v($out)
+    let {$out}_error = (current / current[0] - 1) * 100
+    let error = {$out}_error
+    let index = 1
+    let last = length(error)
+    let found = 0
+    while index < last
+      if abs(error[index]) >= 1
+        let found = 1
+        break
+      end
+      let index = index + 1
+    end
+    if found
+      let level = error[index] / abs(error[index])
+      let point = drain[index - 1] + (drain[index] - drain[index - 1]) * (level - error[index - 1]) / (error[index] - error[index - 1])
+      set {$out}_1pct_v = "$&point"
+    else
+      set {$out}_1pct_v = none
+    end
 
-  * noise at 1 MHz
-  noise v(itail) iinject lin 1 1meg 1meg
-  let tail_pa = onoise_spectrum * 1e12
-  set tail_pa = "$&tail_pa"
-  noise v(ifolp) iinject lin 1 1meg 1meg
-  let folp_pa = onoise_spectrum * 1e12
-  set folp_pa = "$&folp_pa"
-  noise v(ifoln) iinject lin 1 1meg 1meg
-  let foln_pa = onoise_spectrum * 1e12
-  set foln_pa = "$&foln_pa"
+    * errors at fixed drain voltages
+    if $study_code eq yes
+      if $out eq tail
+        meas dc error_at find tail_error at=0.5
+        set tail_error_0v5_pct = "$&error_at"
+      else
+        meas dc error_at find {$out}_error when v($out)=0.7
+        set {$out}_error_0v7_pct = "$&error_at"
+      end
+    end
+  end
+  echo "dac_point code $k tail_1pct_v $tail_1pct_v folp_1pct_v $folp_1pct_v foln_1pct_v $foln_1pct_v"
+  if $study_code eq yes
+    echo "dac_compliance code $k tail_1pct_v $tail_1pct_v tail_error_0v5_pct $tail_error_0v5_pct folp_1pct_v $folp_1pct_v folp_error_0v7_pct $folp_error_0v7_pct foln_1pct_v $foln_1pct_v foln_error_0v7_pct $foln_error_0v7_pct follower_shift_pct $follower_shift_pct"
+  end
+end
 
-  * the common part: the gate line's noise, referred to the injection that
-  * sits on the line, times the sum's gain from that injection; what the
-  * units put back onto the line through their gates counts as common,
-  * a few per cent of it
-  noise v(fm) iinject lin 1 1meg 1meg
-  let fm_hz = onoise_spectrum
-  let sum_gain = onoise_spectrum / inoise_spectrum
-  set fm_hz = "$&fm_hz"
-  set sum_gain = "$&sum_gain"
-  noise v(gline) iinject lin 1 1meg 1meg
-  let line_nv = onoise_spectrum * 1e9
-  let common_hz = inoise_spectrum * $sum_gain
-  let common_pa = common_hz / abs($kf_hz_per_a) * 1e12
-  let common_dbc = db(common_hz / (sqrt(2) * 1e6))
-  let lbias_dbc = db($fm_hz / (sqrt(2) * 1e6))
-  echo "dac_noise code $c kt_hz_per_a $kt_hz_per_a kf_hz_per_a $kf_hz_per_a tail_pa $tail_pa folp_pa $folp_pa foln_pa $foln_pa common_pa $&common_pa common_dbc $&common_dbc line_nv $&line_nv fm_hz $fm_hz lbias_dbc $&lbias_dbc"
+if $study eq yes
+  foreach c 0 8 15
+    alterparam code = $c
+    reset
+
+    * output currents against their unit counts
+    op
+    let tail_ua = i(vprobe_t) * 1e6
+    let folp_ua = i(vprobe_p) * 1e6
+    let foln_ua = i(vprobe_n) * 1e6
+    let tail_ratio = i(vprobe_t) / v(expect_tail)
+    let folp_ratio = i(vprobe_p) / v(expect_fol)
+    let foln_ratio = i(vprobe_n) / v(expect_fol)
+    let kt_hz_per_a = v(kt_value)
+    let kf_hz_per_a = v(kf_value)
+    set kt_hz_per_a = "$&kt_hz_per_a"
+    set kf_hz_per_a = "$&kf_hz_per_a"
+    echo "dac_dc code $c tail_ua $&tail_ua folp_ua $&folp_ua foln_ua $&foln_ua tail_ratio $&tail_ratio folp_ratio $&folp_ratio foln_ratio $&foln_ratio"
+
+    * noise at 1 MHz
+    noise v(itail) iinject lin 1 1meg 1meg
+    let tail_pa = onoise_spectrum * 1e12
+    set tail_pa = "$&tail_pa"
+    noise v(ifolp) iinject lin 1 1meg 1meg
+    let folp_pa = onoise_spectrum * 1e12
+    set folp_pa = "$&folp_pa"
+    noise v(ifoln) iinject lin 1 1meg 1meg
+    let foln_pa = onoise_spectrum * 1e12
+    set foln_pa = "$&foln_pa"
+
+    * the common part: the gate line's noise, referred to the injection that
+    * sits on the line, times the sum's gain from that injection; what the
+    * units put back onto the line through their gates counts as common,
+    * a few per cent of it
+    noise v(fm) iinject lin 1 1meg 1meg
+    let fm_hz = onoise_spectrum
+    let sum_gain = onoise_spectrum / inoise_spectrum
+    set fm_hz = "$&fm_hz"
+    set sum_gain = "$&sum_gain"
+    noise v(gline) iinject lin 1 1meg 1meg
+    let line_nv = onoise_spectrum * 1e9
+    let common_hz = inoise_spectrum * $sum_gain
+    let common_pa = common_hz / abs($kf_hz_per_a) * 1e12
+    let common_dbc = db(common_hz / (sqrt(2) * 1e6))
+    let lbias_dbc = db($fm_hz / (sqrt(2) * 1e6))
+    echo "dac_noise code $c kt_hz_per_a $kt_hz_per_a kf_hz_per_a $kf_hz_per_a tail_pa $tail_pa folp_pa $folp_pa foln_pa $foln_pa common_pa $&common_pa common_dbc $&common_dbc line_nv $&line_nv fm_hz $fm_hz lbias_dbc $&lbias_dbc"
+  end
 end
 .endc
 .end

@@ -4,6 +4,9 @@ namespace eval dac_noise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable ngspice ngspice
+    variable deck [file join $root studies dac_noise.sp]
+    variable limits [file join $root signoff vco.limits.toml]
+    variable crossings [file join $root signoff crossings.toml]
     variable codes {0 8 15}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -15,6 +18,7 @@ namespace eval dac_noise {
         dac_noise {kt_hz_per_a kf_hz_per_a tail_pa folp_pa foln_pa common_pa common_dbc line_nv fm_hz
             lbias_dbc}
     }
+    variable point_keys {tail_1pct_v folp_1pct_v foln_1pct_v}
     variable leaf_keys {ids_ua gm_us gmb_us r_ohm noise_pa}
     variable ratio_bar 0.05
 
@@ -23,6 +27,9 @@ namespace eval dac_noise {
     variable budget_dbc -105.0
     variable tail_floor 0.7
     variable follower_floor 0.7
+
+    # offset of the phase noise figures, in Hz
+    variable offset 1e6
 }
 
 # a decimal number that stays finite as a double; 1e999 would pass the
@@ -56,8 +63,10 @@ proc dac_noise::corners {text} {
                 if {[dict get $entry process] ni {tt ss ff}} {
                     error "dac_noise: corner $name: process [dict get $entry process] is not tt, ss or ff"
                 }
-                if {[dict exists $entry hbt] && [dict get $entry hbt] ni {bcs wcs}} {
-                    error "dac_noise: corner $name: hbt [dict get $entry hbt] is not bcs or wcs"
+                foreach key {hbt res cap} {
+                    if {[dict exists $entry $key] && [dict get $entry $key] ni {bcs wcs}} {
+                        error "dac_noise: corner $name: $key [dict get $entry $key] is not bcs or wcs"
+                    }
                 }
                 foreach key {vdd temp} {
                     if {![is_number [dict get $entry $key]]} {
@@ -77,7 +86,7 @@ proc dac_noise::corners {text} {
         }
         if {[dict exists $entry $key]} { error "dac_noise: bad corner line '$line': $key given twice" }
         set quoted [expr {[string index $value 0] eq "\""}]
-        if {$quoted != ($key in {name process hbt})} {
+        if {$quoted != ($key in {name process hbt res cap})} {
             error "dac_noise: bad corner line '$line': [expr {$quoted ? "a number" : "a string"} ] expected"
         }
         dict set entry $key [string trim $value \"]
@@ -85,23 +94,42 @@ proc dac_noise::corners {text} {
     return $corners
 }
 
+# a corner of the limits file or of the crossings file
 proc dac_noise::corner {name} {
-    variable root
-    set corners [corners [read_text [file join $root signoff vco.limits.toml] "the limits file"]]
-    if {![dict exists $corners $name]} {
-        error "dac_noise: no corner $name; the limits file has [join [dict keys $corners] {, }]"
+    variable limits
+    variable crossings
+    set found {}
+    set listed {}
+    foreach path [list $limits $crossings] what {"the limits file" "the crossings file"} {
+        set corners [corners [read_text $path $what]]
+        if {[dict exists $corners $name]} { lappend found [dict get $corners $name] }
+        lappend listed "$what has [join [dict keys $corners] {, }]"
     }
-    dict get $corners $name
+    if {[llength $found] == 0} { error "dac_noise: no corner $name; [join $listed {; }]" }
+    if {[llength $found] > 1} { error "dac_noise: corner $name is in both the limits file and the crossings file" }
+    lindex $found 0
+}
+
+# a corner with its temperature and supply set
+proc dac_noise::case {name temp vdd} {
+    foreach key {temp vdd} {
+        if {![is_number [set $key]]} { error "dac_noise: $key [set $key] is not a number" }
+    }
+    set entry [corner $name]
+    dict set entry temp $temp
+    dict set entry vdd $vdd
 }
 
 proc dac_noise::header {entry} {
     variable kit
     set models [file join $kit libs.tech ngspice models]
-    set hbt [expr {[dict exists $entry hbt] ? [dict get $entry hbt] : "typ"}]
+    foreach key {hbt res cap} {
+        set $key [expr {[dict exists $entry $key] ? [dict get $entry $key] : "typ"}]
+    }
     list ".lib $models/cornerMOSlv.lib mos_[dict get $entry process]" \
         ".lib $models/cornerHBT.lib hbt_$hbt" \
-        ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" \
+        ".lib $models/cornerRES.lib res_$res" \
+        ".lib $models/cornerCAP.lib cap_$cap" \
         ".temp [dict get $entry temp]" \
         ".param vdd=[dict get $entry vdd]"
 }
@@ -116,7 +144,8 @@ proc dac_noise::spiceinit {} {
 }
 
 # KFILE: one line 'code N kt_hz_per_a X kf_hz_per_a Y' for each code;
-# blank lines and # comments are let through
+# blank lines and # comments are let through, and node lines are left to
+# parse_nodes
 proc dac_noise::parse_kfile {text} {
     variable codes
     set sensitivities [dict create]
@@ -126,6 +155,7 @@ proc dac_noise::parse_kfile {text} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "node"} continue
         lassign $words word code kt_key kt kf_key kf
         if {[llength $words] != 6 || $word ne "code" || $kt_key ne "kt_hz_per_a" || $kf_key ne "kf_hz_per_a"
                 || $code ni $codes || ![is_number $kt] || ![is_number $kf]} {
@@ -141,6 +171,38 @@ proc dac_noise::parse_kfile {text} {
         if {![dict exists $sensitivities $code]} { error "dac_noise: kfile has no line for code $code" }
     }
     return $sensitivities
+}
+
+# KFILE node lines: 'node NAME code N k_hz_per_v K noise_v_rthz V', a bias
+# node of the core with its frequency sensitivity and its noise at the
+# offset, given at every code or at none
+proc dac_noise::parse_nodes {text} {
+    variable codes
+    set nodes [dict create]
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set line [string trim $line]
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "node"} continue
+        lassign $words word name code_key code k_key k noise_key noise
+        if {[llength $words] != 8 || ![regexp {^[a-z][a-z0-9_]*$} $name] || $code_key ne "code"
+                || $k_key ne "k_hz_per_v" || $noise_key ne "noise_v_rthz" || $code ni $codes
+                || ![is_number $k] || ![is_number $noise]} {
+            error "dac_noise: kfile line $index: bad line '$line'"
+        }
+        if {[dict exists $nodes $name $code]} {
+            error "dac_noise: kfile line $index: node $name at code $code given twice"
+        }
+        if {[scan $noise %g] < 0} { error "dac_noise: kfile line $index: node $name has a negative noise" }
+        dict set nodes $name $code [list [scan $k %g] [scan $noise %g]]
+    }
+    dict for {name values} $nodes {
+        foreach code $codes {
+            if {![dict exists $values $code]} { error "dac_noise: kfile has node $name but not at code $code" }
+        }
+    }
+    return $nodes
 }
 
 proc dac_noise::read_kfile {path} {
@@ -168,6 +230,14 @@ proc dac_noise::compose {deck header {sensitivities {}}} {
     join [list [lindex $lines 0] {*}$header {*}$body] \n
 }
 
+# the deck with the study's figures switched off, for the compliance alone
+proc dac_noise::compliance_deck {deck} {
+    set lines [split $deck \n]
+    set at [lsearch -all -exact $lines {set study = yes}]
+    if {[llength $at] != 1} { error "dac_noise: the deck switches the study on [llength $at] times; once is needed" }
+    join [lreplace $lines $at $at {set study = no}] \n
+}
+
 # one result line as a dict, or an error
 proc dac_noise::parse_line {line names} {
     set words [regexp -all -inline {\S+} $line]
@@ -186,6 +256,34 @@ proc dac_noise::check_log {text} {
     foreach line [split $text \n] {
         if {[regexp -nocase {error:|aborted|fatal} $line]} { error "dac_noise: ngspice: [string trim $line]" }
     }
+}
+
+# the dac_point lines as a dict of code to 1 % points; the deck writes none
+# for an output that stays within 1 % down to the end of its sweep
+proc dac_noise::parse_points {text} {
+    variable point_keys
+    set points [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "dac_point"} continue
+        set code [lindex $words 2]
+        if {![regexp {^([0-9]|1[0-5])$} $code]} { error "dac_noise: bad line '[string trim $line]': code $code" }
+        foreach {key value} [lrange $words 3 end] {
+            if {$key in $point_keys && $value eq "none"} {
+                error "dac_noise: code $code: no $key; the output stays within 1 % of its current down to the end of its sweep"
+            }
+        }
+        set row [parse_line $line $point_keys]
+        if {[dict exists $points $code]} { error "dac_noise: two dac_point lines for code $code" }
+        dict for {key value} $row {
+            if {$value <= 0} { error "dac_noise: code $code: $key of $value" }
+        }
+        dict set points $code $row
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $points $code]} { error "dac_noise: no dac_point line for code $code" }
+    }
+    return $points
 }
 
 # the log as a dict of code to kind to figures
@@ -213,9 +311,13 @@ proc dac_noise::parse {text} {
         }
     }
 
+    dict for {code row} [parse_points $text] {
+        dict set results $code dac_point $row
+    }
+
     foreach line [split $text \n] {
         set kind [lindex [regexp -all -inline {\S+} $line] 0]
-        if {![string match dac_* $kind] || $kind eq "dac_units"} continue
+        if {![string match dac_* $kind] || $kind in {dac_units dac_point}} continue
         if {![dict exists $keys $kind]} { error "dac_noise: bad line '[string trim $line]'" }
         set row [parse_line $line [dict get $keys $kind]]
         set code [lindex [regexp -all -inline {\S+} $line] 2]
@@ -276,15 +378,26 @@ proc dac_noise::simulate {folder deck} {
     read_text $log "the log"
 }
 
+proc dac_noise::check_kit {} {
+    variable kit
+    if {![file isdirectory [file join $kit libs.tech ngspice models]]} { error "dac_noise: no kit models under $kit" }
+}
+
 proc dac_noise::run {name {kfile ""} {folder ""}} {
     variable root
-    variable kit
+    variable deck
     set entry [corner $name]
-    set sensitivities [expr {$kfile eq "" ? {} : [read_kfile $kfile]}]
-    if {![file isdirectory [file join $kit libs.tech ngspice models]]} { error "dac_noise: no kit models under $kit" }
+    set sensitivities {}
+    set nodes {}
+    if {$kfile ne ""} {
+        set text [read_text $kfile kfile]
+        set sensitivities [parse_kfile $text]
+        set nodes [parse_nodes $text]
+    }
+    check_kit
     if {$folder eq ""} { set folder [file join $root build study dac_noise $name] }
-    set deck [compose [read_text [file join $root studies dac_noise.sp] "the deck"] [header $entry] $sensitivities]
-    set results [parse [simulate $folder $deck]]
+    set text [compose [read_text $deck "the deck"] [header $entry] $sensitivities]
+    set results [parse [simulate $folder $text]]
 
     # the deck reports the sensitivities it used
     dict for {code pair} $sensitivities {
@@ -295,7 +408,69 @@ proc dac_noise::run {name {kfile ""} {folder ""}} {
             }
         }
     }
+    bias $results $nodes
+}
+
+# the 1 % points of all sixteen codes at a corner, with its temperature
+# and supply set, as lines for the tune bench
+proc dac_noise::compliance {name temp vdd {folder ""}} {
+    variable root
+    variable deck
+    variable point_keys
+    set label "case $name temp $temp vdd $vdd"
+
+    # several make rules may run the same case at once, so each run has a
+    # folder of its own, kept only when the run fails
+    set own [expr {$folder eq ""}]
+    if {$own} { set folder [file join $root build study dac_noise compliance ${name}_${temp}_${vdd}_[pid]] }
+    set status [catch {
+        set entry [case $name $temp $vdd]
+        check_kit
+        set text [simulate $folder [compose [compliance_deck [read_text $deck "the deck"]] [header $entry]]]
+        check_log $text
+        parse_points $text
+    } points]
+    if {$status} { error "dac_noise: $label: [regsub {^dac_noise: } $points {}]" }
+    if {$own} { file delete -force $folder }
+    set lines {}
+    dict for {code row} $points {
+        set words [list $label code $code]
+        foreach key $point_keys { lappend words $key [format %.4f [dict get $row $key]] }
+        lappend lines [join $words]
+    }
+    return $lines
+}
+
+# a bias node's share of the phase noise, per Hz: its frequency noise
+# K V at the offset fm, as (K V)^2 / (2 fm^2)
+proc dac_noise::node_power {k noise} {
+    variable offset
+    expr {($k * $noise) ** 2 / (2 * $offset ** 2)}
+}
+
+# L_bias at each code: the DAC's term and the bias nodes' terms added in
+# power, as uncorrelated sources
+proc dac_noise::bias {results nodes} {
+    variable codes
+    foreach code $codes {
+        set dac [dict get $results $code dac_noise lbias_dbc]
+        set terms [dict create]
+        set sum [expr {10 ** ($dac / 10.0)}]
+        dict for {name values} $nodes {
+            set power [node_power {*}[dict get $values $code]]
+            dict set terms $name $power
+            set sum [expr {$sum + $power}]
+        }
+        set sum_dbc [expr {[dict size $terms] ? 10 * log10($sum) : $dac}]
+        dict set results $code bias [dict create dac_dbc $dac nodes $terms sum_dbc $sum_dbc]
+    }
     return $results
+}
+
+# a node's term in dBc/Hz; a node at 0 V/rtHz or 0 Hz/V adds nothing
+proc dac_noise::term_dbc {power} {
+    if {$power <= 0} { return -inf }
+    format %.1f [expr {10 * log10($power)}]
 }
 
 # a signed figure that does not print as -0
@@ -316,11 +491,18 @@ proc dac_noise::tables {name results} {
     variable follower_floor
     set noise {}
     set dc {}
+    set nodes [dict keys [dict get $results [lindex $codes 0] bias nodes]]
     foreach code $codes {
         dict with results $code dac_noise {}
-        lappend noise [list $code [format %.0f [expr {$kt_hz_per_a / 1e9}]] [format %.0f [expr {$kf_hz_per_a / 1e9}]] \
+        set row [list $code [format %.0f [expr {$kt_hz_per_a / 1e9}]] [format %.0f [expr {$kf_hz_per_a / 1e9}]] \
             [format %.2f $tail_pa] [format %.2f $folp_pa] [format %.2f $foln_pa] [format %.2f $common_pa] \
-            [format %.1f $common_dbc] [format %.1f $lbias_dbc] [signed %.1f [expr {$budget_dbc - $lbias_dbc}]]]
+            [format %.1f $common_dbc]]
+        set sum [dict get $results $code bias sum_dbc]
+        if {[llength $nodes]} {
+            lappend row [format %.1f [dict get $results $code bias dac_dbc]]
+            foreach power [dict values [dict get $results $code bias nodes]] { lappend row [term_dbc $power] }
+        }
+        lappend noise [list {*}$row [format %.1f $sum] [signed %.1f [expr {$budget_dbc - $sum}]]]
         dict with results $code dac_dc {}
         dict with results $code dac_compliance {}
         set follower [expr {max($folp_1pct_v, $foln_1pct_v)}]
@@ -330,7 +512,11 @@ proc dac_noise::tables {name results} {
             [signed %.2f $follower_shift_pct]]
     }
     set noise_header [list code "K_T (MHz/mA)" "K_F (MHz/mA)" "TAIL (pA/rtHz)" "FOLP (pA/rtHz)" \
-        "FOLN (pA/rtHz)" "common (pA/rtHz)" "common (dBc/Hz)" "L_bias (dBc/Hz)" "margin to $budget_dbc (dB)"]
+        "FOLN (pA/rtHz)" "common (pA/rtHz)" "common (dBc/Hz)"]
+    if {[llength $nodes]} {
+        lappend noise_header "DAC (dBc/Hz)" {*}[lmap node $nodes {string cat "node " $node " (dBc/Hz)"}]
+    }
+    lappend noise_header "L_bias (dBc/Hz)" "margin to $budget_dbc (dB)"
     set dc_header [list code "TAIL / units" "FOLP / units" "FOLN / units" "TAIL 1 % point (V)" \
         "margin to $tail_floor V (mV)" "follower 1 % point (V)" "margin to $follower_floor V (mV)" \
         "followers with TAIL at 0.55 V (%)"]
@@ -380,11 +566,10 @@ proc dac_noise::leaf_hand {row temp} {
 }
 
 proc dac_noise::leaf_check {name folder} {
-    variable root
+    variable deck
     variable leaf_keys
     set entry [corner $name]
-    set deck [leaf_deck [read_text [file join $root studies dac_noise.sp] "the deck"] [header $entry]]
-    set text [simulate $folder $deck]
+    set text [simulate $folder [leaf_deck [read_text $deck "the deck"] [header $entry]]]
     check_log $text
     set rows [lsearch -all -inline -regexp [split $text \n] {^dac_leaf\s}]
     if {[llength $rows] != 1} { error "dac_noise: [llength $rows] dac_leaf lines, one needed" }
@@ -396,11 +581,15 @@ proc dac_noise::leaf_check {name folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh studies/dac_noise.tcl CORNER ?KFILE?"
+    if {[lindex $argv 0] eq "compliance" && [llength $argv] == 4} {
+        set status [catch {join [dac_noise::compliance {*}[lrange $argv 1 end]] \n} text]
+    } elseif {[lindex $argv 0] ne "compliance" && [llength $argv] in {1 2}} {
+        set status [catch {dac_noise::tables [lindex $argv 0] [dac_noise::run {*}$argv]} text]
+    } else {
+        puts stderr "usage: tclsh studies/dac_noise.tcl CORNER ?KFILE?, or compliance CORNER TEMP VDD"
         exit 1
     }
-    if {[catch {dac_noise::tables [lindex $argv 0] [dac_noise::run {*}$argv]} text]} {
+    if {$status} {
         puts stderr $text
         exit 1
     }

@@ -50,6 +50,28 @@ proc dac_case::run {command args} {
     return -options $options $result
 }
 
+proc dac_case::comply {command args} {
+    set saved $dac_noise::ngspice
+    set dac_noise::ngspice $command
+    catch {dac_noise::compliance {*}$args} result options
+    set dac_noise::ngspice $saved
+    return -options $options $result
+}
+
+# the value of one namespace variable changed for SCRIPT
+proc dac_case::with {name value script} {
+    set saved [set $name]
+    set $name $value
+    catch {uplevel 1 $script} result options
+    set $name $saved
+    return -options $options $result
+}
+
+proc dac_case::point_line {code} {
+    variable good
+    lindex [regexp -inline -line "^dac_point code $code .*\$" $good] 0
+}
+
 proc dac_case::summary {results} {
     lmap code {0 8 15} {
         list $code [format %.1f [dict get $results $code dac_noise lbias_dbc]] \
@@ -102,8 +124,8 @@ test dac-noise-1.9 "an ngspice error" -body {
 } -returnCodes error -result {dac_noise: ngspice: Error: no such vector tail_error}
 
 test dac-noise-1.10 "an ngspice error glued to its progress line" -body {
-    dac_noise::parse [dac_case::variant {" Reference value :  1.00000e+06" " Reference value :  1.00000e+06Error: indexing a scalar"}]
-} -returnCodes error -match glob -result {dac_noise: ngspice: Reference value : * 1.00000e+06Error: indexing a scalar}
+    dac_noise::parse [dac_case::variant {" Reference value :  1.26000e+00" " Reference value :  1.26000e+00Error: indexing a scalar"}]
+} -returnCodes error -match glob -result {dac_noise: ngspice: Reference value : * 1.26000e+00Error: indexing a scalar}
 
 test dac-noise-1.11 "a number past the range of a double" -body {
     dac_noise::parse [dac_case::variant {"fm_hz 9.78451" "fm_hz 9e999"}]
@@ -128,6 +150,62 @@ test dac-noise-1.15 "an L_bias that does not follow from the sum's noise" -body 
 test dac-noise-1.16 "an empty log" -body {
     dac_noise::parse ""
 } -returnCodes error -result {dac_noise: no dac_units line for code 0}
+
+# the 1 % points of every code
+
+test dac-noise-1.17 "the points of a real run, at the study's codes as in its compliance lines" -body {
+    set results [dac_noise::parse $dac_case::good]
+    list [lmap code {0 1 7 14 15} {dict get $results $code dac_point tail_1pct_v}] \
+        [expr {[dict get $results 8 dac_point] eq [dict filter [dict get $results 8 dac_compliance] key *_1pct_v]}]
+} -result {{0.451065 0.529401 0.593259 0.631523 0.637721} 1}
+
+test dac-noise-1.18 "a word for a number in a point line" -body {
+    dac_noise::parse [dac_case::variant {"folp_1pct_v 0.583404" "folp_1pct_v high"}]
+} -returnCodes error -result {dac_noise: bad line 'dac_point code 1 tail_1pct_v 0.529401 folp_1pct_v high foln_1pct_v 0.583404'}
+
+test dac-noise-1.19 "a point line cut short" -body {
+    dac_noise::parse [dac_case::variant {"folp_1pct_v 0.583404 foln_1pct_v 0.583404" "folp_1pct_v 0.583404 foln_1pct_v"}]
+} -returnCodes error -result {dac_noise: bad line 'dac_point code 1 tail_1pct_v 0.529401 folp_1pct_v 0.583404 foln_1pct_v'}
+
+test dac-noise-1.20 "a code without its point line" -body {
+    dac_noise::parse [dac_case::variant [list "[dac_case::point_line 9]\n" ""]]
+} -returnCodes error -result {dac_noise: no dac_point line for code 9}
+
+test dac-noise-1.21 "a point line twice" -body {
+    dac_noise::parse "$dac_case::good\n[dac_case::point_line 3]"
+} -returnCodes error -result {dac_noise: two dac_point lines for code 3}
+
+test dac-noise-1.22 "a point line of code 16" -body {
+    dac_noise::parse [dac_case::variant {"dac_point code 15" "dac_point code 16"}]
+} -returnCodes error -result {dac_noise: bad line 'dac_point code 16 tail_1pct_v 0.637721 folp_1pct_v 0.642571 foln_1pct_v 0.642571': code 16}
+
+test dac-noise-1.23 "a point at 0 V or below fails, one just above passes" -body {
+    lmap value {0 -0.001 1e-9} {
+        catch {dac_noise::parse_points [dac_case::variant [list "foln_1pct_v 0.626003" "foln_1pct_v $value"]]} message
+        expr {[string match "dac_noise: *" $message] ? $message : [dict get $message 5 foln_1pct_v]}
+    }
+} -result {{dac_noise: code 5: foln_1pct_v of 0.0} {dac_noise: code 5: foln_1pct_v of -0.001} 1e-9}
+
+test dac-noise-1.24 "a point just past the range of a double" -body {
+    lmap value {1.8e308 1.7e308} {
+        catch {dac_noise::parse_points [dac_case::variant [list "tail_1pct_v 0.562883" "tail_1pct_v $value"]]} message
+        expr {[string match "dac_noise: *" $message] ? $message : [dict get $message 3 tail_1pct_v]}
+    }
+} -result {{dac_noise: bad line 'dac_point code 3 tail_1pct_v 1.8e308 folp_1pct_v 0.614253 foln_1pct_v 0.614253'} 1.7e+308}
+
+test dac-noise-1.25 "an output that stays within 1 % down to the end of its sweep" -body {
+    dac_noise::parse [dac_case::variant {"tail_1pct_v 0.572418" "tail_1pct_v none"}]
+} -returnCodes error -result {dac_noise: code 4: no tail_1pct_v; the output stays within 1 % of its current down to the end of its sweep}
+
+test dac-noise-1.26 "a point line with a misspelt key, or none under another key" -body {
+    lmap map {
+        {"dac_point code 6 tail_1pct_v" "dac_point code 6 tail_1pc_v"}
+        {"dac_point code 6 tail_1pct_v 0.587081" "dac_point code 6 tail_1pct_v 0.587081 extra none"}
+    } {
+        catch {dac_noise::parse_points [dac_case::variant $map]} message
+        string match "dac_noise: bad line 'dac_point code 6 *" $message
+    }
+} -result {1 1}
 
 # the sensitivities
 
@@ -181,6 +259,88 @@ test dac-noise-2.10 "a deck with models of its own" -body {
     dac_noise::compose "title\n.lib models.lib mos_tt\n" {}
 } -returnCodes error -result {dac_noise: the deck loads models of its own}
 
+# the core's bias nodes
+
+test dac-noise-2.11 "a kfile with bias nodes, and its sensitivities as without them" -body {
+    set path [file join $dac_case::cases kfile_nodes.txt]
+    set text [dac_noise::read_text $path kfile]
+    list [dac_noise::parse_nodes $text] \
+        [expr {[dac_noise::parse_kfile $text] eq [dac_noise::read_kfile [file join $dac_case::cases kfile_good.txt]]}]
+} -result {{vb {0 {100000000.0 1e-8} 8 {100000000.0 1e-8} 15 {100000000.0 1e-8}} vk {0 {-300000000.0 1e-8} 8 {-300000000.0 2e-8} 15 {-300000000.0 0.0}}} 1}
+
+test dac-noise-2.12 "a kfile without node lines has no nodes" -body {
+    dac_noise::parse_nodes [dac_noise::read_text [file join $dac_case::cases kfile_good.txt] kfile]
+} -result {}
+
+test dac-noise-2.13 "a garbled node line" -body {
+    dac_noise::parse_nodes [dac_noise::read_text [file join $dac_case::cases kfile_node_garbled.txt] kfile]
+} -returnCodes error -result {dac_noise: kfile line 5: bad line 'node vb code 8 k_hz_per_v 1e8 noise 1e-8'}
+
+test dac-noise-2.14 "a node missing at code 8" -body {
+    dac_noise::parse_nodes [dac_noise::read_text [file join $dac_case::cases kfile_node_missing.txt] kfile]
+} -returnCodes error -result {dac_noise: kfile has node vk but not at code 8}
+
+test dac-noise-2.15 "node lines with a word for a number, a name in capitals, a code not run, a word too many or too few" -body {
+    lmap line {
+        "node vb code 0 k_hz_per_v high noise_v_rthz 1e-8"
+        "node vb code 0 k_hz_per_v 1e8 noise_v_rthz 1e-8V"
+        "node vb code 0 k_hz_per_v 1e8 noise_v_rthz 9e999"
+        "node Vb code 0 k_hz_per_v 1e8 noise_v_rthz 1e-8"
+        "node vb code 7 k_hz_per_v 1e8 noise_v_rthz 1e-8"
+        "node vb code 0 k_hz_per_v 1e8 noise_v_rthz 1e-8 V/rtHz"
+        "node vb code 0 k_hz_per_v 1e8 noise_v_rthz"
+        "node code 0 k_hz_per_v 1e8 noise_v_rthz 1e-8"
+    } {
+        catch {dac_noise::parse_nodes $line} message
+        expr {$message eq "dac_noise: kfile line 1: bad line '$line'"}
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+test dac-noise-2.16 "a node given twice at one code" -body {
+    dac_noise::parse_nodes "node vb code 8 k_hz_per_v 1e8 noise_v_rthz 1e-8\n\nnode vb code 8 k_hz_per_v 2e8 noise_v_rthz 1e-8"
+} -returnCodes error -result {dac_noise: kfile line 3: node vb at code 8 given twice}
+
+test dac-noise-2.17 "a negative noise fails, a noise of zero passes" -body {
+    set lines {}
+    foreach noise {-1e-12 0} {
+        set text [join [lmap code {0 8 15} {string cat "node ct code $code k_hz_per_v 1e8 noise_v_rthz " [expr {$code == 15 ? $noise : 1e-8}]}] \n]
+        catch {dac_noise::parse_nodes $text} message
+        lappend lines $message
+    }
+    set lines
+} -result {{dac_noise: kfile line 3: node ct has a negative noise} {ct {0 {100000000.0 1e-8} 8 {100000000.0 1e-8} 15 {100000000.0 0.0}}}}
+
+test dac-noise-2.18 "a kfile line that is neither a code nor a node line" -body {
+    dac_noise::parse_kfile "nodes vb code 0 k_hz_per_v 1e8 noise_v_rthz 1e-8"
+} -returnCodes error -result {dac_noise: kfile line 1: bad line 'nodes vb code 0 k_hz_per_v 1e8 noise_v_rthz 1e-8'}
+
+# L_bias with the bias nodes
+
+proc dac_case::dac_only {dbc} {
+    dict create 0 [dict create dac_noise [dict create lbias_dbc $dbc]] 8 [dict create dac_noise [dict create lbias_dbc $dbc]] \
+        15 [dict create dac_noise [dict create lbias_dbc $dbc]]
+}
+
+test dac-noise-2.19 "one node's term by hand: 1e8 Hz/V times 1e-8 V/rtHz is 1 Hz/rtHz, so 1 / 2e12" -body {
+    set power [dac_noise::node_power 1e8 1e-8]
+    list [expr {abs($power / 5e-13 - 1) < 1e-12}] [dac_noise::term_dbc $power] [dac_noise::term_dbc 0.0]
+} -result {1 -123.0 -inf}
+
+test dac-noise-2.20 "two nodes of unequal terms added to the DAC's in power, in either order" -body {
+    set a {0 {1e8 1e-8} 8 {1e8 1e-8} 15 {1e8 1e-8}}
+    set b {0 {3e8 1e-8} 8 {3e8 1e-8} 15 {3e8 1e-8}}
+    lmap nodes [list [dict create a $a b $b] [dict create b $b a $a]] {
+        set bias [dict get [dac_noise::bias [dac_case::dac_only -110.0] $nodes] 8 bias]
+        list [format %.3f [dict get $bias sum_dbc]] [dict keys [dict get $bias nodes]] \
+            [lmap power [dict values [dict get $bias nodes]] {dac_noise::term_dbc $power}]
+    }
+} -result {{-108.239 {a b} {-123.0 -113.5}} {-108.239 {b a} {-113.5 -123.0}}}
+
+test dac-noise-2.21 "without nodes, L_bias is the deck's figure as it stands" -body {
+    set bias [dict get [dac_noise::bias [dac_noise::parse $dac_case::good] {}] 15 bias]
+    list [dict get $bias sum_dbc] [dict get $bias nodes]
+} -result {-101.148 {}}
+
 # corners
 
 test dac-noise-3.1 "the header of ss_wcs" -body {
@@ -195,9 +355,9 @@ test dac-noise-3.2 "a corner without hbt takes the typical HBT" -body {
     lindex [dac_noise::header [dac_noise::corner tt]] 1
 } -match glob -result {.lib */cornerHBT.lib hbt_typ}
 
-test dac-noise-3.3 "a corner that the limits file does not have" -body {
+test dac-noise-3.3 "a corner that neither file has" -body {
     dac_noise::corner ss_hot
-} -returnCodes error -result {dac_noise: no corner ss_hot; the limits file has tt, ss_wcs, ff_bcs, ss_bcs, ff_wcs}
+} -returnCodes error -result {dac_noise: no corner ss_hot; the limits file has tt, ss_wcs, ff_bcs, ss_bcs, ff_wcs; the crossings file has ss_wcs_pbcs, ss_wcs_pwcs, ff_bcs_pbcs, ff_bcs_pwcs}
 
 test dac-noise-3.4 "corner tables: one without temp, a process out of the kit, a quoted number" -body {
     lmap text {
@@ -215,6 +375,48 @@ test dac-noise-3.5 "the OSDI lines" -body {
 } -result "osdi '$dac_noise::kit/libs.tech/ngspice/osdi/psp103.osdi'
 osdi '$dac_noise::kit/libs.tech/ngspice/osdi/psp103_nqs.osdi'
 osdi '$dac_noise::kit/libs.tech/ngspice/osdi/r3_cmc.osdi'"
+
+test dac-noise-3.6 "the header of a crossings corner names its resistors and capacitors" -body {
+    lrange [dac_noise::header [dac_noise::corner ff_bcs_pwcs]] 0 3
+} -result [list ".lib $dac_noise::kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff" \
+    ".lib $dac_noise::kit/libs.tech/ngspice/models/cornerHBT.lib hbt_bcs" \
+    ".lib $dac_noise::kit/libs.tech/ngspice/models/cornerRES.lib res_wcs" \
+    ".lib $dac_noise::kit/libs.tech/ngspice/models/cornerCAP.lib cap_wcs"]
+
+test dac-noise-3.7 "corner tables: res out of bcs and wcs, cap as a number, res twice" -body {
+    set head "\[\[corner\]\]\nname = \"x\"\nprocess = \"ss\"\nvdd = 2.5\ntemp = 27\n"
+    lmap tail {
+        "res = \"typ\""
+        "cap = 1"
+        "res = \"bcs\"\nres = \"wcs\""
+    } {
+        catch {dac_noise::corners "$head$tail"} message
+        set message
+    }
+} -result {{dac_noise: corner x: res typ is not bcs or wcs} {dac_noise: bad corner line 'cap = 1': a string expected} {dac_noise: bad corner line 'res = "wcs"': res given twice}}
+
+test dac-noise-3.8 "a corner named in both files" -body {
+    set folder [dac_case::folder]
+    set crossings [file join $folder crossings.toml]
+    dac_case::write $crossings "\[\[corner\]\]\nname = \"ss_wcs\"\nprocess = \"ss\"\nhbt = \"wcs\"\nres = \"bcs\"\nvdd = 2.5\ntemp = 27\n"
+    dac_case::with dac_noise::crossings $crossings {dac_noise::corner ss_wcs}
+} -returnCodes error -result {dac_noise: corner ss_wcs is in both the limits file and the crossings file}
+
+test dac-noise-3.9 "a missing crossings file" -body {
+    dac_case::with dac_noise::crossings [file join $dac_case::cases no_such_crossings.toml] {dac_noise::corner tt}
+} -returnCodes error -match glob -result {dac_noise: cannot read the crossings file */no_such_crossings.toml}
+
+test dac-noise-3.10 "a case sets the temperature and the supply of its corner" -body {
+    lrange [dac_noise::header [dac_noise::case ss_wcs_pbcs -40 2.375]] 1 end
+} -match glob -result {{.lib */cornerHBT.lib hbt_wcs} {.lib */cornerRES.lib res_bcs} {.lib */cornerCAP.lib cap_bcs} {.temp -40} {.param vdd=2.375}}
+
+test dac-noise-3.11 "a case with a word for its temperature or supply" -body {
+    lmap {temp vdd} {hot 2.5 27 2.5V 27 1e999} {
+        catch {dac_noise::case tt $temp $vdd} message
+        set message
+    }
+} -result {{dac_noise: temp hot is not a number} {dac_noise: vdd 2.5V is not a number} {dac_noise: vdd 1e999 is not a number}}
+
 
 # runs on a stand-in for ngspice
 
@@ -255,7 +457,106 @@ test dac-noise-4.6 "a kit that is not there" -body {
     list $status $message
 } -match glob -result {1 {dac_noise: no kit models under */nokit}}
 
-# ngspice at tt
+test dac-noise-4.7 "the tables without node lines, as the study has written them" -body {
+    set results [dac_case::run [dac_case::fake $dac_case::good] tt "" [dac_case::folder]]
+    expr {[dac_noise::tables tt $results] eq [string trimright [dac_noise::read_text [file join $dac_case::cases tables_tt.rst] tables] \n]}
+} -result 1
+
+test dac-noise-4.8 "the noise table with two bias nodes: a column each, the DAC's term and the sum" -body {
+    set log [dac_noise::read_text [file join $dac_case::cases run_tt_kfile.txt] "the log"]
+    set results [dac_case::run [dac_case::fake $log] tt [file join $dac_case::cases kfile_nodes.txt] [dac_case::folder]]
+    set text [dac_noise::tables tt $results]
+    set first [string first "DAC currents" $text]
+    set cells [lmap line [split [string range $text 0 $first] \n] {
+        if {![regexp {^   [ *] - (.*)$} $line -> cell]} continue
+        set cell
+    }]
+    list [lindex [split $text \n] 0] [lrange $cells 7 end]
+} -result {{.. list-table:: DAC noise at 1 MHz, corner tt} {{common (dBc/Hz)} {DAC (dBc/Hz)} {node vb (dBc/Hz)} {node vk (dBc/Hz)} {L_bias (dBc/Hz)} {margin to -105.0 (dB)} 0 -313 790 14.89 5.46 5.46 0.40 -133.0 -105.9 -123.0 -113.5 -105.1 +0.1 8 -260 660 11.05 8.33 8.33 3.74 -115.2 -104.8 -123.0 -107.4 -102.8 -2.2 15 -215 515 7.02 10.40 10.40 7.31 -111.5 -104.9 -123.0 -inf -104.8 -0.2}}
+
+test dac-noise-4.9 "a kfile with a garbled node line stops the run before ngspice" -body {
+    dac_case::run [dac_case::fake "" 3] tt [file join $dac_case::cases kfile_node_garbled.txt] [dac_case::folder]
+} -returnCodes error -result {dac_noise: kfile line 5: bad line 'node vb code 8 k_hz_per_v 1e8 noise 1e-8'}
+
+# the compliance of every code, on a stand-in
+
+test dac-noise-4.10 "a crossings corner: sixteen lines, the header with its passives, the study switched off" -body {
+    set folder [dac_case::folder]
+    set lines [dac_case::comply [dac_case::fake $dac_case::good] ff_bcs_pbcs 125 2.625 $folder]
+    set deck [split [dac_noise::read_text [file join $folder dac_noise.sp] deck] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 15] \
+        [lsearch -all -inline -regexp $deck {^\.lib .*corner(RES|CAP)|^\.temp|^\.param vdd|^set study}]
+} -match glob -result {16 {case ff_bcs_pbcs temp 125 vdd 2.625 code 0 tail_1pct_v 0.4511 folp_1pct_v 0.4631 foln_1pct_v 0.4631} {case ff_bcs_pbcs temp 125 vdd 2.625 code 15 tail_1pct_v 0.6377 folp_1pct_v 0.6426 foln_1pct_v 0.6426} {{.lib */cornerRES.lib res_bcs} {.lib */cornerCAP.lib cap_bcs} {.temp 125} {.param vdd=2.625} {set study = no}}}
+
+test dac-noise-4.11 "the lines follow the code" -body {
+    lmap line [dac_case::comply [dac_case::fake $dac_case::good] tt 27 2.5 [dac_case::folder]] {lindex $line 7}
+} -result {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+test dac-noise-4.12 "a corner in neither file" -body {
+    dac_case::comply [dac_case::fake $dac_case::good] ss_hot 125 2.625 [dac_case::folder]
+} -returnCodes error -result {dac_noise: case ss_hot temp 125 vdd 2.625: no corner ss_hot; the limits file has tt, ss_wcs, ff_bcs, ss_bcs, ff_wcs; the crossings file has ss_wcs_pbcs, ss_wcs_pwcs, ff_bcs_pbcs, ff_bcs_pwcs}
+
+test dac-noise-4.13 "a kit that is not there" -body {
+    dac_case::with dac_noise::kit [file join [file dirname $dac_noise::kit] nokit] {
+        dac_case::comply [dac_case::fake $dac_case::good] ss_wcs 125 2.625 [dac_case::folder]
+    }
+} -returnCodes error -match glob -result {dac_noise: case ss_wcs temp 125 vdd 2.625: no kit models under */nokit}
+
+test dac-noise-4.14 "a missing crossings file" -body {
+    dac_case::with dac_noise::crossings [file join $dac_case::cases no_such_crossings.toml] {
+        dac_case::comply [dac_case::fake $dac_case::good] ff_bcs_pwcs 125 2.625 [dac_case::folder]
+    }
+} -returnCodes error -match glob -result {dac_noise: case ff_bcs_pwcs temp 125 vdd 2.625: cannot read the crossings file */no_such_crossings.toml}
+
+test dac-noise-4.15 "an output with no 1 % point names the case and the code" -body {
+    dac_case::comply [dac_case::fake [dac_case::variant {"foln_1pct_v 0.641888" "foln_1pct_v none"}]] ff_bcs 125 2.625 [dac_case::folder]
+} -returnCodes error -result {dac_noise: case ff_bcs temp 125 vdd 2.625: code 14: no foln_1pct_v; the output stays within 1 % of its current down to the end of its sweep}
+
+test dac-noise-4.16 "a run without point lines, one with a point line missing, one cut short" -body {
+    set runs [list "" [dac_case::variant [list "[dac_case::point_line 11]\n" ""]] \
+        [dac_case::variant {"foln_1pct_v 0.641888" "foln_1pct_v"}]]
+    lmap log $runs {
+        catch {dac_case::comply [dac_case::fake $log] tt 27 2.5 [dac_case::folder]} message
+        set message
+    }
+} -result {{dac_noise: case tt temp 27 vdd 2.5: no dac_point line for code 0} {dac_noise: case tt temp 27 vdd 2.5: no dac_point line for code 11} {dac_noise: case tt temp 27 vdd 2.5: bad line 'dac_point code 14 tail_1pct_v 0.631523 folp_1pct_v 0.641888 foln_1pct_v'}}
+
+test dac-noise-4.17 "ngspice that fails or prints an error" -body {
+    lmap {log status} [list $dac_case::good 3 "$dac_case::good\nError: measure  error_at  when(WHEN) : out of interval" 0] {
+        catch {dac_case::comply [dac_case::fake $log $status] tt 27 2.5 [dac_case::folder]} message
+        set message
+    }
+} -match glob -result {{dac_noise: case tt temp 27 vdd 2.5: ngspice exited with 3; see */run.log} {dac_noise: case tt temp 27 vdd 2.5: ngspice: Error: measure  error_at  when(WHEN) : out of interval}}
+
+test dac-noise-4.18 "a word for the temperature" -body {
+    dac_case::comply [dac_case::fake $dac_case::good] tt warm 2.5 [dac_case::folder]
+} -returnCodes error -result {dac_noise: case tt temp warm vdd 2.5: temp warm is not a number}
+
+test dac-noise-4.19 "a deck that does not switch the study on once" -body {
+    lmap deck {"title\n.control\n.endc" "title\nset study = yes\nset study = yes"} {
+        catch {dac_noise::compliance_deck $deck} message
+        set message
+    }
+} -result {{dac_noise: the deck switches the study on 0 times; once is needed} {dac_noise: the deck switches the study on 2 times; once is needed}}
+
+test dac-noise-4.21 "a folder of the run's own, gone when the run passes and kept when it fails" -body {
+    set folder [file join $dac_noise::root build study dac_noise compliance tt_27_2.5_[pid]]
+    dac_case::comply [dac_case::fake $dac_case::good] tt 27 2.5
+    set passed [file exists $folder]
+    catch {dac_case::comply [dac_case::fake $dac_case::good 3] tt 27 2.5} message
+    set failed [file exists [file join $folder run.log]]
+    file delete -force $folder
+    list $passed $failed [expr {$message eq "dac_noise: case tt temp 27 vdd 2.5: ngspice exited with 3; see $folder/run.log"}]
+} -result {0 1 1}
+
+test dac-noise-4.20 "the command line: a compliance without its supply, and no arguments" -body {
+    set script [file join $root studies dac_noise.tcl]
+    lmap arguments {{compliance tt 27} {}} {
+        list [catch {exec [info nameofexecutable] $script {*}$arguments} message] $message
+    }
+} -result {{1 {usage: tclsh studies/dac_noise.tcl CORNER ?KFILE?, or compliance CORNER TEMP VDD}} {1 {usage: tclsh studies/dac_noise.tcl CORNER ?KFILE?, or compliance CORNER TEMP VDD}}}
+
+# ngspice
 
 test dac-noise-5.1 "one leaf's noise at 1 MHz within a factor 1.5 of its hand value" -constraints ngspice -body {
     set row [dac_noise::leaf_check tt [dac_case::folder]]
@@ -320,6 +621,24 @@ test dac-noise-5.3 "bits 0 and 1 swapped fail at code 1" -constraints ngspice -b
     set text [dac_noise::compose $deck [dac_noise::header [dac_noise::corner tt]]]
     dac_noise::parse [dac_noise::simulate [dac_case::folder] $text]
 } -returnCodes error -match glob -result {dac_noise: code 1: tail_ratio of 0.94*}
+
+# at ff, bcs and 125 degC the tail leaves 1 % within the sweep's first
+# step, which meas when does not see
+test dac-noise-5.4 "the compliance at ff_bcs, 125 degC and 2.625 V: every code, the tail's point of code 15 in the first step" -constraints ngspice -body {
+    set lines [dac_noise::compliance ff_bcs 125 2.625 [dac_case::folder]]
+    set tail [lindex $lines 15 9]
+    list [llength $lines] [lrange [lindex $lines 15] 0 7] [expr {$tail > 0.695 && $tail < 0.7}] $tail
+} -match glob -result {16 {case ff_bcs temp 125 vdd 2.625 code 15} 1 *}
+
+test dac-noise-5.5 "an output that never leaves 1 % fails with its case" -constraints ngspice -body {
+    set original [dac_noise::read_text $dac_noise::deck "the deck"]
+    set deck [string map {"if abs(error\[index\]) >= 1\n" "if abs(error\[index\]) >= 1000\n"} $original]
+    if {$deck eq $original} { error "the threshold does not apply" }
+    set folder [dac_case::folder]
+    set path [file join $folder variant.sp]
+    dac_case::write $path $deck
+    dac_case::with dac_noise::deck $path {dac_noise::compliance tt -40 2.375 [file join $folder run]}
+} -returnCodes error -result {dac_noise: case tt temp -40 vdd 2.375: code 0: no tail_1pct_v; the output stays within 1 % of its current down to the end of its sweep}
 
 proc dac_case::cleanup {} {
     variable folders

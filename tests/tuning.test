@@ -528,6 +528,220 @@ test tuning-9.7 "the emitter load line" -body {
     tuning::levels "tank_load code 8 mim 7.462E-14 pair 2.99522E-14 follower 2.31862E-14 cascode 6.78894E-15 buffer 2.8349E-14" 8 tank_load
 } -result {mim 7.462E-14 pair 2.99522E-14 follower 2.31862E-14 cascode 6.78894E-15 buffer 2.8349E-14}
 
+# window of one run
+
+# a run.log of the tune bench with one figure changed at one code
+proc tuning_case::window_log {{changes {}}} {
+    set lines {}
+    for {set code 0} {$code < 16} {incr code} {
+        foreach device {qp qn kp kn fp fn} vce {1.20 1.20 1.10 1.10 0.90 0.90} {
+            if {[dict exists $changes $device $code]} { set vce [dict get $changes $device $code] }
+            lappend lines "tune_device code $code dev $device vce_v $vce vbc_v 0.3 vbe_rev_v -0.5"
+        }
+        set crest [expr {[dict exists $changes crest $code] ? [dict get $changes crest $code] : 1.10}]
+        lappend lines "tune_lv code $code dev mct lv_v 0.6" "tune_lv code $code dev dac_tail lv_v $crest"
+        set tail [expr {[dict exists $changes tail $code] ? [dict get $changes tail $code] : 0.90}]
+        set folp [expr {[dict exists $changes folp $code] ? [dict get $changes folp $code] : 0.85}]
+        set foln [expr {[dict exists $changes foln $code] ? [dict get $changes foln $code] : 0.85}]
+        lappend lines "tune_trough code $code tail_min_v $tail folp_min_v $folp foln_min_v $foln"
+    }
+    set dir [folder]
+    write [file join $dir run.log] [join $lines \n]\n
+    return $dir
+}
+
+# 1 % points of one case: 0.60 V on TAIL and 0.65 V on the followers,
+# with changes by code
+proc tuning_case::points_text {{changes {}} {corner ff_wcs} {temp -40} {vdd 2.375}} {
+    set lines {"# a comment" ""}
+    for {set code 0} {$code < 16} {incr code} {
+        set tail 0.60
+        set folp 0.65
+        set foln 0.65
+        foreach key {tail folp foln} {
+            if {[dict exists $changes $key $code]} { set $key [dict get $changes $key $code] }
+        }
+        lappend lines "case $corner temp $temp vdd $vdd code $code tail_1pct_v $tail folp_1pct_v $folp foln_1pct_v $foln"
+    }
+    join $lines \n
+}
+
+test tuning-10.1 "the window's worst figures" -body {
+    set window [tuning::window [tuning_case::window_log {crest {3 1.15 9 1.25} qn {12 1.31} kp {2 1.22}
+        tail {15 0.74} folp {14 0.79}}] {}]
+    list [dict get $window crest] [dict get $window pair] [dict get $window cascode] \
+        [dict get $window tail] [dict get $window follower] [dict exists $window tail_margin]
+} -result {1.25 1.31 1.22 0.74 0.79 0}
+
+test tuning-10.2 "the highest crest and the lowest trough in both orders" -body {
+    set first [tuning::window [tuning_case::window_log {crest {2 1.21 11 1.20} tail {2 0.75 11 0.76}}] {}]
+    set second [tuning::window [tuning_case::window_log {crest {2 1.20 11 1.21} tail {2 0.76 11 0.75}}] {}]
+    list [dict get $first crest] [dict get $second crest] [dict get $first tail] [dict get $second tail]
+} -result {1.21 1.21 0.75 0.75}
+
+test tuning-10.3 "the followers' trough is the lower of the two, in both orders" -body {
+    set first [tuning::window [tuning_case::window_log {folp {6 0.70} foln {6 0.72}}] {}]
+    set second [tuning::window [tuning_case::window_log {folp {6 0.72} foln {6 0.70}}] {}]
+    list [dict get $first follower] [dict get $second follower]
+} -result {0.7 0.7}
+
+test tuning-10.4 "margins to the 1 % points take each code's own point" -body {
+    # the lowest trough is at code 15, but code 3 has the least margin
+    set points [tuning::points [tuning_case::points_text {tail {3 0.85}}] ff_wcs -40 2.375]
+    set window [tuning::window [tuning_case::window_log {tail {3 0.88 15 0.70}}] $points]
+    list [format %.3f [dict get $window tail_margin]] [format %.3f [dict get $window follower_margin]]
+} -result {0.030 0.200}
+
+test tuning-10.5 "a trough just under its point gives a negative margin" -body {
+    set points [tuning::points [tuning_case::points_text] ff_wcs -40 2.375]
+    set window [tuning::window [tuning_case::window_log {tail {8 0.599}}] $points]
+    format %.4f [dict get $window tail_margin]
+} -result {-0.0010}
+
+test tuning-10.6 "a run without its tail crest fails" -body {
+    set dir [tuning_case::window_log]
+    set text [tune_post::read_text $dir run.log]
+    tuning_case::write [file join $dir run.log] [regsub -line {^tune_lv code 4 dev dac_tail.*$} $text {}]
+    tuning::window $dir {}
+} -returnCodes error -match glob -result {*15 crest figures}
+
+test tuning-10.7 "a garbled trough line fails" -body {
+    set dir [tuning_case::window_log]
+    set text [tune_post::read_text $dir run.log]
+    tuning_case::write [file join $dir run.log] [regsub -line {^tune_trough code 4 .*$} $text {tune_trough code 4 tail_min_v x}]
+    tuning::window $dir {}
+} -returnCodes error -match glob -result {tuning: bad line 'tune_trough code 4 tail_min_v x'}
+
+test tuning-10.8 "a run without a log fails" -body {
+    tuning::window [tuning_case::folder] {}
+} -returnCodes error -match glob -result {*cannot read run.log*}
+
+# 1 % points
+
+test tuning-11.1 "the follower point is the higher of the two, in both orders" -body {
+    set first [tuning::points [tuning_case::points_text {folp {5 0.70} foln {5 0.66}}] ff_wcs -40 2.375]
+    set second [tuning::points [tuning_case::points_text {folp {5 0.66} foln {5 0.70}}] ff_wcs -40 2.375]
+    list [dict get $first 5 fol_1pct_v] [dict get $second 5 fol_1pct_v] [dict get $first 5 tail_1pct_v]
+} -result {0.7 0.7 0.60}
+
+test tuning-11.2 "another case gives no points" -body {
+    list [dict size [tuning::points [tuning_case::points_text] ff_wcs 27 2.375]] \
+        [dict size [tuning::points [tuning_case::points_text] ss_wcs -40 2.375]] \
+        [dict size [tuning::points [tuning_case::points_text] ff_wcs -40.0 2.3750]]
+} -result {0 0 16}
+
+test tuning-11.3 "a garbled compliance line fails" -body {
+    tuning::points "[tuning_case::points_text]\ncase ff_wcs temp -40 vdd 2.375 code 3 tail_1pct_v" ff_wcs -40 2.375
+} -returnCodes error -match glob -result {tuning: compliance line 19: bad line*}
+
+test tuning-11.4 "a doubled code fails" -body {
+    tuning::points "[tuning_case::points_text]\ncase ff_wcs temp -40 vdd 2.375 code 3 tail_1pct_v 0.6 folp_1pct_v 0.6 foln_1pct_v 0.6" ff_wcs -40 2.375
+} -returnCodes error -result {tuning: compliance: code 3 of ff_wcs given twice}
+
+test tuning-11.5 "a case with a missing code fails" -body {
+    tuning::points [regsub -line {^case .* code 9 .*$} [tuning_case::points_text] {}] ff_wcs -40 2.375
+} -returnCodes error -result {tuning: compliance: 15 codes of ff_wcs at -40 degC and 2.375 V, 16 needed}
+
+# crossings and bias candidates
+
+test tuning-12.1 "a crossing's log with only its own lines passes" -body {
+    tuning::check_crossing_log "tune ff_wcs temp=-40.0 vdd=2.375: icc=-0.007 and 3 more\nrow span, not measured: the row is about vco, and bench tune holds only vco_core\nNot a sign-off. Schematic of vco_core; runs in /tmp/x" ff_wcs -40 2.375
+} -result {}
+
+test tuning-12.2 "a crossing's log with a failure fails" -body {
+    tuning::check_crossing_log "tune ff_wcs temp=-40.0 vdd=2.375: icc=-0.007\ntune ff_wcs temp=-40.0 vdd=2.375: post failed\nNot a sign-off. Schematic of vco_core; runs in /tmp/x" ff_wcs -40 2.375
+} -returnCodes error -match glob -result {*printed 'tune ff_wcs temp=-40.0 vdd=2.375: post failed'}
+
+test tuning-12.3 "a crossing's log of another case fails" -body {
+    tuning::check_crossing_log "tune ff_wcs temp=27.0 vdd=2.5: icc=-0.007\nNot a sign-off. Schematic of vco_core; runs in /tmp/x" ff_wcs -40 2.375
+} -returnCodes error -match glob -result {*printed 'tune ff_wcs temp=27.0 vdd=2.5: icc=-0.007'}
+
+test tuning-12.4 "an empty crossing's log fails" -body {
+    tuning::check_crossing_log "" ff_wcs -40 2.375
+} -returnCodes error -match glob -result {*has no tune line}
+
+test tuning-12.5 "a crossing not on the list fails" -body {
+    tuning::crossing [tuning_case::folder] nokit
+} -returnCodes error -result {tuning: no crossing nokit}
+
+test tuning-12.6 "the divider candidate replaces exactly the core's bias" -body {
+    set netlist [tuning::bias_netlist divider]
+    list [regexp -all -line {^XQ[VTK]\d} $netlist] [regexp -line {^XMCT CT CT VCC VCC sg13_lv_pmos w=120u} $netlist] \
+        [regexp -all -line {^XRV2 } $netlist] [regexp -all -line {^XQP } $netlist] [lindex [split [string trim $netlist] \n] end]
+} -result {0 1 1 1 .ends}
+
+test tuning-12.7 "the chosen bias is the core itself" -body {
+    expr {[tuning::bias_netlist clamp] eq [tune_post::read_text $::root netlist/vco_core.spice]}
+} -result 1
+
+test tuning-12.8 "a candidate not on the list fails" -body {
+    tuning::bias_netlist nokit
+} -returnCodes error -result {tuning: no bias candidate nokit}
+
+test tuning-12.9 "every bias run is listed once" -body {
+    set runs [tuning::bias_runs]
+    list [llength $runs] [llength [lsort -unique $runs]] [lindex $runs 0] [lindex $runs end]
+} -result {18 18 divider_hot_ff clamp_typical}
+
+# bias nodes
+
+# the base run and one stepped run for each node, at 10 GHz plus shift
+proc tuning_case::bias_runs {code shifts steps {noise {vb 3e-9 vk 1.2e-8 ct 1e-8}} {extra {}}} {
+    set dir [folder]
+    variable pi
+    set text "time vdiff vbase\n"
+    for {set k 0} {$k <= 5200} {incr k} {
+        set t [expr {6e-9 + $k * 0.5e-12}]
+        append text [format "%.15g %.10g 0\n" $t [expr {0.6 * sin(2.0 * $pi * 10e9 * ($t - 6e-9) + 0.3)}]]
+    }
+    write [file join $dir tank_${code}_base.txt] $text
+    set lines [list [dc_line $code]]
+    foreach node {vb vk ct} {
+        write [file join $dir tank_${code}_${node}_up.txt] [wave [expr {10e9 + [dict get $shifts $node]}]]
+        set base [dict get {vb 9.000000e-01 vk 1.200000e+00 ct 2.050000e+00} $node]
+        lappend lines "tank_step code $code node $node v [expr {$base + [dict get $steps $node]}]" \
+            "tank_noise code $code node $node v [dict get $noise $node]"
+    }
+    list $dir [join [concat $lines $extra] \n]
+}
+
+test tuning-13.1 "df/dV of each node from its step" -body {
+    lassign [tuning_case::bias_runs 8 {vb -5e6 vk 1e5 ct 2e6} {vb 0.02 vk 0.01 ct 0.02}] dir text
+    set nodes [tuning::bias_nodes $dir $text 8]
+    list [tuning_case::near [dict get $nodes vb k] -2.5e8 0.01] [tuning_case::near [dict get $nodes vk k] 1e7 0.05] \
+        [tuning_case::near [dict get $nodes ct k] 1e8 0.01] [dict get $nodes vk noise]
+} -result {1 1 1 1.2e-8}
+
+test tuning-13.2 "a step that hardly moved its node fails" -body {
+    lassign [tuning_case::bias_runs 8 {vb -5e6 vk 1e5 ct 2e6} {vb 0.02 vk 0.00005 ct 0.02}] dir text
+    tuning::bias_nodes $dir $text 8
+} -returnCodes error -match glob -result {tuning: the step on node vk at code 8 moved it by *}
+
+test tuning-13.3 "a node without its noise line fails" -body {
+    lassign [tuning_case::bias_runs 8 {vb -5e6 vk 1e5 ct 2e6} {vb 0.02 vk 0.01 ct 0.02}] dir text
+    tuning::bias_nodes $dir [regsub -line {^tank_noise code 8 node ct .*$} $text {}] 8
+} -returnCodes error -result {tuning: 0 tank_noise lines of node ct at code 8}
+
+test tuning-13.4 "a doubled step line fails" -body {
+    lassign [tuning_case::bias_runs 8 {vb -5e6 vk 1e5 ct 2e6} {vb 0.02 vk 0.01 ct 0.02} {vb 3e-9 vk 1.2e-8 ct 1e-8} \
+        {"tank_step code 8 node vb v 0.93"}] dir text
+    tuning::bias_nodes $dir $text 8
+} -returnCodes error -result {tuning: 2 tank_step lines of node vb at code 8}
+
+test tuning-13.5 "a garbled noise line and a zero noise fail" -body {
+    lassign [tuning_case::bias_runs 8 {vb -5e6 vk 1e5 ct 2e6} {vb 0.02 vk 0.01 ct 0.02} {vb x vk 1.2e-8 ct 1e-8}] dir text
+    set first [catch {tuning::bias_nodes $dir $text 8} message]
+    lassign [tuning_case::bias_runs 8 {vb -5e6 vk 1e5 ct 2e6} {vb 0.02 vk 0.01 ct 0.02} {vb 3e-9 vk 0 ct 1e-8}] dir text
+    set second [catch {tuning::bias_nodes $dir $text 8} other]
+    list $first $message $second $other
+} -result {1 {tuning: bad line 'tank_noise code 8 node vb v x'} 1 {tuning: node vk at code 8 has a noise of 0}}
+
+test tuning-13.6 "a stepped run that does not oscillate fails" -body {
+    lassign [tuning_case::bias_runs 8 {vb -5e6 vk 1e5 ct 2e6} {vb 0.02 vk 0.01 ct 0.02}] dir text
+    tuning_case::write [file join $dir tank_8_ct_up.txt] "time vdiff\n6e-9 0\n7e-9 0\n"
+    tuning::bias_nodes $dir $text 8
+} -returnCodes error -result {tuning: the ct run of code 8 does not oscillate}
+
 foreach path $tuning_case::folders { file delete -force $path }
 
 cleanupTests

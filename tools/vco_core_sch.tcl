@@ -37,16 +37,27 @@ proc sides {} {
     return $rows
 }
 
+# bias: the follower bases from VCC through RV1, clamped by a stack of
+# three diodes once they would rise above it when hot; the common node
+# from a PMOS diode with a second diode stack beside it; the cascode bases
+# from a divider whose lower leg ends in a diode; the buffer's cascode
+# bases from a divider, so that they follow the loads returned to VCC
 proc bias {} {
     list \
-        [list MCT pmos {D CT G CT S VCC B VCC} {w=120u l=0.13u ng=24}] \
+        [list MCT pmos {D CT G CT S VCC B VCC} {w=60u l=0.13u ng=12}] \
+        [list QT1 npn {C CT B CT E CT1 S GND} {Nx=8}] \
+        [list QT2 npn {C CT1 B CT1 E CT2 S GND} {Nx=8}] \
+        [list QT3 npn {C CT2 B CT2 E GND S GND} {Nx=8}] \
         [list CCT cmim {P CT M GND} {w=26e-6 l=26e-6}] \
         [list RBT rppd {P BT M GND} {w=3.0e-6 l=3.0e-6}] \
-        [list RV1 rppd {P VCC M VB} {w=1.0e-6 l=2.4e-6}] \
-        [list RV2 rppd {P VB M GND} {w=0.5e-6 l=46.0e-6}] \
+        [list RV1 rppd {P VCC M VB} {w=1.0e-6 l=4.8e-6}] \
+        [list QV1 npn {C VB B VB E VB1 S GND} {Nx=1}] \
+        [list QV2 npn {C VB1 B VB1 E VB2 S GND} {Nx=1}] \
+        [list QV3 npn {C VB2 B VB2 E GND S GND} {Nx=1}] \
         [list CV cmim {P VB M GND} {w=26e-6 l=26e-6}] \
-        [list RK1 rppd {P VCC M VK} {w=0.5e-6 l=19.0e-6}] \
-        [list RK2 rppd {P VK M GND} {w=0.5e-6 l=37.3e-6}] \
+        [list RK1 rppd {P VCC M VK} {w=0.5e-6 l=26.0e-6}] \
+        [list RK2 rppd {P VK M VK1} {w=0.5e-6 l=32.0e-6}] \
+        [list QK1 npn {C VK1 B VK1 E GND S GND} {Nx=1}] \
         [list CK cmim {P VK M GND} {w=26e-6 l=26e-6}] \
         [list RO1 rppd {P VCC M VO} {w=1.0e-6 l=3.8e-6}] \
         [list RO2 rppd {P VO M GND} {w=0.5e-6 l=46.0e-6}] \

@@ -40,7 +40,7 @@ On a fresh machine two commands do all set-up:
 
 Both start with `make deps`, which installs the Debian packages the project uses and stops with a message when a tool of the machine is missing. `make -j` builds the layouts in parallel, one Magic process a cell. CI runs `.ci/run`, which calls the same targets and prints the pending list.
 
-A fresh clone ends with `SIGNOFF OPEN` rather than `SIGNOFF PASS`. Every check that fails there is a row of `signoff/pending`, the list of what is not yet built or met (the blocks and their specification rows, the studies, the views and the later release), each with its reason, and nothing is signed off until that list is empty. In a fresh clone, `make signoff` takes about 2 minutes and `make test` about 5 minutes, both on the 8-core machine of this workplace and held to 2 of its cores (`taskset -c 0,1`), because most of the time goes to steps that run on one core. CI also writes the spiral studies again (`make studies`, about 1.5 minutes) and the tuning study's tables (`make tuning`, which runs the `tune` and `tank` benches at the five corners through `signoff sim`, about 8 minutes on 2 cores), and the whole of `.ci/run` took about 13 minutes there. `make candidates` compares the tank spirals in the core (about 50 CPU minutes) and is not part of CI.
+A fresh clone ends with `SIGNOFF OPEN` rather than `SIGNOFF PASS`. Every check that fails there is a row of `signoff/pending`, the list of what is not yet built or met (the blocks and their specification rows, the studies, the views and the later release), each with its reason, and nothing is signed off until that list is empty. In a fresh clone, `make signoff` takes about 2 minutes and `make test` about 5 minutes, both on the 8-core machine of this workplace and held to 2 of its cores (`taskset -c 0,1`), because most of the time goes to steps that run on one core. CI also writes the spiral studies again (`make studies`, about 1.5 minutes) and the tuning study's tables (`make tuning`, which runs the `tune` and `tank` benches at the five corners through `signoff sim`, about 8 minutes on 2 cores), and the whole of `.ci/run` took about 13 minutes there. `make candidates` compares the tank spirals in the core (about 50 CPU minutes), `make bias` compares three biases of the core at the cases of its voltage window (about 20 CPU minutes) and `make crossings` runs the `tune` bench at the corner crossings (about 20 CPU minutes); none of them is part of CI.
 
 Known misses, the `tests:` rows of `signoff/pending`, run with the tests and do not fail them. The Tcl runner prints each as `known miss NAME: reason` with its result and counts them after the totals, and pytest prints them as `x` and lists them as `XFAIL` with their reasons before its totals (`N xfailed`). A listed test that passes fails the run, so a row goes when its miss is mended.
 
@@ -55,10 +55,10 @@ signoff's lvs cannot judge the spiral cells (a 'tool:' row of `signoff/pending` 
 | `xschem/` | schematics; `vco_core.sch` is typed out by `tools/vco_core_sch.tcl` |
 | `netlist/` | netlists written by xschem from `xschem/` (`tools/netlist.sh`), committed |
 | `models/` | `spiral.lib`, the single-pi model of every spiral cell, written by `make models` (`tools/spiral_model.tcl`), committed |
-| `benches/` | leaf benches run by signoff, the oscillator's `tune` bench and its post script (`tune_post.tcl`), and the tuning study's `tank` bench |
-| `tools/` | netlist writer, the writer of the core's schematic (`vco_core_sch.tcl`), dependency check, the KLayout layer step (`layers.py`), the spiral extraction (`spiral_extract.tcl`), the model's writer (`spiral_model.tcl`), the spiral's centre lines (`spiral_segments.tcl`) and cross-sections (`spiral_sections.tcl`), and the numpy twins of the Greenhouse sum (`greenhouse.py`) and of the current solve (`current.py`) |
+| `benches/` | leaf benches run by signoff, the oscillator's `tune` bench (written from the core's netlist by `tools/tune_deck.tcl`, committed) and its post script (`tune_post.tcl`), and the tuning study's `tank` bench |
+| `tools/` | netlist writer, the writer of the core's schematic (`vco_core_sch.tcl`) and of the `tune` deck (`tune_deck.tcl`), dependency check, the KLayout layer step (`layers.py`), the spiral extraction (`spiral_extract.tcl`), the model's writer (`spiral_model.tcl`), the spiral's centre lines (`spiral_segments.tcl`) and cross-sections (`spiral_sections.tcl`), and the numpy twins of the Greenhouse sum (`greenhouse.py`) and of the current solve (`current.py`) |
 | `studies/` | the spiral studies that write the tables of `doc/spiral/` (`spiral.tcl`), the thesis's layer stack (`thesis.itf`), the tuning study (`tuning.tcl`, `grid.sp`) and the DAC's noise deck (`dac_noise.sp`, `dac_noise.tcl`), which write the tables of `doc/tuning/` |
 | `checks/` | the shield check (`shield.py`) and the LVS stand-in for cells held by a signoff tool fault (`lvs_standin.tcl`) |
-| `signoff/` | `vco.toml`, the locked `vco.limits.toml` and the pending list |
+| `signoff/` | `vco.toml`, the locked `vco.limits.toml`, `crossings.toml` (the passives corners of the crossings, for `signoff sim` only) and the pending list |
 | `doc/` | the layout library's reference, the leaf and spiral references with the spiral's generated tables (`doc/spiral/`), the tuning study with its generated tables (`doc/tuning/`), and the design review table |
 | `tests/` | tcltest runner, pytest tests, cases, fixtures and planted faults (`faults/`) |
