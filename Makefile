@@ -148,6 +148,15 @@ doc/tuning/candidates.rst: $(CANDIDATE_RUNS) studies/tuning.tcl
 	tclsh studies/tuning.tcl candidates $(STUDY)/candidates > $@.partial
 	mv $@.partial $@
 
+# the DAC's 1 % points at each case that a study command lists
+define compliance
+@mkdir -p $(@D)
+tclsh studies/tuning.tcl $(1) | while read corner temp vdd; do \
+	tclsh studies/dac_noise.tcl compliance $$corner $$temp $$vdd || exit 1; \
+done > $@.partial
+mv $@.partial $@
+endef
+
 # the tune bench at the corner crossings and the rows kept from them;
 # about 15 CPU minutes, so not in CI
 CROSSINGS := $(shell tclsh studies/tuning.tcl crossing_names)
@@ -158,11 +167,7 @@ $(STUDY)/crossings/%/done: netlist/vco_core.spice models/spiral.lib benches/tune
 	tclsh studies/tuning.tcl crossing $(STUDY)/crossings $*
 
 $(STUDY)/crossings/compliance.txt: studies/dac_noise.sp studies/dac_noise.tcl signoff/crossings.toml studies/tuning.tcl
-	@mkdir -p $(@D)
-	tclsh studies/tuning.tcl crossing_cases | while read corner temp vdd; do \
-		tclsh studies/dac_noise.tcl compliance $$corner $$temp $$vdd || exit 1; \
-	done > $@.partial
-	mv $@.partial $@
+	$(call compliance,crossing_cases)
 
 doc/tuning/crossings.rst: $(CROSSINGS:%=$(STUDY)/crossings/%/done) $(STUDY)/crossings/compliance.txt
 	@mkdir -p doc/tuning
@@ -179,11 +184,7 @@ $(STUDY)/bias/%/run.log: netlist/vco_core.spice models/spiral.lib tools/tune_dec
 	tclsh studies/tuning.tcl bias_run $(STUDY)/bias $*
 
 $(STUDY)/bias/compliance.txt: studies/dac_noise.sp studies/dac_noise.tcl signoff/crossings.toml studies/tuning.tcl
-	@mkdir -p $(@D)
-	tclsh studies/tuning.tcl bias_cases | while read corner temp vdd; do \
-		tclsh studies/dac_noise.tcl compliance $$corner $$temp $$vdd || exit 1; \
-	done > $@.partial
-	mv $@.partial $@
+	$(call compliance,bias_cases)
 
 doc/tuning/bias.rst: $(BIAS_RUNS:%=$(STUDY)/bias/%/run.log) $(STUDY)/bias/compliance.txt benches/tune_post.tcl
 	@mkdir -p doc/tuning

@@ -694,6 +694,27 @@ before the core is drawn.
        follower emitters.
      - The bias table of the tuning study
      - open: the budget line is a design target at 27 degC
+   * - 37
+     - At ff, hbt bcs, 125 degC and 2.625 V the ``TAIL``-side transistor of
+       each steering pair steered to a follower conducts backwards into
+       ``TAIL`` once ``TAIL`` falls under the steered units' source node, so
+       ``TAIL`` carries 0.91 to 0.94 of its units at codes 13 to 15 and its
+       1 % point rises to 0.70 V (``tclsh studies/dac_noise.tcl compliance
+       ff_bcs 125 2.625``); ngspice's measure had missed the crossing in the
+       sweep's first step.
+     - medium
+     - The deck finds the crossing itself. The steering pair's fixed gate
+       and sizes are the DAC's to set.
+     - The ``dac`` bench of ``tune_dac`` at the hot corners
+     - open (``cells:tune_dac``)
+   * - 38
+     - The post script of the ``tune`` bench takes its device list from the
+       cell netlist of the run. An extracted netlist names its devices
+       otherwise, so the check would fail a run on the extracted top cell.
+     - low
+     - The top cell's bench maps its devices to the schematic's.
+     - The ``tune`` rows on the extracted ``vco``
+     - open
 
 The reviewer also checked, and found fine on the schematic, the tune rows at
 the five corners, the cold troughs with bcs and wcs passives, a single

@@ -243,6 +243,17 @@ The clamps draw current only hot, and even there the supply current falls
 (8.47 mA against 8.92 mA at ff_bcs, 125 degC and 2.625 V), because the
 buffer's current follows the lower follower emitters.
 
+At the five corners of the specification the new bias moved the tables of
+this study as follows, against those of commit 16f4e26. The span went from
+5.98 to 6.42 % to 6.02 to 6.57 %, start-up stayed within 2.56 ns, and the
+supply current fell from at most 8.13 mA to 7.87 mA. Code 0's Leeson figure
+went from -104.5 to -104.2 dBc/Hz at the worst corner (-96.7 to -96.5 with
+the phase slope). The bias-noise figure went from -111.4 to -109.4 dBc/Hz,
+because the bias nodes now count and ``CT`` adds -114.0 dBc/Hz. The tail's
+crest at 27 degC fell from 1.291 V to 1.219 V and the peak Vce from 1.353 V
+to 1.335 V, while the pair's forward Vbc rose from 0.76 V to 0.77 V at
+most.
+
 ``make tuning`` also runs the ``tune`` bench at the points of the rows kept
 from the crossings, at each of its five corners, and CI writes this table
 again with the others. The 1 % points are those of the DAC noise deck at the

@@ -679,19 +679,8 @@ proc tuning::bias_run {dir name case} {
     puts $channel $netlist
     close $channel
     set deck [exec tclsh [file join $root tools tune_deck.tcl] [file join $folder core.spice]]
-    set body [lrange [split $deck \n] 1 end]
-    set text [list "tune deck on the $name bias at $corner, $temp degC, $vdd V" \
-        {*}[dac_noise::header $entry] ".include [file join $root models spiral.lib]" ".include core.spice" {*}$body]
-    foreach {file content} [list run.sp [join $text \n] .spiceinit [dac_noise::spiceinit]] {
-        set channel [open [file join $folder $file] w]
-        puts $channel $content
-        close $channel
-    }
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        error "tuning: ngspice failed in $folder: $message"
-    }
-    set log [tune_post::read_text $folder run.log]
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} { error "tuning: $folder: $line" }
+    run_deck $folder "tune deck on the $name bias at $corner, $temp degC, $vdd V" [dac_noise::header $entry] \
+        [lrange [split $deck \n] 1 end] $netlist
 }
 
 proc tuning::bias_runs {} {
@@ -780,9 +769,15 @@ proc tuning::simulate {folder deck netlist corner {params {}}} {
         if {$first < 0} { error "tuning: $deck has no .param line" }
         set body [linsert $body $first+1 ".param [join $params]"]
     }
-    set text [list "$deck on a variant of vco_core at $corner" \
-        {*}[dac_noise::header [dac_noise::corner $corner]] \
-        ".include [file join $root models spiral.lib]" ".include core.spice" {*}$body]
+    run_deck $folder "$deck on a variant of vco_core at $corner" [dac_noise::header [dac_noise::corner $corner]] \
+        $body $netlist
+}
+
+# a deck of the title, the header and the body on a core netlist, run by
+# plain ngspice in FOLDER
+proc tuning::run_deck {folder title header body netlist} {
+    variable root
+    set text [list $title {*}$header ".include [file join $root models spiral.lib]" ".include core.spice" {*}$body]
     foreach {name content} [list run.sp [join $text \n] core.spice $netlist .spiceinit [dac_noise::spiceinit]] {
         set channel [open [file join $folder $name] w]
         puts $channel $content
