@@ -516,23 +516,10 @@ proc tuning::window {dir points} {
 # empty dict when the file has no such case
 proc tuning::points {text corner temp vdd} {
     set points [dict create]
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^case (\S+) temp (\S+) vdd (\S+) code (\d+) tail_1pct_v (\S+) folp_1pct_v (\S+) foln_1pct_v (\S+)$} \
-                $line -> name t v code tail folp foln]
-                || ![tune_post::is_number $t] || ![tune_post::is_number $v] || ![tune_post::is_number $tail]
-                || ![tune_post::is_number $folp] || ![tune_post::is_number $foln]} {
-            error "tuning: compliance line $index: bad line '$line'"
-        }
-        if {$name ne $corner || abs($t - $temp) > 1e-9 || abs($v - $vdd) > 1e-9} continue
-        if {[dict exists $points $code]} { error "tuning: compliance: code $code of $corner given twice" }
-        dict set points $code [dict create tail_1pct_v $tail fol_1pct_v [expr {max($folp, $foln)}]]
-    }
-    if {[dict size $points] && [dict size $points] != 16} {
-        error "tuning: compliance: [dict size $points] codes of $corner at $temp degC and $vdd V, 16 needed"
+    set found [tune_post::compliance_points [tune_post::parse_compliance $text] $corner $temp $vdd]
+    dict for {code outputs} $found {
+        dict set points $code [dict create tail_1pct_v [dict get $outputs tail] \
+            fol_1pct_v [expr {max([dict get $outputs folp], [dict get $outputs foln])}]]
     }
     return $points
 }

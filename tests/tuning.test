@@ -622,7 +622,7 @@ test tuning-11.1 "the follower point is the higher of the two, in both orders" -
     set first [tuning::points [tuning_case::points_text {folp {5 0.70} foln {5 0.66}}] ff_wcs -40 2.375]
     set second [tuning::points [tuning_case::points_text {folp {5 0.66} foln {5 0.70}}] ff_wcs -40 2.375]
     list [dict get $first 5 fol_1pct_v] [dict get $second 5 fol_1pct_v] [dict get $first 5 tail_1pct_v]
-} -result {0.7 0.7 0.60}
+} -result {0.7 0.7 0.6}
 
 test tuning-11.2 "another case gives no points" -body {
     list [dict size [tuning::points [tuning_case::points_text] ff_wcs 27 2.375]] \
@@ -632,15 +632,15 @@ test tuning-11.2 "another case gives no points" -body {
 
 test tuning-11.3 "a garbled compliance line fails" -body {
     tuning::points "[tuning_case::points_text]\ncase ff_wcs temp -40 vdd 2.375 code 3 tail_1pct_v" ff_wcs -40 2.375
-} -returnCodes error -match glob -result {tuning: compliance line 19: bad line*}
+} -returnCodes error -match glob -result {tune_post: compliance.txt line 19 does not parse*}
 
 test tuning-11.4 "a doubled code fails" -body {
     tuning::points "[tuning_case::points_text]\ncase ff_wcs temp -40 vdd 2.375 code 3 tail_1pct_v 0.6 folp_1pct_v 0.6 foln_1pct_v 0.6" ff_wcs -40 2.375
-} -returnCodes error -result {tuning: compliance: code 3 of ff_wcs given twice}
+} -returnCodes error -result {tune_post: compliance.txt lists code 3 of ff_wcs at -40 degC and 2.375 V twice}
 
 test tuning-11.5 "a case with a missing code fails" -body {
     tuning::points [regsub -line {^case .* code 9 .*$} [tuning_case::points_text] {}] ff_wcs -40 2.375
-} -returnCodes error -result {tuning: compliance: 15 codes of ff_wcs at -40 degC and 2.375 V, 16 needed}
+} -returnCodes error -result {tune_post: compliance.txt has no code 9 for ff_wcs at -40 degC and 2.375 V}
 
 # crossings and bias candidates
 
