@@ -703,10 +703,14 @@ before the core is drawn.
        ff_bcs 125 2.625``); ngspice's measure had missed the crossing in the
        sweep's first step.
      - medium
-     - The deck finds the crossing itself. The steering pair's fixed gate
-       and sizes are the DAC's to set.
-     - The ``dac`` bench of ``tune_dac`` at the hot corners
-     - open (``cells:tune_dac``)
+     - The deck finds the crossing itself. In the drawn ``tune_dac`` the
+       pairs' bias side sits on ``IREF``, which follows the mirror's
+       threshold down to 0.76 V at ff and 125 degC, and ``TAIL`` holds
+       0.993 to 0.996 of its units there.
+     - The DAC noise deck on the cell's netlist (``tclsh
+       studies/dac_noise.tcl compliance ff_bcs 125 2.625``); the ``dac``
+       bench at the corners (``make dac``)
+     - closed
    * - 38
      - The post script of the ``tune`` bench takes its device list from the
        cell netlist of the run. An extracted netlist names its devices

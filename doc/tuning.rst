@@ -22,8 +22,10 @@ candidates`` (about 50 CPU minutes at tt), the comparison of biases by
 ``make bias`` and the crossings by ``make crossings`` (about 20 CPU minutes
 each). The candidates table was made at commit 6ea41b9; the spiral and the
 tank have not changed since, and the bias has, so that table stands for the
-choice of spiral only. The other tables were made on the sources of the
-commit that brought the bias window.
+choice of spiral only. The tables of ``make bias`` and ``make crossings``
+were made on the sources of the commit that brought the bias window, whose
+DAC noise deck held the study's own copy of the DAC, so their 1 % points
+are those of that copy; CI's tables use the drawn ``tune_dac``.
 
 Circuit
 -------
@@ -264,7 +266,7 @@ rows name.
 
 Every kept row holds at every corner: the crest is at most 1.203 V at
 125 degC and 2.625 V (ff_bcs), and at -40 degC and 2.375 V the tail clears
-its 1 % point by 111 mV and the cascode emitters theirs by 146 mV (ff_wcs),
+its 1 % point by 258 mV and the cascode emitters theirs by 224 mV (ff_wcs),
 with spans of 5.81 % or more and start-up within 2.75 ns. The pair's peak
 Vce reaches 1.427 V at ff_wcs hot with the supply high, over the window's
 1.4 V target and under the 1.5 V row (``study:window_pair_vce``).
@@ -294,189 +296,27 @@ temperature and the cascode bases fall with the supply; the window asks for
 
 With the DAC's own capacitance on ``TAIL`` the oscillation changes more than
 any crossing moves it. The bench has a parameter ``ctail`` for it, 0 unless a
-run sets it, and with 0.53 pF, the switch drains of the DAC noise deck, the
-span falls to 4.32 % at tt and 4.13 % at ff_bcs, under the 5 % row
-(``signoff sim signoff/vco.toml tune --schematic --corner tt,ff_bcs --at
-ctail=0.53e-12``). The DAC's drains on ``TAIL`` have to be kept small or
-isolated, and the core centred again with them, before ``vco`` is drawn
-(``study:tail_capacitance``).
-
-Frequency and tuning
---------------------
-
-The grid below runs the core at tt with the tail and both followers held at
-fixed currents instead of the DAC's law. The frequency rises with the
-follower current and falls with the tail current. The swing (differential
-peak) rises with both.
-
-.. include:: tuning/grid.rst
-
-The thesis tuned its oscillator by the same two currents (High-Q spiral
-inductors and a current-tuned oscillator, section 5.2.4, table 5.2). Part of
-its measured table is below, in GHz.
-
-.. list-table::
-   :header-rows: 1
-
-   * - each follower (mA)
-     - tail 1.5 mA
-     - tail 2.4 mA
-     - tail 3.4 mA
-     - tail 4.4 mA
-   * - 0.45
-     - 11.537
-     - 11.014
-     - 10.469
-     - 10.048
-   * - 0.78
-     - 12.111
-     - 11.822
-     - 11.374
-     - 10.818
-   * - 1.1
-     - 12.218
-     - 12.025
-     - 11.668
-     - 11.159
-   * - 1.5
-     - 12.227
-     - 12.068
-     - 11.775
-     - 11.306
-   * - 1.8
-     - 12.193
-     - 12.055
-     - 11.804
-     - 11.379
-
-At a tail
-of 1.5 mA, raising each follower from 0.45 to 1.5 mA moved it from 11.54 to
-12.23 GHz (6.0 %), and at 1.1 mA a follower, raising the tail from 1.5 to
-4.4 mA moved it from 12.22 to 11.16 GHz (8.7 %). The grid moves 2.9 % for
-followers from 0.47 to 1.47 mA at a 0.87 mA tail, and 2.9 % for a tail from
-0.87 to 2.73 mA at 0.8 mA a follower. Per milliampere the tail acts about
-half as strongly here as in the thesis. The thesis's pair saturated at the
-larger tails, where its frequency fell fastest, and its transistors had an
-fT of 37 GHz at 12 GHz, which made their charge a larger share of the tank.
-SG13G2's npn13G2 hides its charge from the tank (Architecture of the
-current-tuned 10 GHz oscillator, section Frequency and tuning), so the lag of
-the emitter pole does the tuning, and the tail's part is to hold the swing.
-
-The emitter load C_E is the MIM and the devices on the follower's emitter.
-Their capacitances at the operating point (``tank`` bench, tt) are below: the
-pair's and the buffer's base-emitter and base-collector junctions with their
-extrinsic part, and the cascode's base-collector and collector-substrate
-junctions. The MIM is about half the load. The last column is the node's own
-capacitance at 10 GHz, from the admittance of one follower's emitter with the
-follower bases held at AC ground. It holds the follower's own base-emitter as
-well, and it comes out 12 to 17 % under the sum of all five parts. Driving
-one emitter alone moves the tail node, which bootstraps part of the pair's
-base-emitter junction, while in the oscillation the tail carries no
-fundamental, so the sum is the nearer figure for the oscillation.
-
-.. include:: tuning/load.rst
-
-The wiring is not in the schematic. The thesis lost 46 fF to wiring on its
-resonator, and the ``spiral_oct_wired`` rows of the candidates (below) add
-46 fF on each tank node: code 8 falls from 10.14 to 9.65 GHz, and the span
-from 6.20 to 5.97 %. The tank MIM is trimmed after extraction so that code 8
-lands near 10 GHz, and the extracted wiring on the emitters counts against the
-emitter MIM.
-
-The architecture's target was a code-0 detuning S0 near 9 % below the tank's
-resonance, for a span near 7 %, with code 15 close to resonance. Here code 0
-runs with a lag of 64 to 67 degrees and code 15 with 29 to 34 (main table,
-below), so code 15 still sits below the tank's resonance, and the span is
-6.0 to 6.4 %. The emitter MIM trades span against code 0's swing: on
-``spiral_oct`` at tt, 38, 74 and 122 fF give spans of 5.75, 6.20 and 6.81 %
-and code-0 Leeson figures of -106.7, -104.8 and -102.6 dBc/Hz (candidates'
-table). The span was kept near 6 %, 1 % above the specification's 5 % at
-every corner and 0.97 % with 46 fF of wiring on each tank node.
-
-Results
--------
-
-The specification's ``tune`` rows on the schematic, at every corner:
-
-.. include:: tuning/rows.rst
-
-Every binding row passes at every corner. The second harmonic misses its
-stretch row (see Output). The rows stay on the pending list until ``vco`` is
-laid out, because their bench must hold ``vco`` and signoff judges the
-schematic of ``vco_core`` only as a study.
-
-The codes 0, 8 and 15 at every corner:
-
-.. include:: tuning/main.rst
-
-The lag is measured in the oscillation: it is the phase of the fundamental of
-the pair's differential base voltage behind that of the tank, from the
-``tank`` bench's transient of each code. The tank makes up this lag, and the
-pair's own phase, which is small at 10 GHz. The tank's resonance, Q_L and Rp
-come from an AC run of the ``tank`` bench at each code's operating point with
-the follower emitters held at AC ground, which cuts the loop. The cut takes
-away the followers' bootstrap, so the tank carries their whole base-emitter
-junction and input resistance: its resonance is lower than the running
-tank's, and its Q_L is lower. A cut between the follower emitters and the
-pair bases keeps that bootstrap but leaves the tank the negative input
-resistance of a follower with a capacitive load, and its Q then depends on
-where the loop is cut. The lower Q_L of the first cut makes the Leeson
-figures below conservative. df/dI of the tail and of the summed follower
-current come from two runs each, one unit either side of the code.
-
-Span and phase noise
---------------------
-
-The Leeson column is the lecture notes' form (Phase noise and on-chip
-inductors, section Leeson's formula), L = 10 log10(2 F k T / Psig x (f / (2
-Q_eff fm))^2) at fm = 1 MHz, with F = 2, T = 300 K and Psig = (A / sqrt 2)^2 /
-Rp, where A is the differential peak and Rp the differential resistance at
-the tank's resonance. It reads 3 dB above the thesis's equation 4.37, which
-has 8 Q^2 where the lecture has 4 Q^2. Q_eff = Q_L cos(lag) is the
-architecture's reading of a tank run off its resonance (Architecture of the
-current-tuned 10 GHz oscillator, sections Frequency and tuning and Budgets),
-and the lecture notes do not treat that case. With it the worst figure is
--104.2 dBc/Hz (ss_wcs, code 0), 9.2 dB under the specification's
--95 dBc/Hz, against the 6 dB that the architecture's budget asks before the
-bias noise.
-
-The next column reads Q_eff from the tank's phase slope instead, which off
-resonance falls as Q_L cos^2(lag). It puts code 0 at -96.5 to -97.3 dBc/Hz,
-only 1.5 dB under the row, and codes 8 and 15 near -106 and -108 dBc/Hz.
-The two readings differ by 20 log10(1 / cos(lag)), 7.3 to 8.1 dB at code 0,
-and the phase noise rows are left to the impulse sensitivity method of the
-``pnoise`` bench, which needs no Q at all. Should that method find code 0
-near the phase-slope figure, the levers are the ones the architecture names:
-a smaller code-0 detuning with a smaller span, or a larger code-0 swing from
-a larger tail at code 0.
-
-The tank spiral was chosen by the worst code's Leeson figure at the
-specification's span (Architecture of the current-tuned 10 GHz oscillator,
-section Spiral and its model). Each candidate below runs in the same core at
-tt with a tank MIM that puts code 8 near 10 GHz and several emitter MIMs.
-
-.. include:: tuning/candidates.rst
-
-The single-turn spirals load the tank to a Q_L near 25, where ``spiral_oct``
-gives 16.6. For the same lag they detune the tank a third less, so they need
-a larger emitter load for the same span, and that load lowers code 0's swing.
-They reach a 6 % span only with emitter MIMs of 255 to 663 fF, where code 0's
-differential swing falls to 0.13 to 0.54 V and its Leeson figure to -89 to
--100 dBc/Hz (-77 to -89 with the phase slope). ``spiral_oct`` reaches 6.2 %
-with 74 fF at -104.8 dBc/Hz (-97.1), so it is the tank spiral. This follows
-the architecture's relation at a fixed swing, where code 0's Leeson figure
-goes as 1/Q_L + 4 Q_L S0^2 and is least at Q_L = 1/(2 S0), near 8.
+run sets it. At tt the span falls to 5.74 % with 0.1 pF, 4.92 % with 0.2 pF
+and 4.35 % with 0.43 pF (4.15 % at ff_bcs), and with 0.43 pF the lv stress
+at ff_bcs, 125 degC and 2.625 V reaches 1.340 V (``signoff sim
+signoff/vco.toml tune --schematic --corner tt,ff_bcs --at ctail=0.43e-12``,
+and ``--corner tt --at ctail=0.1e-12,0.2e-12``). The drawn ``tune_dac`` puts
+0.39 to 0.40 pF on ``TAIL`` at 20 GHz (The tuning DAC, section Capacitance
+on TAIL), so the core has to be centred again with it, or its load on
+``TAIL`` isolated, before ``vco`` is drawn (``study:tail_capacitance``).
 
 Bias noise
 ----------
 
 The DAC's output current noise is frequency noise through df/dI. The noise
-deck (``studies/dac_noise.sp``) draws the DAC at transistor level: leaves of
-sg13_lv_nmos W 5.6 um, L 0.72 um over 7.2 kohm of rppd (0.24 V of drop),
-units of two leaves, a reference of three leaves under a cascode, a gate
-filter of 3 Mohm of rppd and 9.6 pF of MIM (corner near 5.5 kHz), steering
-pairs of 16 um a unit with their fixed gate at 0.95 V, and the follower
-cascodes. ``.noise`` gives the density at 1 MHz of K_T i_TAIL + K_F (i_FOLP +
+deck (``studies/dac_noise.sp``) instantiates the schematic netlist of
+``tune_dac`` (The tuning DAC) with the follower cascodes under its outputs,
+and injects its noise input on the cell's gate line. Its sizes therefore
+follow the cell: leaves of sg13_lv_nmos W 5.6 um, L 0.72 um over 3.7 kohm of
+rppd (0.125 V of drop), each with its own steering pair of 3 um switches
+whose bias side sits on ``IREF``, units of two leaves, a reference of three
+leaves, and a gate filter of 3 Mohm of rppd and 9.6 pF of MIM (corner near
+5.5 kHz). ``.noise`` gives the density at 1 MHz of K_T i_TAIL + K_F (i_FOLP +
 i_FOLN), with each corner's K from the ``tank`` bench, so the parts common to
 the outputs are summed with their signs. L_bias = S_f / (2 fm^2).
 
@@ -487,8 +327,11 @@ The core's own bias nodes add their noise in power: ``VB``, ``VK`` and
 the node against the base run) and its density at 1 MHz from ``.noise`` at
 the operating point. ``CT`` matters most, at -114.0 dBc/Hz (ss_wcs, code
 0), because the halved ``MCT`` has a larger 1/gm. The worst figure is
--109.4 dBc/Hz (ss_wcs, code 0), 4.4 dB under the -105 dBc/Hz budget; the
-DAC's own term there is -111.5 dBc/Hz. The reference's noise nearly cancels
+-107.8 dBc/Hz (ss_wcs, code 0), 2.8 dB under the -105 dBc/Hz budget; the
+DAC's own term there is -109.2 dBc/Hz. The study's first copy of the DAC,
+with twice the degeneration, gave -109.4 dBc/Hz; the drawn DAC halves the
+degeneration's drop so that its narrower switches fit under the same
+headroom (The tuning DAC, section Circuit). The reference's noise nearly cancels
 at code 0, where K_T
 I_TAIL + K_F (I_FOLP + I_FOLN) is close to zero, so the units' own noise
 dominates there. The deck's leaf is held to a hand value of its channel and
@@ -499,9 +342,10 @@ every corner. The compliance tables hold codes 0, 8 and 15; the 1 % points
 of every code at the corners and at the rows kept from the crossings are in
 ``doc/tuning/compliance.txt``, and the ``tune`` bench's post script prints
 each output's trough beside them. With ``TAIL`` held at 0.55 V the
-steering pairs whose code gate is high would let up to 19 % more current to
-the followers at ff (last column of the compliance tables), a level that the
-oscillator never reaches.
+followers' currents move by at most 0.05 % (last column of the compliance
+tables), where the study's first copy of the DAC let up to 19 % more
+through at ff: in the drawn DAC the bias side of each pair follows the
+threshold on ``IREF``.
 
 Current density
 ---------------

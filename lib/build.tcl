@@ -9,7 +9,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach part {place leaf tile passive spiral} {
+foreach part {place leaf tile passive spiral dac} {
     source $root/lib/$part.tcl
 }
 set leaf::npn_gds $build/npn/npn13g2_core.gds

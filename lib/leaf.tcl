@@ -44,6 +44,18 @@ proc leaf::rect {type x1 y1 x2 y2} {
     list $x1 $y1 $x2 $y2
 }
 
+proc leaf::erase {type x1 y1 x2 y2} {
+    variable dry
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "leaf: empty $type box $x1 $y1 $x2 $y2"
+    }
+    if {!$dry} {
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        magic::erase $type
+    }
+}
+
 # port label on a metal box; index orders the ports
 proc leaf::pin {name layer x1 y1 x2 y2 index} {
     set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
@@ -312,4 +324,116 @@ proc npn13g2_unit {x y} {
 
     dict create e [dict get $shifted emitter] e1 [dict get $shifted emitter_m1] b $base c $collector \
         tie [dict get $shifted tie] tie_width [dict get $ports tie_width]
+}
+
+# stacked vias from Metal1 or Metal2 up to another metal at (x, y), each
+# metal a square pad wide enough for its minimum area
+proc leaf::stack {x y from to {pad 0.42}} {
+    variable rule
+    set metals {m1 m2 m3 m4 m5}
+    set first [lsearch $metals $from]
+    set last [lsearch $metals $to]
+    if {$first < 0 || $last <= $first} { error "leaf: no via stack from $from to $to" }
+    set half [expr {$pad / 2.0}]
+    set cut [expr {$rule(via) / 2.0 + 0.005}]
+    for {set k $first} {$k <= $last} {incr k} {
+        rect [lindex $metals $k] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        if {$k < $last} {
+            rect via[expr {$k + 1}] [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+        }
+    }
+}
+
+# a mirror leaf with its own degeneration and steering pair
+#
+# From the left: a substrate tie, two rppd pieces in series from GND to
+# the mirror's source, the mirror finger, and the pair, whose sources
+# meet the mirror's drain. Every drain and tie reaches down and every gate
+# up, as a stub for the tiler to carry to its track. A side whose gate is
+# GND is off, its gate on its drain; a leaf whose mirror gate is GND is a
+# dummy with every node on GND. (x0, y0) is the lower left corner of the
+# Metal1 bridges under the devices.
+proc steered_leaf {x0 y0 nets mirror degeneration switch} {
+    upvar 0 leaf::rule rule
+    set dummy [expr {[dict get $nets g] eq "GND"}]
+    set yd [expr {$y0 + 0.6}]
+    set bridge_top [expr {$y0 + 0.25}]
+    set down {}
+    set up {}
+
+    # substrate tie
+    set rppd_height [expr {[dict get $degeneration l] + 2 * ($rule(cont_poly) + $rule(cont) + 0.2)}]
+    set top [expr {$yd + $rppd_height}]
+    set tie_x2 [expr {$x0 + $rule(ring_width)}]
+    leaf::rect psd $x0 $yd $tie_x2 $top
+    leaf::rect psc [expr {$x0 + 0.09}] [expr {$yd + 0.09}] [expr {$tie_x2 - 0.09}] [expr {$top - 0.09}]
+    leaf::rect m1 $x0 $yd $tie_x2 $top
+    lappend down [list [expr {($x0 + $tie_x2) / 2.0}] GND $yd]
+
+    # degeneration
+    set rw [dict get $degeneration w]
+    set r1 [rppd_column $rw [dict get $degeneration l] [expr {$tie_x2 + 0.5}] $yd]
+    set r2 [rppd_column $rw [dict get $degeneration l] [expr {$tie_x2 + 1.1 + $rw}] $yd]
+    lassign [dict get $r1 bottom] bx1 by1 bx2
+    lappend down [list [expr {($bx1 + $bx2) / 2.0}] GND $by1]
+    lassign [dict get $r1 top] tx1 ty1
+    lassign [dict get $r2 top] - - tx2 ty2
+    leaf::rect m1 $tx1 $ty1 $tx2 $ty2
+    set r2_right [lindex [dict get $r2 extent] 2]
+
+    # mirror and pair
+    set mx [expr {$r2_right + 0.7}]
+    set m [leaf::finger n [dict get $mirror w] [dict get $mirror l] $mx $yd]
+    set ax [expr {[lindex [dict get $m extent] 2] + 0.3}]
+    set a [leaf::finger n [dict get $switch w] [dict get $switch l] $ax $yd]
+    set bx [expr {[lindex [dict get $a extent] 2] + 0.3}]
+    set b [leaf::finger n [dict get $switch w] [dict get $switch l] $bx $yd]
+
+    # bridges: second piece to the mirror's source, mirror's drain to the
+    # pair's sources (side b over Metal2)
+    lassign [dict get $r2 bottom] rx1 ry1 rx2
+    lassign [dict get $m s] sx1 sy1 sx2
+    leaf::rect m1 $rx1 $y0 $rx2 $ry1
+    leaf::rect m1 $sx1 $y0 $sx2 $sy1
+    leaf::rect m1 $rx1 $y0 $sx2 $bridge_top
+    lassign [dict get $m d] dx1 dy1 dx2
+    lassign [dict get $a s] ax1 ay1 ax2 ay2
+    leaf::rect m1 $dx1 $y0 $dx2 $dy1
+    leaf::rect m1 $ax1 $y0 $ax2 $ay1
+    leaf::rect m1 $dx1 $y0 $ax2 $bridge_top
+    lassign [dict get $b s] bsx1 bsy1 bsx2 bsy2
+    set jy [expr {$yd + [dict get $switch w] / 2.0}]
+    leaf::via via1 m1 m2 [expr {($ax1 + $ax2) / 2.0}] $jy v h
+    leaf::via via1 m1 m2 [expr {($bsx1 + $bsx2) / 2.0}] $jy v h
+    leaf::rect m2 [expr {($ax1 + $ax2) / 2.0}] [expr {$jy - 0.1}] [expr {($bsx1 + $bsx2) / 2.0}] [expr {$jy + 0.1}]
+
+    # the mirror's gate; a dummy ties it and both diffusions to GND
+    lassign [dict get $m g] gx1 gy1 gx2 gy2
+    if {$dummy} {
+        leaf::rect m1 $sx1 [lindex [dict get $m s] 3] $sx2 $gy2
+        leaf::rect m1 $sx1 $gy1 $gx1 $gy2
+        lappend down [list [expr {($sx1 + $sx2) / 2.0}] GND $y0]
+        lappend down [list [expr {($dx1 + $dx2) / 2.0}] GND $y0]
+    } else {
+        lappend up [list [dict get $m xc] [dict get $nets g] $gy2]
+    }
+
+    # the pair: drains down, gates up or onto their own drain
+    foreach side {a b} finger [list $a $b] {
+        lassign [dict get $nets $side] gate drain
+        lassign [dict get $finger d] fx1 fy1 fx2 fy2
+        lassign [dict get $finger g] px1 py1 px2 py2
+        lappend down [list [expr {($fx1 + $fx2) / 2.0}] $drain $fy1]
+        if {$gate eq "GND"} {
+            leaf::rect m1 $fx1 $fy2 $fx2 $py2
+            leaf::rect m1 $px2 $py1 $fx2 $py2
+        } else {
+            lappend up [list [dict get $finger xc] $gate $py2]
+        }
+    }
+
+    set right [lindex [dict get $b extent] 2]
+    set body_top [expr {max($top, [lindex [dict get $m extent] 3]) + 0.05}]
+    dict create down $down up $up extent [list $x0 $y0 $right $body_top] \
+        stack [list [expr {($bx1 + $bx2) / 2.0}]]
 }

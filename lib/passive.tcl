@@ -71,3 +71,36 @@ proc rppd_unit {w l x0 y0} {
     }
     return $result
 }
+
+# rppd of width w and salicide-block length l along y, its poly corner at
+# (x0, y0); the heads are as in rppd_unit. The result holds the Metal1
+# boxes of the bottom and top heads and the extent.
+proc rppd_column {w l x0 y0} {
+    upvar 0 leaf::rule rule
+    upvar 0 leaf::passive passive
+    if {$w < $passive(rppd_width)} {
+        error "leaf: rppd width $w under $passive(rppd_width) um"
+    }
+    if {$l < $passive(rppd_salblock)} {
+        error "leaf: rppd length $l under $passive(rppd_salblock) um"
+    }
+
+    set head [expr {$rule(cont_poly) + $rule(cont) + $passive(sal_cont)}]
+    set sal1 [expr {$y0 + $head}]
+    set sal2 [expr {$sal1 + $l}]
+    set y2 [expr {$sal2 + $head}]
+    set x2 [expr {$x0 + $w}]
+    set poly [leaf::rect poly $x0 $y0 $x2 $y2]
+    leaf::rect pres $x0 $sal1 $x2 $sal2
+
+    set cx1 [expr {$x0 + $rule(cont_poly)}]
+    set cx2 [expr {$x2 - $rule(cont_poly)}]
+    set result [dict create extent $poly]
+    foreach name {bottom top} cy1 [list [expr {$y0 + $rule(cont_poly)}] [expr {$sal2 + $passive(sal_cont)}]] {
+        set cy2 [expr {$cy1 + $rule(cont)}]
+        leaf::rect pc $cx1 $cy1 $cx2 $cy2
+        dict set result $name [leaf::rect m1 [expr {$cx1 - $rule(m1_end)}] [expr {$cy1 - $rule(m1_end)}] \
+            [expr {$cx2 + $rule(m1_end)}] [expr {$cy2 + $rule(m1_end)}]]
+    }
+    return $result
+}

@@ -322,3 +322,176 @@ proc tile::hbt_tie_off {unit} {
     leaf::rect m1 [expr {$x - 0.15}] $by2 [expr {$x + 0.15}] [expr {$ty2 - $w}]
     leaf::rect m1 [expr {$x - 0.15}] [expr {$ty1 + $w}] [expr {$x + 0.15}] $cy1
 }
+
+# common-centroid mirror of steered leaves
+#
+# Each row has its tracks below and above the leaves: Metal2 for the
+# drains and GND below, for the gates above. The tables give each track's
+# net, width and space beyond it, from the leaves outward, so that a node
+# that must stay light can be kept apart. The nets in raised run on
+# Metal4 instead, their drains reaching up through via stacks, with the
+# plane slotted over them. Metal3 straps right of the ring join each net's tracks. Every
+# leaf's degeneration drops through a via stack from the GND track to a
+# Metal5 plane over the whole array, so that no strap's drop reaches a
+# source. nets_of maps a segment name to the leaf's nets.
+proc mirror_cc_steered {counts rows cols nets_of bottom top straps raised devices list_file cell} {
+    upvar 0 leaf::rule rule
+    set grid [place::add_dummies [place::cc_grid $counts $rows $cols]]
+    lassign $devices mirror degeneration switch
+
+    # track heights within a row, from its base
+    set y 0.0
+    set track_y {}
+    set below {}
+    foreach {net width gap} $bottom { set below [linsert $below 0 $net $width $gap] }
+    foreach {net width gap} $below {
+        set y [expr {$y + $gap}]
+        dict set track_y b$net [expr {$y + $width / 2.0}]
+        dict set track_w b$net $width
+        set y [expr {$y + $width}]
+    }
+    set body_y [expr {$y + 0.4}]
+    set probe [tile::steered_probe $nets_of $mirror $degeneration $switch]
+    lassign [dict get $probe extent] - - probe_right probe_top
+    set y [expr {$body_y + $probe_top + 0.45}]
+    foreach {net width gap} $top {
+        dict set track_y t$net [expr {$y + $width / 2.0}]
+        dict set track_w t$net $width
+        set y [expr {$y + $width + $gap}]
+    }
+    set pitch_y [leaf::snap $y]
+    set pitch_x [leaf::snap [expr {$probe_right + 0.45}]]
+
+    set nrows [llength $grid]
+    set ncols [llength [lindex $grid 0]]
+    set array_right [expr {($ncols - 1) * $pitch_x + $probe_right}]
+    set array_top [expr {($nrows - 1) * $pitch_y + $y - $gap}]
+
+    # ring, then the straps beyond it
+    set margin 0.6
+    set ring [guard_ring p [expr {-$margin}] [expr {-$margin}] \
+        [expr {$array_right + $margin}] [expr {$array_top + $margin}]]
+    lassign $ring rx1 ry1 rx2 ry2
+    set strap_x {}
+    set x $rx2
+    foreach {net width gap} $straps {
+        set x [expr {$x + $gap}]
+        dict set strap_x $net [expr {$x + $width / 2.0}]
+        dict set strap_w $net $width
+        set x [expr {$x + $width}]
+    }
+    set strap_right $x
+
+    for {set r 0} {$r < $nrows} {incr r} {
+        set base [expr {$r * $pitch_y}]
+        for {set c 0} {$c < $ncols} {incr c} {
+            set name [lindex $grid $r $c]
+            set x0 [expr {$c * $pitch_x}]
+            set leaf [steered_leaf $x0 [expr {$base + $body_y}] [{*}$nets_of $name] $mirror $degeneration $switch]
+            foreach stub [dict get $leaf down] {
+                lassign $stub sx net sy
+                set ty [expr {$base + [dict get $track_y b$net]}]
+                leaf::rect m1 [expr {$sx - 0.1}] [expr {$ty - 0.145}] [expr {$sx + 0.1}] $sy
+                if {$net in $raised} {
+                    leaf::stack $sx $ty m1 m4
+                } else {
+                    leaf::via via1 m1 m2 $sx $ty v h
+                }
+            }
+            foreach stub [dict get $leaf up] {
+                lassign $stub sx net sy
+                set ty [expr {$base + [dict get $track_y t$net]}]
+                leaf::rect m1 [expr {$sx - 0.13}] $sy [expr {$sx + 0.13}] [expr {$ty + 0.145}]
+                leaf::via via1 m1 m2 $sx $ty v h
+            }
+            foreach sx [dict get $leaf stack] {
+                leaf::stack $sx [expr {$base + [dict get $track_y bGND]}] m2 m5
+            }
+        }
+
+        # tracks from the first leaf to their strap, or across the row
+        dict for {key ty} $track_y {
+            set net [string range $key 1 end]
+            set half [expr {[dict get $track_w $key] / 2.0}]
+            set y [expr {$base + $ty}]
+            if {[dict exists $strap_x $net]} {
+                set sx [dict get $strap_x $net]
+                set end [expr {$sx + [dict get $strap_w $net] / 2.0}]
+            } else {
+                set end $array_right
+            }
+            set layer [expr {$net in $raised ? "m4" : "m2"}]
+            set cut [expr {$net in $raised ? "via3" : "via2"}]
+            set lower [expr {$net in $raised ? "m3" : "m2"}]
+            set upper [expr {$net in $raised ? "m4" : "m3"}]
+            leaf::rect $layer -0.1 [expr {$y - $half}] $end [expr {$y + $half}]
+            if {[dict exists $strap_x $net]} {
+                set vias [expr {max(1, int(([dict get $strap_w $net] - 0.2) / 0.6))}]
+                set first [expr {$sx - ($vias - 1) * 0.3}]
+                for {set k 0} {$k < $vias} {incr k} {
+                    if {$net in $raised} {
+                        leaf::via $cut $lower $upper [expr {$first + $k * 0.6}] $y v h
+                    } else {
+                        leaf::via $cut $lower $upper [expr {$first + $k * 0.6}] $y h v
+                    }
+                }
+                dict lappend via_y $net $y
+            }
+        }
+    }
+
+    # straps span the rows
+    set strap_boxes {}
+    foreach {net width -} $straps {
+        set ys [lsort -real [dict get $via_y $net]]
+        set sx [dict get $strap_x $net]
+        set half [expr {$width / 2.0}]
+        dict set strap_boxes $net [leaf::rect m3 [expr {$sx - $half}] [expr {[lindex $ys 0] - 0.3}] \
+            [expr {$sx + $half}] [expr {[lindex $ys end] + 0.3}]]
+    }
+
+    # the ring joins the plane through stacks along its lower and upper
+    # sides; the plane covers the ring
+    set half_ring [expr {$rule(ring_width) / 2.0}]
+    for {set x [expr {$rx1 + 2.0}]} {$x < $rx2 - 1.0} {set x [expr {$x + 8.0}]} {
+        foreach y [list [expr {$ry1 + $half_ring}] [expr {$ry2 - $half_ring}]] {
+            leaf::via via1 m1 m2 $x $y h h
+            leaf::stack $x $y m2 m5
+        }
+    }
+    set plane [leaf::rect m5 $rx1 $ry1 $rx2 $ry2]
+
+    # slots keep every part of the plane under 30 um wide (Slt.c), over
+    # the raised tracks where there are any, else between the rows;
+    # bridges every 25 um carry the current across them
+    for {set r 0} {$r < $nrows} {incr r} {
+        set slots {}
+        foreach net $raised {
+            set key b$net
+            if {![dict exists $track_y $key]} { set key t$net }
+            lappend slots [expr {$r * $pitch_y + [dict get $track_y $key]}] \
+                [expr {[dict get $track_w $key] / 2.0 + 2.5}]
+        }
+        if {[llength $slots] == 0 && $r > 0} {
+            set slots [list [expr {$r * $pitch_y - [lindex $top end] / 2.0}] 0.5]
+        }
+        foreach {y half} $slots {
+            for {set x [expr {$rx1 + 5.0}]} {$x < $rx2 - 5.0} {set x [expr {$x + 25.0}]} {
+                leaf::erase m5 $x [expr {$y - $half}] [expr {min($x + 20.0, $rx2 - 5.0)}] [expr {$y + $half}]
+            }
+        }
+    }
+
+    place::write_list $list_file $cell $grid $pitch_x $pitch_y
+    dict create grid $grid pitch_x $pitch_x pitch_y $pitch_y ring $ring plane $plane \
+        straps $strap_boxes strap_right $strap_right
+}
+
+# one leaf's extent, painting nothing
+proc tile::steered_probe {nets_of mirror degeneration switch} {
+    set leaf::dry 1
+    set code [catch {steered_leaf 0 0 [{*}$nets_of dummy] $mirror $degeneration $switch} result]
+    set leaf::dry 0
+    if {$code} { error $result }
+    return $result
+}

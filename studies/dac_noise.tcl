@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] rst.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib dac.tcl]
 
 namespace eval dac_noise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -210,11 +211,44 @@ proc dac_noise::read_kfile {path} {
 }
 
 # the header goes after the title; the sensitivities are set in the code
-# loop, right after the code itself
+# loop, right after the code itself. The deck runs in a folder of its own,
+# so a netlist that it includes by a relative path is named from the root.
+# a netlist without the leaves whose every node is GND (the ring of
+# dummies and the spares), which carry no current and no noise and would
+# only slow every run
+proc dac_noise::active {text} {
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S*_(dummy|spare)_[0-9]+\s} $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            set first [lsearch -regexp $words =]
+            if {$first < 0} { set first [llength $words] }
+            foreach node [lrange $words 1 [expr {$first - 2}]] {
+                if {$node ne "GND" && ![regexp {^J_(dummy|spare)_[0-9]+$} $node]} {
+                    error "dac_noise: [lindex $line 0] is named inert but reaches $node"
+                }
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    return $kept
+}
+
 proc dac_noise::compose {deck header {sensitivities {}}} {
+    variable root
     set lines [split $deck \n]
     if {[lsearch -regexp $lines {^\s*\.lib\s}] >= 0} { error "dac_noise: the deck loads models of its own" }
-    set body [lrange $lines 1 end]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.inc(lude)?\s+(\S+)\s*$} $line -> - path] && [file pathtype $path] eq "relative"} {
+            set path [file join $root $path]
+            if {![file readable $path]} { error "dac_noise: the deck includes $path, which cannot be read" }
+            lappend body {*}[active [read_text $path netlist]]
+            continue
+        }
+        lappend body $line
+    }
     if {[dict size $sensitivities]} {
         set at [lsearch -all -exact [lmap line $body {string trim $line}] {alterparam code = $c}]
         if {[llength $at] != 1} {
@@ -254,7 +288,7 @@ proc dac_noise::parse_line {line names} {
 
 proc dac_noise::check_log {text} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {error:|aborted|fatal} $line]} { error "dac_noise: ngspice: [string trim $line]" }
+        if {[regexp -nocase {error:|aborted|fatal|non-existent node} $line]} { error "dac_noise: ngspice: [string trim $line]" }
     }
 }
 
@@ -524,16 +558,21 @@ proc dac_noise::tables {name results} {
         [table "DAC currents and compliance, corner $name" $dc_header $dc]] \n
 }
 
-# one leaf, at the drain voltage that the steering pair holds, against
-# the thermal noise of its degeneration and its channel
+# one leaf of the cell, drawn from the DAC's table, at the drain voltage
+# that the pairs on IREF hold at tt, against the thermal noise of its
+# degeneration and its channel
 proc dac_noise::leaf_deck {deck header} {
     set lines [split $deck \n]
-    set first [lsearch -regexp $lines {^\.subckt\s+dac_leaf\s}]
-    if {$first < 0} { error "dac_noise: the deck has no dac_leaf" }
-    set last [lsearch -start $first -regexp $lines {^\.ends}]
+    set mirror [dict map {key value} $dac::mirror {string cat $value u}]
+    set piece [dict map {key value} $dac::degeneration {string cat $value u}]
+    set leaf [list ".subckt dac_leaf d g vss" \
+        "XM1 d g s vss sg13_lv_nmos w=[dict get $mirror w] l=[dict get $mirror l] ng=1 m=1" \
+        "XRA j vss vss rppd w=[dict get $piece w] l=[dict get $piece l] m=1 b=0" \
+        "XRB s j vss rppd w=[dict get $piece w] l=[dict get $piece l] m=1 b=0" \
+        ".ends"]
     set text [list "tune_dac leaf: drain current noise of one leaf at 1 MHz" {*}$header \
-        {*}[lsearch -all -inline -regexp $lines {^\.param\s}] {*}[lrange $lines $first $last]]
-    lappend text "" "Vdrain drain 0 0.45" "Vprobe drain d 0" "Vgate g 0 0.7 ac 1" "X1 d g 0 dac_leaf" \
+        {*}[lsearch -all -inline -regexp $lines {^\.param\s}] {*}$leaf]
+    lappend text "" "Vdrain drain 0 0.28" "Vprobe drain d 0" "Vgate g 0 0.7 ac 1" "X1 d g 0 dac_leaf" \
         "Btarget target 0 v = iref / 3" "Bout current 0 v = i(Vprobe)" "" \
         ".control" \
         "set num_threads=1" \
@@ -545,7 +584,7 @@ proc dac_noise::leaf_deck {deck header} {
         "let ids_ua = i(vprobe) * 1e6" \
         "let gm_us = @n.x1.xm1.nsg13_lv_nmos\[gm\] * 1e6" \
         "let gmb_us = @n.x1.xm1.nsg13_lv_nmos\[gmb\] * 1e6" \
-        "let r_ohm = @n.x1.xr1.nr1\[r_ac\]" \
+        "let r_ohm = @n.x1.xra.nr1\[r_ac\] + @n.x1.xrb.nr1\[r_ac\]" \
         "set line = \"ids_ua \$&ids_ua gm_us \$&gm_us gmb_us \$&gmb_us r_ohm \$&r_ohm\"" \
         "noise v(current) vgate lin 1 1meg 1meg" \
         "let noise_pa = onoise_spectrum * 1e12" \
@@ -555,7 +594,7 @@ proc dac_noise::leaf_deck {deck header} {
 }
 
 # hand value: channel noise 4kT (2/3) gm and the resistor's 4kT/R, both
-# divided down by the degeneration
+# divided down by the degeneration; R is the two pieces in series
 proc dac_noise::leaf_hand {row temp} {
     set four_kt [expr {4 * 1.380649e-23 * ($temp + 273.15)}]
     set gm [expr {[dict get $row gm_us] * 1e-6}]

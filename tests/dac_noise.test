@@ -4,6 +4,11 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root studies dac_noise.tcl]
 
+# run_tt.txt and run_tt_kfile.txt are ngspice's logs of the deck on the
+# tune_dac cell at tt, the second with kfile_good.txt, and tables_tt.rst is
+# the study's tables of the first; they were recorded while the deck still
+# swept in 5 mV steps and held the dummy and spare leaves, and the tests
+# read only their form and the figures in them
 namespace eval dac_case {
     variable cases [file join $::root tests cases dac_noise]
     variable good [dac_noise::read_text [file join $cases run_tt.txt] "the log"]
@@ -87,7 +92,7 @@ testConstraint ngspice [expr {[auto_execok ngspice] ne ""
 
 test dac-noise-1.1 "figures of a real run" -body {
     dac_case::summary [dac_noise::parse $dac_case::good]
-} -result {{0 -105.9 0.9989 0.451} {8 -103.2 0.9996 0.599} {15 -101.1 1.0020 0.638}}
+} -result {{0 -103.8 0.9998 0.484} {8 -100.2 1.0003 0.507} {15 -97.2 1.0013 0.532}}
 
 test dac-noise-1.2 "the sensitivities that the deck ran with" -body {
     set results [dac_noise::parse $dac_case::good]
@@ -95,11 +100,11 @@ test dac-noise-1.2 "the sensitivities that the deck ran with" -body {
 } -result {-313000000000.0 790000000000.0}
 
 test dac-noise-1.3 "a word for a number" -body {
-    dac_noise::parse [dac_case::variant {"folp_pa 8.32949" "folp_pa none"}]
+    dac_noise::parse [dac_case::variant {"folp_pa 12.2063" "folp_pa none"}]
 } -returnCodes error -match glob -result {dac_noise: bad line 'dac_noise code 8 kt_hz_per_a *folp_pa none*}
 
 test dac-noise-1.4 "a line cut short, as ngspice echoes a missing vector" -body {
-    dac_noise::parse [dac_case::variant {"common_pa 3.72886" "common_pa "}]
+    dac_noise::parse [dac_case::variant {"common_pa 8.5009" "common_pa "}]
 } -returnCodes error -match glob -result {dac_noise: bad line 'dac_noise code 8 *}
 
 test dac-noise-1.5 "a missing code" -body {
@@ -124,11 +129,11 @@ test dac-noise-1.9 "an ngspice error" -body {
 } -returnCodes error -result {dac_noise: ngspice: Error: no such vector tail_error}
 
 test dac-noise-1.10 "an ngspice error glued to its progress line" -body {
-    dac_noise::parse [dac_case::variant {" Reference value :  1.26000e+00" " Reference value :  1.26000e+00Error: indexing a scalar"}]
-} -returnCodes error -match glob -result {dac_noise: ngspice: Reference value : * 1.26000e+00Error: indexing a scalar}
+    dac_noise::parse [dac_case::variant {" Reference value :  1.28000e+00" " Reference value :  1.28000e+00Error: indexing a scalar"}]
+} -returnCodes error -match glob -result {dac_noise: ngspice: Reference value : * 1.28000e+00Error: indexing a scalar}
 
 test dac-noise-1.11 "a number past the range of a double" -body {
-    dac_noise::parse [dac_case::variant {"fm_hz 9.78451" "fm_hz 9e999"}]
+    dac_noise::parse [dac_case::variant {"fm_hz 13.8093" "fm_hz 9e999"}]
 } -returnCodes error -match glob -result {dac_noise: bad line 'dac_noise code 8 *}
 
 test dac-noise-1.12 "a misspelt result line" -body {
@@ -136,16 +141,16 @@ test dac-noise-1.12 "a misspelt result line" -body {
 } -returnCodes error -match glob -result {dac_noise: bad line 'dac_complaince code 0 *}
 
 test dac-noise-1.13 "a noise density of zero" -body {
-    dac_noise::parse [dac_case::variant {"common_pa 0.400479" "common_pa 0"}]
+    dac_noise::parse [dac_case::variant {"common_pa 0.779579" "common_pa 0"}]
 } -returnCodes error -result {dac_noise: code 0: common_pa of 0.0}
 
 test dac-noise-1.14 "a current far from its units" -body {
-    dac_noise::parse [dac_case::variant {"folp_ratio 1.01351 " "folp_ratio 0.857 "}]
+    dac_noise::parse [dac_case::variant {"folp_ratio 1.03723 " "folp_ratio 0.857 "}]
 } -returnCodes error -result {dac_noise: code 8: folp_ratio of 0.857}
 
 test dac-noise-1.15 "an L_bias that does not follow from the sum's noise" -body {
-    dac_noise::parse [dac_case::variant {"lbias_dbc -103.2" "lbias_dbc -105.2"}]
-} -returnCodes error -result {dac_noise: code 8: lbias_dbc of -105.2 does not follow from the noise density}
+    dac_noise::parse [dac_case::variant {"lbias_dbc -100.207" "lbias_dbc -102.207"}]
+} -returnCodes error -result {dac_noise: code 8: lbias_dbc of -102.207 does not follow from the noise density}
 
 test dac-noise-1.16 "an empty log" -body {
     dac_noise::parse ""
@@ -157,15 +162,15 @@ test dac-noise-1.17 "the points of a real run, at the study's codes as in its co
     set results [dac_noise::parse $dac_case::good]
     list [lmap code {0 1 7 14 15} {dict get $results $code dac_point tail_1pct_v}] \
         [expr {[dict get $results 8 dac_point] eq [dict filter [dict get $results 8 dac_compliance] key *_1pct_v]}]
-} -result {{0.451065 0.529401 0.593259 0.631523 0.637721} 1}
+} -result {{0.483821 0.487184 0.50408 0.527012 0.531742} 1}
 
 test dac-noise-1.18 "a word for a number in a point line" -body {
-    dac_noise::parse [dac_case::variant {"folp_1pct_v 0.583404" "folp_1pct_v high"}]
-} -returnCodes error -result {dac_noise: bad line 'dac_point code 1 tail_1pct_v 0.529401 folp_1pct_v high foln_1pct_v 0.583404'}
+    dac_noise::parse [dac_case::variant {"folp_1pct_v 0.564067" "folp_1pct_v high"}]
+} -returnCodes error -result {dac_noise: bad line 'dac_point code 1 tail_1pct_v 0.487184 folp_1pct_v high foln_1pct_v 0.564067'}
 
 test dac-noise-1.19 "a point line cut short" -body {
-    dac_noise::parse [dac_case::variant {"folp_1pct_v 0.583404 foln_1pct_v 0.583404" "folp_1pct_v 0.583404 foln_1pct_v"}]
-} -returnCodes error -result {dac_noise: bad line 'dac_point code 1 tail_1pct_v 0.529401 folp_1pct_v 0.583404 foln_1pct_v'}
+    dac_noise::parse [dac_case::variant {"folp_1pct_v 0.564067 foln_1pct_v 0.564067" "folp_1pct_v 0.564067 foln_1pct_v"}]
+} -returnCodes error -result {dac_noise: bad line 'dac_point code 1 tail_1pct_v 0.487184 folp_1pct_v 0.564067 foln_1pct_v'}
 
 test dac-noise-1.20 "a code without its point line" -body {
     dac_noise::parse [dac_case::variant [list "[dac_case::point_line 9]\n" ""]]
@@ -177,35 +182,39 @@ test dac-noise-1.21 "a point line twice" -body {
 
 test dac-noise-1.22 "a point line of code 16" -body {
     dac_noise::parse [dac_case::variant {"dac_point code 15" "dac_point code 16"}]
-} -returnCodes error -result {dac_noise: bad line 'dac_point code 16 tail_1pct_v 0.637721 folp_1pct_v 0.642571 foln_1pct_v 0.642571': code 16}
+} -returnCodes error -result {dac_noise: bad line 'dac_point code 16 tail_1pct_v 0.531742 folp_1pct_v 0.574356 foln_1pct_v 0.574356': code 16}
 
 test dac-noise-1.23 "a point at 0 V or below fails, one just above passes" -body {
     lmap value {0 -0.001 1e-9} {
-        catch {dac_noise::parse_points [dac_case::variant [list "foln_1pct_v 0.626003" "foln_1pct_v $value"]]} message
+        catch {dac_noise::parse_points [dac_case::variant [list "foln_1pct_v 0.572051" "foln_1pct_v $value"]]} message
         expr {[string match "dac_noise: *" $message] ? $message : [dict get $message 5 foln_1pct_v]}
     }
 } -result {{dac_noise: code 5: foln_1pct_v of 0.0} {dac_noise: code 5: foln_1pct_v of -0.001} 1e-9}
 
 test dac-noise-1.24 "a point just past the range of a double" -body {
     lmap value {1.8e308 1.7e308} {
-        catch {dac_noise::parse_points [dac_case::variant [list "tail_1pct_v 0.562883" "tail_1pct_v $value"]]} message
+        catch {dac_noise::parse_points [dac_case::variant [list "tail_1pct_v 0.493181" "tail_1pct_v $value"]]} message
         expr {[string match "dac_noise: *" $message] ? $message : [dict get $message 3 tail_1pct_v]}
     }
-} -result {{dac_noise: bad line 'dac_point code 3 tail_1pct_v 1.8e308 folp_1pct_v 0.614253 foln_1pct_v 0.614253'} 1.7e+308}
+} -result {{dac_noise: bad line 'dac_point code 3 tail_1pct_v 1.8e308 folp_1pct_v 0.569742 foln_1pct_v 0.569742'} 1.7e+308}
 
 test dac-noise-1.25 "an output that stays within 1 % down to the end of its sweep" -body {
-    dac_noise::parse [dac_case::variant {"tail_1pct_v 0.572418" "tail_1pct_v none"}]
+    dac_noise::parse [dac_case::variant {"tail_1pct_v 0.495952" "tail_1pct_v none"}]
 } -returnCodes error -result {dac_noise: code 4: no tail_1pct_v; the output stays within 1 % of its current down to the end of its sweep}
 
 test dac-noise-1.26 "a point line with a misspelt key, or none under another key" -body {
     lmap map {
         {"dac_point code 6 tail_1pct_v" "dac_point code 6 tail_1pc_v"}
-        {"dac_point code 6 tail_1pct_v 0.587081" "dac_point code 6 tail_1pct_v 0.587081 extra none"}
+        {"dac_point code 6 tail_1pct_v 0.501376" "dac_point code 6 tail_1pct_v 0.501376 extra none"}
     } {
         catch {dac_noise::parse_points [dac_case::variant $map]} message
         string match "dac_noise: bad line 'dac_point code 6 *" $message
     }
 } -result {1 1}
+
+test dac-noise-1.27 "a nodeset on a node that the deck does not have" -body {
+    dac_noise::parse "$dac_case::good\nWarning : Nodeset on non-existent node - x1.gref, ignored"
+} -returnCodes error -result {dac_noise: ngspice: Warning : Nodeset on non-existent node - x1.gref, ignored}
 
 # the sensitivities
 
@@ -258,6 +267,65 @@ test dac-noise-2.9 "a deck that does not set the code once" -body {
 test dac-noise-2.10 "a deck with models of its own" -body {
     dac_noise::compose "title\n.lib models.lib mos_tt\n" {}
 } -returnCodes error -result {dac_noise: the deck loads models of its own}
+
+# the cell
+
+test dac-noise-2.22 "a netlist included by a relative path is read from the root and pasted in without its inert leaves, one by an absolute path stays" -body {
+    set lines [split [dac_noise::compose "title\n.include netlist/tune_dac.spice\n.include /tmp/other.spice" {}] \n]
+    list [llength [lsearch -all -regexp $lines {^\.subckt tune_dac }]] \
+        [llength [lsearch -all -regexp $lines {_(dummy|spare)_}]] \
+        [llength [lsearch -all -regexp $lines {^XM_ref_[0-9]+ }]] \
+        [lsearch -all -inline -regexp $lines {^\.include}]
+} -result {1 0 3 {{.include /tmp/other.spice}}}
+
+test dac-noise-2.27 "the inert leaves dropped are the ring of dummies and the spares, five devices each" -body {
+    set text [dac_noise::read_text [file join $root netlist tune_dac.spice] "the netlist"]
+    expr {[llength [split $text \n]] - [llength [dac_noise::active $text]]}
+} -result [expr {5 * (($dac::rows + 2) * ($dac::cols + 2) - $dac::rows * $dac::cols + [dict get [dac::counts] spare])}]
+
+test dac-noise-2.28 "a leaf named a dummy that reaches a live net is no inert leaf" -body {
+    dac_noise::active "XSB_dummy_3 TAIL GND GND GND sg13_lv_nmos w=3.0e-6 l=0.13e-6 ng=1 m=1"
+} -returnCodes error -result "dac_noise: XSB_dummy_3 is named inert but reaches TAIL"
+
+test dac-noise-2.29 "a dummy's degeneration, between GND and its own middle node, is inert" -body {
+    dac_noise::active "XRA_dummy_3 J_dummy_3 GND GND rppd w=1.0e-6 l=7.0e-6 m=1 b=0\nXR1 a b GND rppd w=1e-6 l=1e-6"
+} -result {{XR1 a b GND rppd w=1e-6 l=1e-6}}
+
+test dac-noise-2.23 "a netlist that the project does not have" -body {
+    dac_noise::compose "title\n.include netlist/no_such_cell.spice" {}
+} -returnCodes error -result "dac_noise: the deck includes $root/netlist/no_such_cell.spice, which cannot be read"
+
+test dac-noise-2.24 "the deck draws no DAC of its own: it includes the cell and places it once" -body {
+    set lines [split [dac_noise::read_text $dac_noise::deck "the deck"] \n]
+    list [lsearch -all -inline -regexp $lines {^\s*\.(subckt|include)\s}] \
+        [lsearch -all -inline -regexp -nocase $lines {^\s*x\S*\s.*\stune_dac\s*$}]
+} -result {{{.include netlist/tune_dac.spice} {.subckt dac_cascode c e b sub}} {{X1 iref b0 b1 b2 b3 tail folp foln 0 tune_dac}}}
+
+test dac-noise-2.25 "every node that the deck names inside X1 is a net of the cell" -body {
+    set deck [dac_noise::read_text $dac_noise::deck "the deck"]
+    set netlist [string tolower [dac_noise::read_text [file join $root netlist tune_dac.spice] "the netlist"]]
+    set names [lsort -unique [regexp -all -inline -nocase {\mx1\.[a-z0-9_]+} $deck]]
+    list $names [lmap name $names {regexp "\\s[string range [string tolower $name] 3 end]\\s" $netlist}]
+} -result {{x1.gline x1.gref} {1 1}}
+
+# the leaf's sizes in the leaf deck against a leaf of the netlist, in metres
+proc dac_case::sizes {line} {
+    lmap key {w l} {
+        regexp "\\m$key=(\\S+)" $line -> value
+        expr {[string index $value end] eq "u" ? [string range $value 0 end-1] * 1e-6 : double($value)}
+    }
+}
+
+test dac-noise-2.26 "the leaf deck draws a leaf of the cell: its mirror finger and the two pieces of its degeneration" -body {
+    set leaf [split [dac_noise::leaf_deck [dac_noise::read_text $dac_noise::deck "the deck"] {}] \n]
+    set netlist [split [dac_noise::read_text [file join $root netlist tune_dac.spice] "the netlist"] \n]
+    lmap {device cell} {XM1 XM_tail_1 XRA XRA_tail_1 XRB XRB_tail_1} {
+        set ours [dac_case::sizes [lsearch -inline -regexp $leaf "^$device\\s"]]
+        set theirs [dac_case::sizes [lsearch -inline -regexp $netlist "^$cell\\s"]]
+        expr {[llength $ours] == 2 && abs([lindex $ours 0] / [lindex $theirs 0] - 1) < 1e-9
+            && abs([lindex $ours 1] / [lindex $theirs 1] - 1) < 1e-9}
+    }
+} -result {1 1 1}
 
 # the core's bias nodes
 
@@ -339,7 +407,7 @@ test dac-noise-2.20 "two nodes of unequal terms added to the DAC's in power, in 
 test dac-noise-2.21 "without nodes, L_bias is the deck's figure as it stands" -body {
     set bias [dict get [dac_noise::bias [dac_noise::parse $dac_case::good] {}] 15 bias]
     list [dict get $bias sum_dbc] [dict get $bias nodes]
-} -result {-101.148 {}}
+} -result {-97.236 {}}
 
 # corners
 
@@ -435,7 +503,7 @@ test dac-noise-4.3 "a run in a folder of its own, with the header after the titl
     list [lindex [dac_case::summary $results] 2] [string match "tune_dac noise: *" [lindex $deck 0]] \
         [string match ".lib */cornerMOSlv.lib mos_tt" [lindex $deck 1]] \
         [file exists [file join $folder .spiceinit]]
-} -result {{15 -101.1 1.0020 0.638} 1 1 1}
+} -result {{15 -97.2 1.0013 0.532} 1 1 1}
 
 test dac-noise-4.4 "a kfile that the run did not take" -body {
     dac_case::run [dac_case::fake $dac_case::good] tt [file join $dac_case::cases kfile_good.txt] [dac_case::folder]
@@ -447,7 +515,7 @@ test dac-noise-4.5 "a kfile that the run took" -body {
     set results [dac_case::run [dac_case::fake $log] tt [file join $dac_case::cases kfile_good.txt] $folder]
     list [llength [regexp -all -inline -line {^    alterparam k[tf] = } [dac_noise::read_text [file join $folder dac_noise.sp] deck]]] \
         [lindex [dac_case::summary $results] 2]
-} -result {6 {15 -104.9 1.0020 0.638}}
+} -result {6 {15 -101.0 1.0013 0.532}}
 
 test dac-noise-4.6 "a kit that is not there" -body {
     set saved $dac_noise::kit
@@ -472,7 +540,7 @@ test dac-noise-4.8 "the noise table with two bias nodes: a column each, the DAC'
         set cell
     }]
     list [lindex [split $text \n] 0] [lrange $cells 7 end]
-} -result {{.. list-table:: DAC noise at 1 MHz, corner tt} {{common (dBc/Hz)} {DAC (dBc/Hz)} {node vb (dBc/Hz)} {node vk (dBc/Hz)} {L_bias (dBc/Hz)} {margin to -105.0 (dB)} 0 -313 790 14.89 5.46 5.46 0.40 -133.0 -105.9 -123.0 -113.5 -105.1 +0.1 8 -260 660 11.05 8.33 8.33 3.74 -115.2 -104.8 -123.0 -107.4 -102.8 -2.2 15 -215 515 7.02 10.40 10.40 7.31 -111.5 -104.9 -123.0 -inf -104.8 -0.2}}
+} -result {{.. list-table:: DAC noise at 1 MHz, corner tt} {{common (dBc/Hz)} {DAC (dBc/Hz)} {node vb (dBc/Hz)} {node vk (dBc/Hz)} {L_bias (dBc/Hz)} {margin to -105.0 (dB)} 0 -313 790 28.23 7.73 7.73 0.78 -127.2 -103.8 -123.0 -113.5 -103.3 -1.7 8 -260 660 18.51 12.21 12.21 8.52 -108.0 -101.8 -123.0 -107.4 -100.7 -4.3 15 -215 515 10.21 15.59 15.59 16.35 -104.5 -101.0 -123.0 -inf -100.9 -4.1}}
 
 test dac-noise-4.9 "a kfile with a garbled node line stops the run before ngspice" -body {
     dac_case::run [dac_case::fake "" 3] tt [file join $dac_case::cases kfile_node_garbled.txt] [dac_case::folder]
@@ -486,7 +554,7 @@ test dac-noise-4.10 "a crossings corner: sixteen lines, the header with its pass
     set deck [split [dac_noise::read_text [file join $folder dac_noise.sp] deck] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 15] \
         [lsearch -all -inline -regexp $deck {^\.lib .*corner(RES|CAP)|^\.temp|^\.param vdd|^set study}]
-} -match glob -result {16 {case ff_bcs_pbcs temp 125 vdd 2.625 code 0 tail_1pct_v 0.4511 folp_1pct_v 0.4631 foln_1pct_v 0.4631} {case ff_bcs_pbcs temp 125 vdd 2.625 code 15 tail_1pct_v 0.6377 folp_1pct_v 0.6426 foln_1pct_v 0.6426} {{.lib */cornerRES.lib res_bcs} {.lib */cornerCAP.lib cap_bcs} {.temp 125} {.param vdd=2.625} {set study = no}}}
+} -match glob -result {16 {case ff_bcs_pbcs temp 125 vdd 2.625 code 0 tail_1pct_v 0.4838 folp_1pct_v 0.5568 foln_1pct_v 0.5568} {case ff_bcs_pbcs temp 125 vdd 2.625 code 15 tail_1pct_v 0.5317 folp_1pct_v 0.5744 foln_1pct_v 0.5744} {{.lib */cornerRES.lib res_bcs} {.lib */cornerCAP.lib cap_bcs} {.temp 125} {.param vdd=2.625} {set study = no}}}
 
 test dac-noise-4.11 "the lines follow the code" -body {
     lmap line [dac_case::comply [dac_case::fake $dac_case::good] tt 27 2.5 [dac_case::folder]] {lindex $line 7}
@@ -509,17 +577,17 @@ test dac-noise-4.14 "a missing crossings file" -body {
 } -returnCodes error -match glob -result {dac_noise: case ff_bcs_pwcs temp 125 vdd 2.625: cannot read the crossings file */no_such_crossings.toml}
 
 test dac-noise-4.15 "an output with no 1 % point names the case and the code" -body {
-    dac_case::comply [dac_case::fake [dac_case::variant {"foln_1pct_v 0.641888" "foln_1pct_v none"}]] ff_bcs 125 2.625 [dac_case::folder]
+    dac_case::comply [dac_case::fake [dac_case::variant {"foln_1pct_v 0.574345" "foln_1pct_v none"}]] ff_bcs 125 2.625 [dac_case::folder]
 } -returnCodes error -result {dac_noise: case ff_bcs temp 125 vdd 2.625: code 14: no foln_1pct_v; the output stays within 1 % of its current down to the end of its sweep}
 
 test dac-noise-4.16 "a run without point lines, one with a point line missing, one cut short" -body {
     set runs [list "" [dac_case::variant [list "[dac_case::point_line 11]\n" ""]] \
-        [dac_case::variant {"foln_1pct_v 0.641888" "foln_1pct_v"}]]
+        [dac_case::variant {"foln_1pct_v 0.574345" "foln_1pct_v"}]]
     lmap log $runs {
         catch {dac_case::comply [dac_case::fake $log] tt 27 2.5 [dac_case::folder]} message
         set message
     }
-} -result {{dac_noise: case tt temp 27 vdd 2.5: no dac_point line for code 0} {dac_noise: case tt temp 27 vdd 2.5: no dac_point line for code 11} {dac_noise: case tt temp 27 vdd 2.5: bad line 'dac_point code 14 tail_1pct_v 0.631523 folp_1pct_v 0.641888 foln_1pct_v'}}
+} -result {{dac_noise: case tt temp 27 vdd 2.5: no dac_point line for code 0} {dac_noise: case tt temp 27 vdd 2.5: no dac_point line for code 11} {dac_noise: case tt temp 27 vdd 2.5: bad line 'dac_point code 14 tail_1pct_v 0.527012 folp_1pct_v 0.574345 foln_1pct_v'}}
 
 test dac-noise-4.17 "ngspice that fails or prints an error" -body {
     lmap {log status} [list $dac_case::good 3 "$dac_case::good\nError: measure  error_at  when(WHEN) : out of interval" 0] {
@@ -566,7 +634,9 @@ test dac-noise-5.1 "one leaf's noise at 1 MHz within a factor 1.5 of its hand va
 } -match glob -result {1 *}
 
 # the deck's common part, from the gate line, against the sum of the
-# reference's and the filter's own contributions that ngspice lists
+# reference's and the filter's own contributions that ngspice lists. RBIAS
+# is left out: its noise reaches the outputs through the cascode gates on
+# IREF, not through the line.
 proc dac_case::contributions {path} {
     set text [dac_noise::read_text $path "the raw file"]
     set first [string first "\nVariables:\n" $text]
@@ -589,7 +659,7 @@ proc dac_case::contributions {path} {
     }
     set sum 0.0
     foreach name $names value $values {
-        if {[dict exists $totals $name] || ![regexp {^onoise_.*\.(xref|xfilter)\.} $name]} continue
+        if {[dict exists $totals $name] || ![regexp {^onoise_n\.x1\.(x(m|ra|rb|sa|sb)_ref_[0-9]+|x(rf|cf)[0-9]+)\.} $name]} continue
         set sum [expr {$sum + $value * $value}]
     }
     expr {sqrt($sum)}
@@ -610,35 +680,80 @@ test dac-noise-5.2 "the common part at code 15 against ngspice's own contributio
 } -match glob -result {1 *}
 
 # codes 0, 8 and 15 set bits 0 to 2 all alike, so the currents of every
-# code are held to their units
+# code are held to their units; the run stops after code 1, which the
+# parser reaches first
 test dac-noise-5.3 "bits 0 and 1 swapped fail at code 1" -constraints ngspice -body {
     set original [dac_noise::read_text [file join $root studies dac_noise.sp] "the deck"]
-    set deck [string map {"Xs_0p folp tail b0" "Xs_0p folp tail b1" "Xs_0n foln tail b0" "Xs_0n foln tail b1"
-        "Xs_1p folp tail b1" "Xs_1p folp tail b0" "Xs_1n foln tail b1" "Xs_1n foln tail b0"} $original]
-    if {[regexp -all {Xs_[01][pn] fol[pn] tail b[01]} $original] != 4 || $deck eq $original} {
-        error "the swap does not apply"
-    }
-    set text [dac_noise::compose $deck [dac_noise::header [dac_noise::corner tt]]]
+    set deck [string map {"X1 iref b0 b1 " "X1 iref b1 b0 " "foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" "foreach k 0 1"} $original]
+    if {[regexp -all {X1 iref b0 b1 |foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $original] != 2} { error "the swap does not apply" }
+    set text [dac_noise::compose [dac_noise::compliance_deck $deck] [dac_noise::header [dac_noise::corner tt]]]
     dac_noise::parse [dac_noise::simulate [dac_case::folder] $text]
 } -returnCodes error -match glob -result {dac_noise: code 1: tail_ratio of 0.94*}
 
-# at ff, bcs and 125 degC the tail leaves 1 % within the sweep's first
-# step, which meas when does not see
-test dac-noise-5.4 "the compliance at ff_bcs, 125 degC and 2.625 V: every code, the tail's point of code 15 in the first step" -constraints ngspice -body {
-    set lines [dac_noise::compliance ff_bcs 125 2.625 [dac_case::folder]]
+# meas when does not see a crossing in the sweep's first step; with the
+# tail swept in steps of 0.2 V, the tail's point of code 15 lies there
+test dac-noise-5.4 "the compliance at ff_bcs, 125 degC and 2.625 V: every code, the tail's point of code 15 in the first step of a coarse sweep" -constraints ngspice -body {
+    set original [dac_noise::read_text $dac_noise::deck "the deck"]
+    set deck [string map {"dc vtail 0.7 0.3 -0.01" "dc vtail 0.7 0.3 -0.2"} $original]
+    if {$deck eq $original} { error "the step does not apply" }
+    set folder [dac_case::folder]
+    set path [file join $folder variant.sp]
+    dac_case::write $path $deck
+    set lines [dac_case::with dac_noise::deck $path {dac_noise::compliance ff_bcs 125 2.625 [file join $folder run]}]
     set tail [lindex $lines 15 9]
-    list [llength $lines] [lrange [lindex $lines 15] 0 7] [expr {$tail > 0.695 && $tail < 0.7}] $tail
+    list [llength $lines] [lrange [lindex $lines 15] 0 7] [expr {$tail > 0.5 && $tail < 0.7}] $tail
 } -match glob -result {16 {case ff_bcs temp 125 vdd 2.625 code 15} 1 *}
 
+# code 0 alone, where the parser stops
 test dac-noise-5.5 "an output that never leaves 1 % fails with its case" -constraints ngspice -body {
     set original [dac_noise::read_text $dac_noise::deck "the deck"]
-    set deck [string map {"if abs(error\[index\]) >= 1\n" "if abs(error\[index\]) >= 1000\n"} $original]
-    if {$deck eq $original} { error "the threshold does not apply" }
+    set deck [string map {"if abs(error\[index\]) >= 1\n" "if abs(error\[index\]) >= 1000\n" "foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" "foreach k 0"} $original]
+    if {[regexp -all {if abs\(error\[index\]\) >= 1\n|foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $original] != 2} { error "the threshold does not apply" }
     set folder [dac_case::folder]
     set path [file join $folder variant.sp]
     dac_case::write $path $deck
     dac_case::with dac_noise::deck $path {dac_noise::compliance tt -40 2.375 [file join $folder run]}
 } -returnCodes error -result {dac_noise: case tt temp -40 vdd 2.375: code 0: no tail_1pct_v; the output stays within 1 % of its current down to the end of its sweep}
+
+# the injection names the cell's gate line as ngspice names it after
+# flattening X1; 10 nA through the filter's 3 Mohm lifts the line by about
+# 30 mV and leaves GREF where it was
+test dac-noise-5.6 "a current injected on x1.gline at code 8 lifts the line and the outputs, not GREF" -constraints ngspice -body {
+    set original [dac_noise::read_text $dac_noise::deck "the deck"]
+    set deck [string range $original 0 [string first "\n.control" $original]]
+    append deck [join {
+        .control
+        "set num_threads=1"
+        "alterparam code = 8"
+        reset
+        op
+        "let line = v(x1.gline)"
+        "let gref = v(x1.gref)"
+        "let tail = i(vprobe_t)"
+        "let folp = i(vprobe_p)"
+        "set line = \"$&line\""
+        "set gref = \"$&gref\""
+        "set tail = \"$&tail\""
+        "set folp = \"$&folp\""
+        "alter iinject dc = 10n"
+        op
+        "let line_mv = (v(x1.gline) - $line) * 1e3"
+        "let gref_mv = (v(x1.gref) - $gref) * 1e3"
+        "let tail_pct = (i(vprobe_t) / $tail - 1) * 100"
+        "let folp_pct = (i(vprobe_p) / $folp - 1) * 100"
+        "echo \"dac_inject code 8 line_mv $&line_mv gref_mv $&gref_mv tail_pct $&tail_pct folp_pct $&folp_pct\""
+        .endc
+        .end
+    } \n]
+    set log [dac_noise::simulate [dac_case::folder] [dac_noise::compose $deck [dac_noise::header [dac_noise::corner tt]]]]
+    dac_noise::check_log $log
+    set rows [lsearch -all -inline -regexp [split $log \n] {^dac_inject\s}]
+    if {[llength $rows] != 1} { error "[llength $rows] dac_inject lines, one needed" }
+    set row [dac_noise::parse_line [lindex $rows 0] {line_mv gref_mv tail_pct folp_pct}]
+    dict with row {}
+    list [expr {$line_mv > 20 && $line_mv < 40}] [expr {abs($gref_mv) < 1}] [expr {$tail_pct > 5 && $folp_pct > 5}] \
+        [format "line %+.1f mV, GREF %+.2f mV, TAIL %+.1f %%, FOLP %+.1f %%" $line_mv $gref_mv $tail_pct $folp_pct]
+} -match glob -result {1 1 1 *}
 
 proc dac_case::cleanup {} {
     variable folders

@@ -4,7 +4,7 @@ A 10 GHz LC oscillator tuned by bias current instead of varactors. A cross-coupl
 
 The library so far holds the thin-oxide MOS leaves, the guard rings, the two MOS tilers, the npn13G2 unit and its matched-pair tiler, the MIM and rppd leaves, the octagonal spiral with its patterned ground shield, three single-turn spirals that are the candidates for the tank, and the spiral's single-pi model, which every simulation uses for the kit's `inductor2`. The model takes the winding's resistance from a two-dimensional solve of the current in each line's cross-section. What is not built or not met yet is listed in `signoff/pending`.
 
-The oscillator core `vco_core` exists as a schematic. The tuning study (`doc/tuning.rst`) sized it, chose `spiral_oct` as its tank spiral and fixed the DAC's unit and offsets, and on the schematic, with ideal sinks for the DAC's outputs, it meets every binding `tune` row at the five corners of the specification. The DAC and both layouts are not drawn yet.
+The oscillator core `vco_core` exists as a schematic. The tuning study (`doc/tuning.rst`) sized it, chose `spiral_oct` as its tank spiral and fixed the DAC's unit and offsets, and on the schematic, with ideal sinks for the DAC's outputs, it meets every binding `tune` row at the five corners of the specification. The tuning DAC `tune_dac` is drawn and signed off (`doc/tune_dac.rst`): every `dac` row of the specification holds over 40 mismatch samples of its extraction. The core's layout and the top cell are not drawn yet, and with the DAC's 0.43 pF on `TAIL` the core's span falls under the 5 % row (`study:tail_capacitance`).
 
 ## Cells
 
@@ -23,6 +23,7 @@ The oscillator core `vco_core` exists as a schematic. The tuning study (`doc/tun
 | `spiral_1t_350p` | single-turn TopMetal2 loop without an underpass, 107.5 um outer radius, 20 um line, both ends 3 um apart on the bottom side, over a patterned ground shield; 0.35 nH, Q 29 at 10 GHz | LA LB GND |
 | `spiral_1t_450p` | the same at 128.5 um; 0.45 nH, Q 30 | LA LB GND |
 | `spiral_1t_550p` | the same at 148.5 um; 0.55 nH, Q 30 | LA LB GND |
+| `tune_dac` | 4-bit steering DAC: 113 mirror leaves (W 5.6 um, L 0.72 um over 3.7 kohm of rppd, each with its own steering pair) in a 9 by 13 common-centroid array with a ring of dummies, a substrate ring and a Metal5 ground plane, the gate filter of 3 Mohm and 9.6 pF; `FOLP` and `FOLN` sink (7 + code) Iu and `TAIL` (41 - 2 code) Iu, Iu = 2 IREF / 3 | IREF B0 B1 B2 B3 TAIL FOLP FOLN GND |
 | `vco_core` | schematic only: two `spiral_oct` tank spirals with MIM tank capacitors, the cross-coupled npn13G2 pair, the emitter followers with their MIM emitter loads and sink cascodes, the open-collector cascode buffer and the bias network (The tuning study, section Circuit) | VCC GND TAIL FOLP FOLN OUTP OUTN |
 
 The tilers write their placement order beside the layout (`build/gds/CELL.place`). The spiral cells are extracted by the project (`build/extracted/`), and `make check` runs the shield check on them and the kit's KLayout LVS deck in place of signoff's lvs, which a tool fault holds (see below). Each leaf kind has a bench in `benches/` that compares the extracted cell with the kit's model or a hand calculation; the figures are in `doc/leaves.rst`. The `spiral` bench holds the extracted `spiral_oct` to the model of its drawn sizes (`doc/spiral.rst`). `make studies` prints the spiral reference's tables into `doc/spiral/`: the model against the thesis's measured octagons, the shield's worth, the spread over the sheet-resistance limits and the tank spiral candidates.
@@ -40,7 +41,7 @@ On a fresh machine two commands do all set-up:
 
 Both start with `make deps`, which installs the Debian packages the project uses and stops with a message when a tool of the machine is missing. `make -j` builds the layouts in parallel, one Magic process a cell. CI runs `.ci/run`, which calls the same targets and prints the pending list.
 
-A fresh clone ends with `SIGNOFF OPEN` rather than `SIGNOFF PASS`. Every check that fails there is a row of `signoff/pending`, the list of what is not yet built or met (the blocks and their specification rows, the studies, the views and the later release), each with its reason, and nothing is signed off until that list is empty. In a fresh clone, `make signoff` takes about 2 minutes and `make test` about 5 minutes, both on the 8-core machine of this workplace and held to 2 of its cores (`taskset -c 0,1`), because most of the time goes to steps that run on one core. CI also writes the spiral studies again (`make studies`, about 1.5 minutes) and the tuning study's tables (`make tuning`, which runs the `tune` and `tank` benches at the five corners and the `tune` bench at the points of the rows kept from the corner crossings through `signoff sim`), and the whole of `.ci/run` took about 36 minutes there, most of it in `make tuning`. `make candidates` compares the tank spirals in the core (about 50 CPU minutes), `make bias` compares three biases of the core at the cases of its voltage window (about 20 CPU minutes) and `make crossings` runs the `tune` bench at the corner crossings (about 20 CPU minutes); none of them is part of CI.
+A fresh clone ends with `SIGNOFF OPEN` rather than `SIGNOFF PASS`. Every check that fails there is a row of `signoff/pending`, the list of what is not yet built or met (the blocks and their specification rows, the studies, the views and the later release), each with its reason, and nothing is signed off until that list is empty. In a fresh clone, `make signoff` takes about 2 minutes and `make test` about 5 minutes, both on the 8-core machine of this workplace and held to 2 of its cores (`taskset -c 0,1`), because most of the time goes to steps that run on one core. CI also writes the spiral studies again (`make studies`, about 1.5 minutes) and the tuning study's tables (`make tuning`, which runs the `tune` and `tank` benches at the five corners and the `tune` bench at the points of the rows kept from the corner crossings through `signoff sim`), and the whole of `.ci/run` took about 36 minutes there, most of it in `make tuning`. `make candidates` compares the tank spirals in the core (about 50 CPU minutes), `make bias` compares three biases of the core at the cases of its voltage window (about 20 CPU minutes) `make crossings` runs the `tune` bench at the corner crossings (about 20 CPU minutes) and `make dac` runs the DAC's 40 mismatch samples at every corner (about 50 CPU minutes); none of them is part of CI.
 
 Known misses, the `tests:` rows of `signoff/pending`, run with the tests and do not fail them. The Tcl runner prints each as `known miss NAME: reason` with its result and counts them after the totals, and pytest prints them as `x` and lists them as `XFAIL` with their reasons before its totals (`N xfailed`). A listed test that passes fails the run, so a row goes when its miss is mended.
 
@@ -50,15 +51,15 @@ signoff's lvs cannot judge the spiral cells (a 'tool:' row of `signoff/pending` 
 
 | folder | contents |
 |---|---|
-| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `spiral.tcl` (octagonal spiral and shield), `tile.tcl` (mirror, pair and HBT pair tilers), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer), `extract.tcl` (the spiral cells' own netlist), `stack.tcl` (the kit's layer stack), `current.tcl` (the current solve of parallel lines' cross-sections), `greenhouse.tcl` (the spiral's single-pi model) |
+| `lib/` | Magic Tcl library: `leaf.tcl` (fingers, dummies, guard rings, the npn13G2 unit), `passive.tcl` (MIM and rppd), `spiral.tcl` (octagonal spiral and shield), `tile.tcl` (mirror, steered mirror, pair and HBT pair tilers), `dac.tcl` (the DAC's leaf and segment table, read by its schematic writer and its layout), `place.tcl` (placement logic), `build.tcl` (batch driver), `npn13g2_unit.py` (the npn13G2 device, layer by layer), `extract.tcl` (the spiral cells' own netlist), `stack.tcl` (the kit's layer stack), `current.tcl` (the current solve of parallel lines' cross-sections), `greenhouse.tcl` (the spiral's single-pi model) |
 | `cells/` | one script for each signed-off cell |
-| `xschem/` | schematics; `vco_core.sch` is typed out by `tools/vco_core_sch.tcl` |
+| `xschem/` | schematics; `vco_core.sch` and `tune_dac.sch` are typed out by `tools/vco_core_sch.tcl` and `tools/tune_dac_sch.tcl` |
 | `netlist/` | netlists written by xschem from `xschem/` (`tools/netlist.sh`), committed |
 | `models/` | `spiral.lib`, the single-pi model of every spiral cell, written by `make models` (`tools/spiral_model.tcl`), committed |
-| `benches/` | leaf benches run by signoff, the oscillator's `tune` bench (written from the core's netlist by `tools/tune_deck.tcl`, committed) and its post script (`tune_post.tcl`), and the tuning study's `tank` bench |
-| `tools/` | netlist writer, the writer of the core's schematic (`vco_core_sch.tcl`) and of the `tune` deck (`tune_deck.tcl`), dependency check, the KLayout layer step (`layers.py`), the spiral extraction (`spiral_extract.tcl`), the model's writer (`spiral_model.tcl`), the spiral's centre lines (`spiral_segments.tcl`) and cross-sections (`spiral_sections.tcl`), and the numpy twins of the Greenhouse sum (`greenhouse.py`) and of the current solve (`current.py`) |
-| `studies/` | the spiral studies that write the tables of `doc/spiral/` (`spiral.tcl`), the thesis's layer stack (`thesis.itf`), the tuning study (`tuning.tcl`, `grid.sp`) and the DAC's noise deck (`dac_noise.sp`, `dac_noise.tcl`), which write the tables of `doc/tuning/` |
+| `benches/` | leaf benches run by signoff, the oscillator's `tune` bench (written from the core's netlist by `tools/tune_deck.tcl`, committed) and its post script (`tune_post.tcl`), the DAC's `dac` bench and its post script (`dac_post.tcl`), and the tuning study's `tank` bench |
+| `tools/` | netlist writer, the writers of the core's and the DAC's schematics (`vco_core_sch.tcl`, `tune_dac_sch.tcl`) and of the `tune` deck (`tune_deck.tcl`), dependency check, the KLayout layer step (`layers.py`), the spiral extraction (`spiral_extract.tcl`), the model's writer (`spiral_model.tcl`), the spiral's centre lines (`spiral_segments.tcl`) and cross-sections (`spiral_sections.tcl`), and the numpy twins of the Greenhouse sum (`greenhouse.py`) and of the current solve (`current.py`) |
+| `studies/` | the spiral studies that write the tables of `doc/spiral/` (`spiral.tcl`), the thesis's layer stack (`thesis.itf`), the tuning study (`tuning.tcl`, `grid.sp`) and the DAC's noise deck (`dac_noise.sp`, `dac_noise.tcl`), which write the tables of `doc/tuning/`, and the table of the DAC's samples at every corner (`dac.tcl`, for `doc/tune_dac/`) |
 | `checks/` | the shield check (`shield.py`) and the LVS stand-in for cells held by a signoff tool fault (`lvs_standin.tcl`) |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml`, `crossings.toml` (the passives corners of the crossings, for `signoff sim` only) and the pending list |
-| `doc/` | the layout library's reference, the leaf and spiral references with the spiral's generated tables (`doc/spiral/`), the tuning study with its generated tables (`doc/tuning/`), and the design review table |
+| `doc/` | the layout library's reference, the leaf and spiral references with the spiral's generated tables (`doc/spiral/`), the tuning study with its generated tables (`doc/tuning/`), the DAC's reference (`tune_dac.rst`, `doc/tune_dac/`), and the design review table |
 | `tests/` | tcltest runner, pytest tests, cases, fixtures and planted faults (`faults/`) |
