@@ -32,19 +32,14 @@ proc leaf::snap {value} {
 }
 
 proc leaf::rect {type x1 y1 x2 y2} {
-    variable dry
-    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "leaf: empty $type box $x1 $y1 $x2 $y2"
-    }
-    if {!$dry} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $type
-    }
-    list $x1 $y1 $x2 $y2
+    apply_box paint $type $x1 $y1 $x2 $y2
 }
 
 proc leaf::erase {type x1 y1 x2 y2} {
+    apply_box magic::erase $type $x1 $y1 $x2 $y2
+}
+
+proc leaf::apply_box {command type x1 y1 x2 y2} {
     variable dry
     set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
     if {$x2 <= $x1 || $y2 <= $y1} {
@@ -52,8 +47,9 @@ proc leaf::erase {type x1 y1 x2 y2} {
     }
     if {!$dry} {
         box ${x1}um ${y1}um ${x2}um ${y2}um
-        magic::erase $type
+        $command $type
     }
+    list $x1 $y1 $x2 $y2
 }
 
 # port label on a metal box; index orders the ports

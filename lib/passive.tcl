@@ -35,6 +35,19 @@ proc cmim_unit {w l x0 y0} {
     dict create top $top bottom $bottom extent $bottom
 }
 
+# length of an rppd head, once the sizes pass the rules
+proc leaf::rppd_head {w l} {
+    variable rule
+    variable passive
+    if {$w < $passive(rppd_width)} {
+        error "leaf: rppd width $w under $passive(rppd_width) um"
+    }
+    if {$l < $passive(rppd_salblock)} {
+        error "leaf: rppd length $l under $passive(rppd_salblock) um"
+    }
+    expr {$rule(cont_poly) + $rule(cont) + $passive(sal_cont)}
+}
+
 # rppd of width w and salicide-block length l along x, its poly corner at
 # (x0, y0)
 #
@@ -45,14 +58,7 @@ proc cmim_unit {w l x0 y0} {
 proc rppd_unit {w l x0 y0} {
     upvar 0 leaf::rule rule
     upvar 0 leaf::passive passive
-    if {$w < $passive(rppd_width)} {
-        error "leaf: rppd width $w under $passive(rppd_width) um"
-    }
-    if {$l < $passive(rppd_salblock)} {
-        error "leaf: rppd length $l under $passive(rppd_salblock) um"
-    }
-
-    set head [expr {$rule(cont_poly) + $rule(cont) + $passive(sal_cont)}]
+    set head [leaf::rppd_head $w $l]
     set sal1 [expr {$x0 + $head}]
     set sal2 [expr {$sal1 + $l}]
     set x2 [expr {$sal2 + $head}]
@@ -78,14 +84,7 @@ proc rppd_unit {w l x0 y0} {
 proc rppd_column {w l x0 y0} {
     upvar 0 leaf::rule rule
     upvar 0 leaf::passive passive
-    if {$w < $passive(rppd_width)} {
-        error "leaf: rppd width $w under $passive(rppd_width) um"
-    }
-    if {$l < $passive(rppd_salblock)} {
-        error "leaf: rppd length $l under $passive(rppd_salblock) um"
-    }
-
-    set head [expr {$rule(cont_poly) + $rule(cont) + $passive(sal_cont)}]
+    set head [leaf::rppd_head $w $l]
     set sal1 [expr {$y0 + $head}]
     set sal2 [expr {$sal1 + $l}]
     set y2 [expr {$sal2 + $head}]
