@@ -94,4 +94,4 @@ foreach net {IREF B0 B1 B2 B3 TAIL FOLP FOLN} {
     incr index
 }
 lassign [dict get $array plane] px1 py1 px2 py2
-leaf::pin GND m5 $px1 [expr {$py2 - 2.0}] [expr {$px1 + 2.0}] $py2 $index
+leaf::pin GND m5 $px1 [expr {$py2 - 2.0}] $px2 $py2 $index

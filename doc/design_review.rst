@@ -726,3 +726,109 @@ operating point over a supply sweep up and down with the DAC noise deck in
 place of the sinks, and start-up with that deck. The extracted layout, the
 real DAC, the phase noise by the impulse sensitivity method, supply ramps
 slower than 1 ns and MOS and rppd mismatch were not checked.
+
+Review of the tuning DAC
+------------------------
+
+The drawn ``tune_dac`` differs from the plan in three ways: the pairs' bias
+side sits on ``IREF`` rather than on a fixed voltage near 1 V, the
+degeneration drops half the tuning study's, and ``GND`` returns through a
+slotted Metal5 plane. The cell, its bench and its layout went with the
+requirements and the architecture to one reviewer who had not worked on
+them. The runs are plain ngspice on the schematic netlist unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 20 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 39
+     - With the code pins high at 1.08 V, the bias side on ``IREF``
+       (0.92 to 0.96 V at ss, -40 degC) is not turned off: about 10 % of
+       each steered leaf goes to ``TAIL``, whose sigma over 40 samples is
+       1.16 % (res typ) and 1.62 % (res wcs) at code 15, and the follower
+       1 % point at code 15 rises to 0.76 to 0.84 V against the 0.777 V
+       cold trough. At 1.32 V hot the follower point rises 40 to 55 mV.
+     - high
+     - Not made in this change. Either the bias side takes a tap of
+       ``RBIAS`` nearer ``GREF``, which costs the mirror's drain headroom,
+       or the datasheet asks for a code high of 1.14 V or more (0.91 % at
+       1.14 V cold).
+     - The ``dac`` bench at 1.08 V and 1.32 V, -40 and 125 degC
+     - open (``study:code_level``)
+   * - 40
+     - The steered leaves' drains follow the code pins' high level, 17 to
+       61 MHz/V at 1.2 V and up to 1 GHz/V at 1.08 V cold; 100 nV/rtHz on
+       the driver's supply gives -107 to -118 dBc/Hz at 1 MHz.
+     - medium
+     - An RC filter on each code pin in the cell, or a noise limit for the
+       code pins in the datasheet.
+     - None yet
+     - open (``study:code_pin_noise``)
+   * - 41
+     - ``IREF`` drives the pairs' bias gates ahead of the gate filter, so
+       its noise reaches ``TAIL`` with a gain of 8 to 10 A/A at 1 MHz; a
+       20 pA/rtHz source alone passes the -105 dBc/Hz budget.
+     - medium
+     - A filter of its own on the bias gates (they draw no current), or an
+       ``IREF`` noise limit in the datasheet.
+     - The DAC noise deck with a noisy ``IREF``
+     - open (``study:iref_noise``)
+   * - 42
+     - With ``IREF`` open and the core at 2.625 V, ``TAIL`` and the
+       follower outputs reach 1.39 to 1.41 V at 125 degC, over the 1.32 V
+       lv bound; after ``IREF`` steps on the outputs take 171 us to settle
+       within 3 %.
+     - medium
+     - ``IREF`` before ``VCC`` in the datasheet, or a clamp on the outputs
+       and a bypass of the filter at start-up.
+     - A start-up bench of ``vco`` with ``IREF`` late
+     - open (``study:iref_sequence``)
+   * - 43
+     - The unit gates leak about 21 pA each through the 3 Mohm filter, so
+       every output is 0.6 % (tt) to 2.1 % (ff, 125 degC) low.
+     - low
+     - A gain term; less resistance and more capacitance would cut it.
+     - The ``dac`` bench against the filter shorted
+     - open (``study:gate_leakage``)
+   * - 44
+     - The slot of the plane over the lowest ``TAIL`` track cut Metal5 and
+       Via4 from 13 of the 16 stacks on the ring's lower side.
+     - low
+     - The lowest slot stops above the ring's stacks.
+     - Every Via4 of the built GDS lies under Metal5 (199 of 199)
+     - closed
+   * - 45
+     - The reference page gave 4 to 5 % for the extra current of a unit
+       steered to a follower (6 to 7 % at tt, 9 % at ff and 125 degC), a
+       constant total (3.73 to 3.86 mA in the extraction) and 0.3 mA on a
+       ``TAIL`` track (up to 0.44 mA).
+     - low
+     - The page is corrected.
+     - The tuning DAC, sections Output law and Straps and IR drop
+     - closed
+   * - 46
+     - ``TAIL``'s output resistance is about 15 kohm at code 0 (2.4 %/V),
+       from the 0.13 um switches, which adds about 11 MHz/V of supply
+       pushing where ``TAIL`` follows ``VCC``.
+     - low
+     - A longer bias-side switch, against the capacitance on ``TAIL``.
+     - ``study:supply_pushing``
+     - open
+
+The reviewer also checked, and found sound, the code-low side of each pair
+(at least 0.27 V of gate under source, at most 11 nA of leakage), the bias
+side's leakage at 1.2 V (at most 0.21 %, linear in the code), the ``IREF``
+pin voltage (0.758 to 0.962 V), the compliance at 1.2 V against the study's
+points, the 40 samples at tt, a 1 ns power-up with the real DAC (``TAIL``
+never under 0 V, at most 1.14 V), the centroid of every segment in the
+placement list, via enclosures, tie distances and the current density of
+the tracks, straps and vias. The ``GND`` pin was a 2 um square at the
+plane's corner, where a top cell joining the plane only there would have
+put 93 % of Metal5's current limit; it now runs the whole upper edge of
+the plane.

@@ -4,7 +4,8 @@ The tuning DAC
 ``tune_dac`` sets the oscillator's code. It is one NMOS mirror of 113
 identical leaves fed from ``IREF``. Every leaf flows at every code, and each
 bit steers its leaves either to a follower output or to the pair's tail, so
-the total current is the same at every code. Each leaf is a mirror finger
+the total current changes little with the code (3.73 mA at code 0 and
+3.86 mA at code 15 in the extraction at tt). Each leaf is a mirror finger
 over its own rppd degeneration and its own steering pair, placed with the
 others in a common-centroid array inside a ring of dummy leaves and a
 substrate guard ring. The schematic is typed out by
@@ -25,7 +26,7 @@ Ports
      - input
      - 100 uA pushed into the block; the pin sits near 0.86 V (0.76 to
        0.96 V over the corners and -40 to 125 degC), so the source must
-       work down to 1.0 V or less
+       hold its current with its output anywhere in that range
    * - ``B0`` to ``B3``
      - input
      - code, 1.2 V CMOS levels, ``B3`` most significant; gates only
@@ -45,8 +46,8 @@ Output law
 
 With Iu the current of a unit (two leaves), 2 IREF / 3 or 66.7 uA, ``FOLP``
 and ``FOLN`` each sink (7 + code) Iu and ``TAIL`` sinks (41 - 2 code) Iu. A
-unit steered to a follower carries 4 to 5 % more than one steered to
-``TAIL``, because its pair's source sits below the 1.2 V of its code pin
+unit steered to a follower carries 6 to 7 % more than one steered to
+``TAIL`` at tt (9 % at ff and 125 degC), because its pair's source sits below the 1.2 V of its code pin
 rather than below the bias of the other side, and the mirror's drain follows.
 The error is the same in every steered unit, so it adds a gain error and no
 non-linearity. The extracted cell at tt, with the outputs held at the
@@ -234,7 +235,7 @@ the sigma and DNL rows see the drops of its wiring. By hand, with the kit's
    * - ``GND`` track between the degeneration's stub and its stack
      - none, the stack sits on the stub's via
      - none
-   * - ``TAIL`` track (Metal4, 0.4 um, up to 130 um, about 0.3 mA) and strap (2 um
+   * - ``TAIL`` track (Metal4, 0.4 um, up to 130 um, up to 0.44 mA) and strap (2 um
        by 190 um, 2.8 mA at code 0)
      - up to 4 mV and 11 mV
      - a drain drop behind the cascode, under 0.01 %; 15 mV less
@@ -388,6 +389,37 @@ the span falls from 6.3 % without it to 5.74 % with 0.1 pF, 4.92 % with
 0.2 pF and 4.35 % with 0.43 pF (4.15 % at ff_bcs), so the drawn DAC leaves
 the core under the 5 % row, and the core has to be centred again with the
 real DAC on ``TAIL`` before ``vco`` is drawn (``study:tail_capacitance``).
+
+Limits of use
+-------------
+
+A review of the drawn cell (design review, section Review of the tuning
+DAC) found four limits that the specification's benches, which drive the
+code pins at exactly 1.2 V with an ideal ``IREF`` present from the start,
+do not see. They stand in ``signoff/pending`` until the cell or the
+datasheet answers them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - effect
+   * - code high at 1.08 V, ss, -40 degC
+     - the bias side sits only 0.12 to 0.16 V below it and takes about
+       10 % of each steered leaf; ``TAIL``'s sigma reaches 1.2 to 1.6 % at
+       code 15, over the 1 % row (``study:code_level``)
+   * - noise on the code pins' high level
+     - the steered leaves' drains follow it, 17 to 61 MHz/V at 1.2 V and
+       up to 1 GHz/V at 1.08 V cold (``study:code_pin_noise``)
+   * - noise of the ``IREF`` source
+     - the pairs' bias gates sit on ``IREF`` ahead of the gate filter, so
+       a 20 pA/rtHz source alone exceeds the -105 dBc/Hz bias-noise budget
+       (``study:iref_noise``)
+   * - ``IREF`` absent or late
+     - ``TAIL`` and the follower outputs reach 1.39 to 1.41 V at 125 degC
+       with ``IREF`` open, over the 1.32 V lv bound, and the outputs settle
+       within 3 % only 171 us after ``IREF`` steps on, behind the filter's
+       29 us time constant (``study:iref_sequence``)
 
 Planted fault
 -------------

@@ -476,8 +476,10 @@ proc mirror_cc_steered {counts rows cols nets_of bottom top straps raised device
             set slots [list [expr {$r * $pitch_y - [lindex $top end] / 2.0}] 0.5]
         }
         foreach {y half} $slots {
+            # the lowest slot stops above the ring's stacks
+            set low [expr {max($y - $half, $ry1 + $rule(ring_width) + 0.3)}]
             for {set x [expr {$rx1 + 5.0}]} {$x < $rx2 - 5.0} {set x [expr {$x + 25.0}]} {
-                leaf::erase m5 $x [expr {$y - $half}] [expr {min($x + 20.0, $rx2 - 5.0)}] [expr {$y + $half}]
+                leaf::erase m5 $x $low [expr {min($x + 20.0, $rx2 - 5.0)}] [expr {$y + $half}]
             }
         }
     }
