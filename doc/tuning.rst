@@ -22,10 +22,11 @@ candidates`` (about 50 CPU minutes at tt), the comparison of biases by
 ``make bias`` and the crossings by ``make crossings`` (about 20 CPU minutes
 each). The candidates table was made at commit 6ea41b9; the spiral and the
 tank have not changed since, and the bias has, so that table stands for the
-choice of spiral only. The tables of ``make bias`` and ``make crossings``
-were made on the sources of the commit that brought the bias window, whose
-DAC noise deck held the study's own copy of the DAC, so their 1 % points
-are those of that copy; CI's tables use the drawn ``tune_dac``.
+choice of spiral only. The table of ``make bias`` was made on the sources
+of the commit that brought the bias window, whose DAC noise deck held the
+study's own copy of the DAC, so its 1 % points are those of that copy. The
+crossings table and CI's tables were made with the drawn ``tune_dac``, on
+the sources of the commit that brought it.
 
 Circuit
 -------
@@ -284,15 +285,15 @@ own process, temperature and supply.
 
 Every row of the specification holds at every crossing on the schematic:
 f8 9.77 to 10.71 GHz, a span of 5.62 % or more, start-up within 2.90 ns and
-an lv stress of at most 1.319 V. Three bounds of the window are close or
+an lv stress of at most 1.319 V. Two bounds of the window are close or
 missed. Cold with the supply high the ``VB`` clamp is off and the crest
 follows the supply to 1.319 V with bcs passives (``fast_bcs_cold_high``),
 1 mV under the lv bound (``study:window_crest_cold``). The pair reaches
-1.427 V at ff_wcs hot with the supply high (``study:window_pair_vce``). Hot
-with the supply low the cascode emitters clear their 1 % points by only
-19 mV at ff_wcs (``fast_wcs_hot_low``), where the DAC's points rise with
-temperature and the cascode bases fall with the supply; the window asks for
-50 mV only cold, and the case is kept in the table for the real DAC.
+1.427 V at ff_wcs hot with the supply high (``study:window_pair_vce``). With
+the drawn DAC every trough clears its 1 % point by 124 mV or more, the
+least at the cascode emitters hot with the supply low at ff_wcs
+(``fast_wcs_hot_low``), where the study's first copy of the DAC left only
+19 mV.
 
 With the DAC's own capacitance on ``TAIL`` the oscillation changes more than
 any crossing moves it. The bench has a parameter ``ctail`` for it, 0 unless a
