@@ -41,7 +41,7 @@ On a fresh machine two commands do all set-up:
 
 Both start with `make deps`, which installs the Debian packages the project uses and stops with a message when a tool of the machine is missing. `make -j` builds the layouts in parallel, one Magic process a cell. CI runs `.ci/run`, which calls the same targets and prints the pending list.
 
-A fresh clone ends with `SIGNOFF OPEN` rather than `SIGNOFF PASS`. Every check that fails there is a row of `signoff/pending`, the list of what is not yet built or met (the blocks and their specification rows, the studies, the views and the later release), each with its reason, and nothing is signed off until that list is empty. In a fresh clone, `make signoff` takes about 2 minutes and `make test` about 5 minutes, both on the 8-core machine of this workplace and held to 2 of its cores (`taskset -c 0,1`), because most of the time goes to steps that run on one core. CI also writes the spiral studies again (`make studies`, about 1.5 minutes) and the tuning study's tables (`make tuning`, which runs the `tune` and `tank` benches at the five corners and the `tune` bench at the points of the rows kept from the corner crossings through `signoff sim`), and the whole of `.ci/run` took about 36 minutes there, most of it in `make tuning`. `make candidates` compares the tank spirals in the core (about 50 CPU minutes), `make bias` compares three biases of the core at the cases of its voltage window (about 20 CPU minutes) `make crossings` runs the `tune` bench at the corner crossings (about 20 CPU minutes) and `make dac` runs the DAC's 40 mismatch samples at every corner (about 50 CPU minutes); none of them is part of CI.
+A fresh clone ends with `SIGNOFF OPEN` rather than `SIGNOFF PASS`. Every check that fails there is a row of `signoff/pending`, the list of what is not yet built or met (the blocks and their specification rows, the studies, the views and the later release), each with its reason, and nothing is signed off until that list is empty. CI also writes the spiral studies again (`make studies`, about 1.5 minutes) and the tuning study's tables (`make tuning`, which runs the `tune` and `tank` benches at the five corners and the `tune` bench at the points of the rows kept from the corner crossings through `signoff sim`, and the DAC noise deck on `tune_dac`). On 2 cores of the 8-core machine of this workplace (`taskset -c 6,7`), the whole of `.ci/run` took 43 minutes in a fresh clone of commit 9421eed, most of it in `make tuning` and in the sign-off's 40 mismatch samples of `tune_dac`, which its planted fault `code8_unit` runs once more. `make candidates` compares the tank spirals in the core (about 50 CPU minutes), `make bias` compares three biases of the core at the cases of its voltage window (about 20 CPU minutes) `make crossings` runs the `tune` bench at the corner crossings (about 20 CPU minutes) and `make dac` runs the DAC's 40 mismatch samples at every corner (about 50 CPU minutes); none of them is part of CI.
 
 Known misses, the `tests:` rows of `signoff/pending`, run with the tests and do not fail them. The Tcl runner prints each as `known miss NAME: reason` with its result and counts them after the totals, and pytest prints them as `x` and lists them as `XFAIL` with their reasons before its totals (`N xfailed`). A listed test that passes fails the run, so a row goes when its miss is mended.
 
