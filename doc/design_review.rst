@@ -730,7 +730,7 @@ slower than 1 ns and MOS and rppd mismatch were not checked.
 Review of the tuning DAC
 ------------------------
 
-The drawn ``tune_dac`` differs from the plan in three ways: the pairs' bias
+The drawn ``tune_dac`` differs from the architecture in three ways: the pairs' bias
 side sits on ``IREF`` rather than on a fixed voltage near 1 V, the
 degeneration drops half the tuning study's, and ``GND`` returns through a
 slotted Metal5 plane. The cell, its bench and its layout went with the
